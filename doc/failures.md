@@ -1,0 +1,53 @@
+# COBIA design failures
+
+Each entry: what failed, its cause, its fix. Figures name the run that made them.
+
+## Spurious 38 mA operating point in a stage test
+- What failed: a one-stage test bench (emitter and collector fed through 1 F coupling capacitors and 1 uH chokes) showed 38 mA from the supply where the device carried 8.4 mA.
+- Cause: the 1 F capacitors of the test fixture carried DC current in ngspice's operating point (30 mA through a capacitor), not the device; a transient of the device alone at the same V_BE settled at 8.4 mA, so there was no thermal runaway.
+- Fix: fixtures use 10 pF DC blocks; product benches have no such capacitors (the ports are DC-coupled as the pins are).
+
+## Negative base inductance at lb_scale 0.6 in the first netlist
+- What failed: the first values (LB_total 3 pH at stages 1 and 4, bank 1.27 pH, route 0.8 pH) give LB1 = -0.27 pH at lb_scale 0.6; the sp run at lb_scale 0.6 returned nf_db = none (NaN).
+- Cause: L_bank + L_route (2.07 pH) exceed 0.6 x LB_total.
+- Fix: LB_total at least 3.5 pH at every stage; `python3 -m cobia.netlist` (run by `make test`) fails on a negative LBn at any lb_scale the rows use.
+
+## Bias mirror: low range short of half with a resistor pull-down on QD2's base
+- What failed: the first cut of cobia_bias (power bench, tt, I_REF 1 mA) ran 4.47 mA a stage in the high range and 2.70 mA in the low range: 60 % of the high range, not about half.
+- Cause: the rhigh pull-down on QD2's base (about 60 kohm) drew 15 uA through QD2's base leg RD2 (1.3 kohm) in the low range, so QD2's base sat about 19 mV below QD's and QD2 took about half QD's current (worked from the figures, not isolated in a run).
+- Fix: an sg13_lv nmos MN pulls QD2's base down and is off in the low range, so no pull-down current flows in RD2; QD2 now takes 50 % of I_REF (tt, low range: 4.23 mA a stage against 8.33 mA).
+
+## Bias mirror: base-current drop in RD sized from the area ratio
+- What failed: with RD = 96 um of rsil (1.31 kohm, 3.8 x Rn), QD's base leg dropped 4.8 mV where each stage's Rn dropped 7.0 mV (tt, high range, I_REF 1.9 mA, operating point with self-heating).
+- Cause: the hotter CB devices run at beta 410 and QD at 500, and the mirror ratio is 4.6, not 4, so the base currents are not in the area ratio.
+- Fix: RD = RD2 = 130 um (1.77 kohm, 5.2 x Rn), between the 1.94 kohm that the high range asks for and the 1.64 kohm of the low range: 6.3 mV against 6.9 mV (high), 2.5 mV against 2.4 mV (low).
+
+## V_CE over 1.6 V on a range toggle at fast_cold
+- What failed: power bench, fast_cold, range toggled with 100 ps edges through 10 kohm: vce_peak_v = 1.654 V (vcc 1.651 V), over the model's 1.6 V, on the edge from the low to the high range.
+- Cause: the edge reached the switch's gates in about 1 ns; MP's gate charge pushed QD2's base 70 mV up before MN pulled it down, QD2 pulled the ladder 80 mV down, the four stages dropped about 20 mA within 0.2 ns, and the 1 nH bond wire rang vcc up.
+- Fix: CG, 1 pF of cap_cmim on the gates: with the pin's 10 kohm the gates move in about 19 ns (10 to 90 %). vce_peak_v 1.564 V at fast_cold after the fix below.
+
+## Gates above 1.32 V at power-up with a series gate resistor
+- What failed: the first try at slowing the gates, a 200 kohm rhigh from the pin to the gates, lifted the gates to 1.59 V at fast_cold during power-up (range held at 1.32 V), over the 1.32 V the thin oxide allows.
+- Cause: MP, off, couples its gate to its bulk (the ladder side, which rises 0.9 V in about 15 ns at power-up) through its full oxide, and 200 kohm could not hold the gate.
+- Fix: no series resistor; CG to ground holds the gates (1.18 V at most at fast_cold), and RDEF, now 100 kohm, puts 0.89 x vlogic (fast_cold) on them from the 10 kohm drive.
+
+## QD2 switched in 1 ns behind a slow gate
+- What failed: with CG alone, vce_peak_v was 1.587 V at fast_cold (under 1.6 V, but a 25 mV ring on each toggle).
+- Cause: once MP conducts more than MN, QD2's base rose to V_BE in 1 ns however slow the gate, so the supply current still stepped by 20 mA at once.
+- Fix: CB2, 2 pF of cap_cmim on QD2's base, with RD2 (3.5 ns) and MN: QD2's base moves in 10 to 14 ns, vcc shifts by the bond wire's IR drop with no ring, and vce_peak_v is 1.564 V at fast_cold.
+
+## First cut, tuned at tt, oscillates at fast_cold with the base inductance x 1.4
+- What failed: the first tuning (lines, coupling caps and LB_total sized for S21 at tt alone; LB_total 3.5 to 3.9 pH, an 8-plate bank) gave 13.0 dB at tt, but at fast_cold, lb_scale 1.4, K = -0.84 and mu = -0.58 at 243 GHz with S11 = +0.8 dB (sp bench run by hand at each corner; the full `signoff run` of that netlist reported k_high -0.73 and mu_high -0.34 there).
+- Cause: fT and fmax are about 1.3 and 1.4 times their tt values at fast_cold (doc/npn13g2_tables.csv), so the negative emitter resistance that the base inductance makes (grows with omega_T L_B) and the chain's gain (34 dB) both grew; the input stage's reflection passed 0 dB.
+- Fix: a 16-plate base bank (0.64 pH) and the base pin beside its bank pin (0.4 pH route), so LB_total can go down to 1.8 pH; LB_total 1.8 pH at stage 1, 2.36 pH at stage 4, 3 pH at stages 2 and 3; every length retuned with fast_cold at lb_scale 1.4 held at K > 1.2 in the search.  K at that condition is now 2.62 (sign-off run in the README).
+
+## Stability dip between the points of the tuning grid
+- What failed: a tuning that held fast_cold at lb_scale 1.4 at K >= 1.3 on a 5 GHz grid had K = 0.77 and mu = 0.93 at 253 GHz on the sp bench's 1 GHz grid.
+- Cause: a high-Q feedback resonance near 253 GHz, narrower than 5 GHz; the search saw only 250 and 255 GHz.
+- Fix: the search evaluates the fast_cold stability runs on the sp bench's own 1 GHz grid (1 to 400 GHz); the chosen tuning has K = 2.62 there.
+
+## S21 at slow_hot short of 6 dB (open)
+- What failed: s21_high at slow_hot is -2.29 dB, s21_low -6.75 dB, nf_high 17.4 dB (sign-off run in the README).
+- Cause: U of the device at 245 GHz is 1.7 dB at slow_hot against 4.9 dB at tt (doc/npn13g2_tables.csv): four stages give at most about 7 dB before any line or match loss, and the base-inductance boost that could add to it is the same boost that made fast_cold unstable at lb_scale 1.4.
+- Fix: none yet.  Three tunings are recorded in signoff/pending with their figures; the best slow_hot gain found by any tuning (tuned for slow_hot alone) was -0.66 dB, still 6.7 dB short.
