@@ -99,7 +99,8 @@ schematic (no layout is drawn yet) and name the run that made them.
        2.7 to 3.2 dB in every stage (tables: U at 245 GHz 4.9 dB at tt,
        1.7 dB at slow_hot).  Held: the first cut, tuned at tt, gives 13.0 dB
        at tt and -3.4 dB at slow_hot, and is unstable at fast_cold with the
-       base inductance x 1.4 (S11 above 0 dB at 243 GHz).
+       base inductance x 1.4 (S11 above 0 dB at 243 GHz; sp bench on the
+       schematic at each corner).
      - the tuning now holds fast_cold at lb_scale 1.4 stable (K 2.62, ring
        0.002) while tt keeps 13.6 dB; slow_hot S21 (-2.3 dB) and NF stay
        short and are listed with three recorded tunings (signoff/pending;

@@ -28,8 +28,10 @@
 * Sized on the schematic at tt (both ranges) with fast_cold at lb_scale 1.4
 * held stable at the ports (K, mu > 1) and slow_hot gain pushed up as far as
 * that allows: a Nelder-Mead search over these lengths, the coupling caps
-* and LB_total, run on the sp deck at 5 GHz steps (doc/failures.md and
-* signoff/pending record what it could not reach).
+* and LB_total on the sp deck (5 GHz steps; the fast_cold stability runs on
+* the bench's own 1 GHz grid, K > 1.2 asked), then a small grid over the
+* input match, Cc1 and LB_total,1 for S11 at fast_cold.  doc/failures.md
+* and signoff/pending record what it could not reach.
 * LB_total per stage (H): smallest at the ports (stages 1 and 4), where
 * it moves S11 and S22 most; the boost is spent in stages 2 and 3
 .param cb_lbt1 = 1.80p cb_lbt2 = 3.02p cb_lbt3 = 3.04p cb_lbt4 = 2.36p
