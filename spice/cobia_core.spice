@@ -13,7 +13,11 @@
 .subckt cobia_core e1 b1 bp1 c1 k1 tap1 e2 b2 bp2 c2 k2 tap2
 + e3 b3 bp3 c3 k3 tap3 e4 b4 bp4 c4 k4 tap4 vcc iref range gnd
 * Stages: Nx = 4 each; Cc sizes tune each interstage (cobia.spice holds the
-* lines that go with them).  Stage 4's Cc is the output cap Co.
+* lines that go with them).  Stage 4's Cc is the output cap Co.  nb = 16
+* base plates: L_bank 0.64 pH, so LB_total may be as small as 1.8 pH (see
+* cobia.spice).  nd = 8 tap plates: 0.6 pF and 1.3 pH, about +j0.9 ohm at
+* 245 GHz, a short beside the 50 ohm load line.  rnl = 24 um: Rn about
+* 340 ohm, which isolates each bank from the shared ladder node.
 X1 e1 b1 bp1 c1 k1 tap1 iref gnd cobia_stage nx=4 nb=16 nd=8 cc=9.5u rnl=24u
 X2 e2 b2 bp2 c2 k2 tap2 iref gnd cobia_stage nx=4 nb=16 nd=8 cc=14.4u rnl=24u
 X3 e3 b3 bp3 c3 k3 tap3 iref gnd cobia_stage nx=4 nb=16 nd=8 cc=10.1u rnl=24u
