@@ -4,7 +4,6 @@
 #                then the pending list
 #   make tables  npn13G2 fT / fmax / U tables at the four corners (doc/)
 
-
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power kick

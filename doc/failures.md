@@ -47,6 +47,11 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - Cause: a high-Q feedback resonance near 253 GHz, narrower than 5 GHz; the search saw only 250 and 255 GHz.
 - Fix: the search evaluates the fast_cold stability runs on the sp bench's own 1 GHz grid (1 to 400 GHz); the chosen tuning has K = 2.62 there.
 
+## S11 over -6 dB at fast_cold after the stability retune
+- What failed: the tuning that first held fast_cold at lb_scale 1.4 stable (K 1.72 on the 1 GHz grid) had s11_max_db = -5.71 dB at fast_cold, high range, lb_scale 1.0 (sp bench on the schematic, run by hand at each corner); s11_high asks for at most -6 dB.
+- Cause: the search weighted S11 at tt and slow_hot and asked of fast_cold only stability; fast_cold's higher gain and lower emitter impedance move the input match.
+- Fix: a grid over the input series line, input stub, Cc1 and LB_total,1 with fast_cold S11 as its aim: 14.0 um, 128.0 um, 9.5 um and 1.8 pH give -7.21 dB at fast_cold, -20.07 dB at tt and K 2.62 at fast_cold, lb_scale 1.4 (sign-off run in the README).
+
 ## S21 at slow_hot short of 6 dB (open)
 - What failed: s21_high at slow_hot is -2.29 dB, s21_low -6.75 dB, nf_high 17.4 dB (sign-off run in the README).
 - Cause: U of the device at 245 GHz is 1.7 dB at slow_hot against 4.9 dB at tt (doc/npn13g2_tables.csv): four stages give at most about 7 dB before any line or match loss, and the base-inductance boost that could add to it is the same boost that made fast_cold unstable at lb_scale 1.4.
