@@ -3,12 +3,14 @@
 #   make check   the tests, then `signoff run` on every configuration in signoff/,
 #                then the pending list
 #   make tables  npn13G2 fT / fmax / U tables at the four corners (doc/)
+#   make bound   one CB stage at every corner and the four-stage bound (doc/stage_bound.md;
+#                not in CI: it runs the stage bench four times, about 5 minutes)
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power kick
 
-.PHONY: all typical check test signoff tables netlist
+.PHONY: all typical check test signoff tables bound netlist
 
 all: typical
 
@@ -25,7 +27,7 @@ test:
 	$(PYTHON) -m cobia.netlist > /dev/null
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 check: test signoff
@@ -35,5 +37,40 @@ check: test signoff
 tables:
 	$(PYTHON) -m cobia.tables collect --out doc/
 
+bound:
+	$(PYTHON) -m cobia.stage bound --out doc/
+
 netlist:
 	$(PYTHON) -m cobia.netlist
+
+# build/layout/cobia_core.gds from layout/cobia_core.py (the kit's PCells are
+# made once into build/layout/pcells/)
+.PHONY: layout
+layout:
+	$(PYTHON) layout/cobia_core.py
+
+# make crossed: once, outside CI, the sp and power benches at each crossed
+# corner of signoff/crossed/cobia_crossed.toml (fast and hot at low supply,
+# slow transistors with fast passives, fast transistors with slow passives,
+# slow and cold at high supply); writes doc/crossed_corners.md.  One corner at
+# a time, two simulations at once; each corner's output in its .log beside
+# its run folder.  signoff sim exits 1 when a row is not met (a miss, listed on
+# the page); exit 2 or a page that can't be made fails the target.
+CROSSED := signoff/crossed/cobia_crossed.toml
+CROSSED_RUNS := build/signoff/crossed
+CROSSED_SIM := signoff sim $(CROSSED) sp power -j 2 --corner
+.PHONY: crossed
+crossed:
+	@rm -rf $(CROSSED_RUNS); mkdir -p $(CROSSED_RUNS); failed=0; \
+	corners=$$($(PYTHON) -m cobia.crossed corners $(CROSSED)) || exit 1; \
+	for c in $$corners; do \
+	  echo "== $$c: $(CROSSED_SIM) $$c --out $(CROSSED_RUNS)/$$c"; \
+	  $(CROSSED_SIM) $$c --out $(CROSSED_RUNS)/$$c > $(CROSSED_RUNS)/$$c.log 2>&1; rc=$$?; \
+	  if [ $$rc -gt 1 ]; then failed=1; \
+	    echo "signoff sim could not run at $$c (exit $$rc): $(CROSSED_RUNS)/$$c.log"; fi; \
+	  grep '^row ' $(CROSSED_RUNS)/$$c.log; \
+	done; \
+	$(PYTHON) -m cobia.crossed doc $(CROSSED) $(CROSSED_RUNS) doc/crossed_corners.md \
+	  --command "$(CROSSED_SIM) NAME --out $(CROSSED_RUNS)/NAME" \
+	  && echo "wrote doc/crossed_corners.md" || failed=1; \
+	exit $$failed

@@ -1,26 +1,16 @@
 * COBIA sp bench: S-parameters with noise, 1 to 400 GHz in 1 GHz steps,
-* 50 ohm ports.  Prints s21_db and nf_db at 245 GHz and s11_max_db over 240
-* to 250 GHz; writes cobia.s2p for `python3 -m cobia.measure sp` (k_min,
-* mu_min over 1 to 400 GHz).
+* 50 ohm ports.  Prints s21_db, nf_db (245 GHz), s11_max_db (240 to 250 GHz);
+* writes cobia.s2p for `python3 -m cobia.measure sp` (k_min, mu_min).
 .include spice/lumped.spice
 .include spice/cobia_inmatch.spice
 .include spice/cobia_outmatch.spice
 .include spice/cobia.spice
-.include spice/cobia_core.spice
+.include benches/drive.inc
 .param range_high = 1 lb_scale = 1.0
-.param iref_a = 1.85m
-* supply: {vdd} through the bond wire (1 nH, 0.5 ohm), 100 nF off chip
 Vdd vsup 0 {vdd}
-Cext vsup 0 100n
-Lbond vsup vbw 1n
-Rbond vbw vcc 0.5
-* reference current from vcc, with its source impedance 50 kohm || 50 fF
 Iref vcc iref {iref_a}
-Rsrc vcc iref 50k
-Csrc vcc iref 50f
-* range pin: a 1.2 V logic level (vlogic) through 10 kohm
 Vrange rdrv 0 {range_high*vlogic}
-Rrange rdrv range 10k
+XDRV vsup vcc iref rdrv range cobia_drive
 * RF ports, 50 ohm; rfin is at 0 V DC
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50

@@ -1,21 +1,26 @@
 """Design-rule checks on the lumped values of spice/cobia.spice.
 
-Two rules that no simulation shows (the simulator takes a negative inductor
-or a negative line length without a word):
+Rules that no simulation shows (the simulator takes a negative inductor or
+a negative line length without a word):
 
-* Base inductance.  LBn = lb_scale x LB_total,n - L_bank,n - L_route,n must
-  not be negative at the smallest lb_scale that the rows use (0.6): a
-  negative inductor with a stated Q is also a negative resistance, and it
-  would cancel inductance that the silicon keeps.
-* Routes inside the core.  Each lumped line that continues an in-core route
-  is shortened by the route's length: TLsh by the emitter route, TLload by
-  the collector route, TLser and the output series line by the coupling
-  route.  The remainder must not be negative, and no single tline instance
-  may exceed the 140 um that its twelve sections resolve at 400 GHz.
+* Base inductance.  LBn = lb_scale x LB_total,n - (L_stack,n + L_grid,n +
+  L_bank,n) must not be negative at the smallest lb_scale that the rows use
+  (0.6): a negative inductor with a stated Q is also a negative resistance,
+  and it would cancel inductance that the silicon keeps.  So LB_total,n is
+  at least the drawn fixed part / 0.6.
+* Drawn inductances (spice/cobia_drawn.spice, from the layout script) are
+  not negative.
+* Lines.  No line length is negative, and no single tline instance exceeds
+  the 140 um that its twelve sections resolve at 400 GHz.
+* Floorplan.  A line that joins two pins of the drawn core is at least as
+  long as the distance between them (cb_d*, from the layout script): TLser n
+  from k(n-1) to e(n), TLload n from c(n) to tap(n), each vcc rail segment
+  between its taps (the last one from tap 4 to the vcc pin).
 
-`python3 -m cobia.netlist [spice/cobia.spice]` prints each value and exits 1
-on a broken rule.
+`python3 -m cobia.netlist [spice/cobia.spice]` reads the file and the files
+it .includes beside it, prints each value and exits 1 on a broken rule.
 """
+import os
 import re
 import sys
 
@@ -58,6 +63,20 @@ def read_params(text):
     return params
 
 
+def read_netlist(path):
+    """The top-level .params of a netlist and of every file it .includes from its folder."""
+    folder = os.path.dirname(path)
+    with open(path) as fh:
+        text = fh.read()
+    params = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if m:
+            params.update(read_netlist(os.path.join(folder, m.group(1).strip("'\""))))
+    params.update(read_params(text))
+    return params
+
+
 def check(params, stages=4):
     """Return (rows, faults): each row (name, value in SI units), each fault a string."""
     rows, faults = [], []
@@ -67,30 +86,48 @@ def check(params, stages=4):
             raise NetlistError(f"missing .param {name}")
         return params[name]
 
-    lbank, lroute = get("cb_lbank"), get("cb_lroute")
-    re_, rc, rk = get("cb_re"), get("cb_rc"), get("cb_rk")
+    drawn = ("lstk", "lgrid", "lbank", "le", "lc", "lci", "lk", "ltap")
+    for n in range(1, stages + 1):
+        for name in drawn:
+            value = get(f"cb_{name}{n}")
+            rows.append((f"{name}{n} (drawn)", value))
+            if value < 0:
+                faults.append(f"cb_{name}{n} = {value*1e12:.3f} pH: a drawn inductance is negative")
+    for name in ("cb_lco", "cb_lot"):
+        if get(name) < 0:
+            faults.append(f"{name} = {get(name)*1e12:.3f} pH: a drawn inductance is negative")
     for n in range(1, stages + 1):
         lbt = get(f"cb_lbt{n}")
+        fixed = get(f"cb_lstk{n}") + get(f"cb_lgrid{n}") + get(f"cb_lbank{n}")
+        rows.append((f"LB{n} fixed part", fixed))
         for scale in LB_SCALES:
-            lbn = scale * lbt - lbank - lroute
+            lbn = scale * lbt - fixed
             rows.append((f"LB{n} at lb_scale {scale}", lbn))
             if lbn < 0:
-                faults.append(f"LB{n} = {lbn*1e12:.3f} pH at lb_scale {scale}: "
-                              f"L_bank + L_route ({(lbank+lroute)*1e12:.2f} pH) exceed "
-                              f"{scale} x LB_total ({scale*lbt*1e12:.2f} pH)")
+                faults.append(f"LB{n} = {lbn*1e12:.3f} pH at lb_scale {scale}: the fixed part "
+                              f"({fixed*1e12:.2f} pH) exceeds {scale} x LB_total ({scale*lbt*1e12:.2f} pH)")
     lines = []
     for n in range(1, stages + 1):
-        lines.append((f"TLsh{n}", get(f"cb_sh{n}") - re_))
-        lines.append((f"TLload{n}", get(f"cb_ld{n}") - rc))
+        lines.append((f"TLsh{n}", get(f"cb_sh{n}")))
+        lines.append((f"TLload{n}", get(f"cb_ld{n}")))
     for n in range(2, stages + 1):
-        lines.append((f"TLser{n}", get(f"cb_ser{n}") - rk))
-    lines.append(("TLoutser", get("cb_outser") - rk))
-    for name in ("cb_inser", "cb_instub", "cb_outstub", "cb_rail", "cb_re", "cb_rc", "cb_rk"):
+        lines.append((f"TLser{n}", get(f"cb_ser{n}")))
+    for n in range(1, stages + 1):
+        lines.append((f"rail{n}", get(f"cb_rail{n}")))
+    for name in ("cb_inser", "cb_instub", "cb_outser", "cb_outstub"):
         lines.append((name[3:], get(name)))
+    spans = [(f"TLser{n}", f"cb_ser{n}", f"cb_dser{n}") for n in range(2, stages + 1)]
+    spans += [(f"TLload{n}", f"cb_ld{n}", f"cb_dld{n}") for n in range(1, stages + 1)]
+    spans += [(f"rail{n}", f"cb_rail{n}", f"cb_drail{n}") for n in range(1, stages + 1)]
+    for name, line, dist in spans:
+        rows.append((f"{name} shortest (floorplan)", get(dist)))
+        if get(line) < get(dist):
+            faults.append(f"{name}: {get(line)*1e6:.1f} um is shorter than the "
+                          f"{get(dist)*1e6:.1f} um between its pins in the drawn core")
     for name, length in lines:
         rows.append((f"{name} lumped length", length))
         if length < 0:
-            faults.append(f"{name}: the in-core route is longer than the line ({length*1e6:.1f} um left)")
+            faults.append(f"{name}: negative length ({length*1e6:.1f} um)")
         if length > TLINE_MAX_M:
             faults.append(f"{name}: {length*1e6:.1f} um is over the {TLINE_MAX_M*1e6:.0f} um "
                           "that one tline instance resolves")
@@ -100,8 +137,7 @@ def check(params, stages=4):
 def main(argv):
     path = argv[1] if len(argv) > 1 else "spice/cobia.spice"
     try:
-        with open(path) as fh:
-            rows, faults = check(read_params(fh.read()))
+        rows, faults = check(read_netlist(path))
     except (OSError, NetlistError) as err:
         print(f"cobia.netlist: {err}", file=sys.stderr)
         return 1

@@ -123,6 +123,73 @@ def mason_u_from_s(s, z0=50.0):
     return mason_u_from_y(s_to_y(s, z0))
 
 
+def msg(s):
+    """Maximum stable gain MSG = |S21| / |S12|: the gain figure of a two-port with K < 1."""
+    _, s12, s21, _ = _parts(s)
+    if np.any(s12 == 0):
+        raise RfError("MSG: S12 is zero (a unilateral two-port has no stability limit)")
+    return abs(s21) / abs(s12)
+
+
+def unconditionally_stable(s):
+    """Rollett's condition: K > 1 and |Delta| < 1."""
+    return (rollett_k(s) > 1) & (abs(delta(s)) < 1)
+
+
+def mag(s):
+    """Maximum available gain of an unconditionally stable two-port (both ports conjugate-matched).
+
+        MAG = |S21 / S12| (K - sqrt(K^2 - 1))
+            = 2 |S21|^2 / (N + sqrt(N^2 - 4 |S12 S21|^2)),  N = 1 - |S11|^2 - |S22|^2 + |Delta|^2
+
+    The second form (N = 2 K |S12 S21|) holds at S12 = 0 too, where it is the unilateral
+    |S21|^2 / ((1 - |S11|^2) (1 - |S22|^2)). Raises RfError where K <= 1 or |Delta| >= 1.
+    """
+    s11, s12, s21, s22 = _parts(s)
+    if not np.all(unconditionally_stable(s)):
+        raise RfError("MAG: the two-port is not unconditionally stable (K <= 1 or |Delta| >= 1)")
+    n = 1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta(s)) ** 2
+    return 2 * abs(s21) ** 2 / (n + np.sqrt(n ** 2 - 4 * abs(s12 * s21) ** 2))
+
+
+def max_gain(s):
+    """MAG where the two-port is unconditionally stable, MSG elsewhere; and which it is.
+
+    Returns (gain, is_mag): is_mag is True where the gain is MAG (K > 1, |Delta| < 1),
+    False where it is MSG = |S21 / S12|, a figure no stable match reaches unaided.
+    """
+    s = _as_2port(s)
+    flat = s.reshape(-1, 2, 2)
+    stable = unconditionally_stable(flat)
+    gain = np.empty(len(flat))
+    if np.any(stable):
+        gain[stable] = mag(flat[stable])
+    if np.any(~stable):
+        gain[~stable] = msg(flat[~stable])
+    shape = s.shape[:-2]
+    return gain.reshape(shape), stable.reshape(shape)
+
+
+def y_swap_common(y):
+    """The Y two-port of the same three-terminal device with port 1's terminal and the
+    common terminal exchanged: common emitter (port 1 base, port 2 collector, emitter
+    common) <-> common base (port 1 emitter, port 2 collector, base common).
+
+    From the indefinite admittance matrix, whose rows and columns sum to zero:
+        Y11' = Y11 + Y12 + Y21 + Y22    Y12' = -(Y12 + Y22)
+        Y21' = -(Y21 + Y22)             Y22' = Y22
+    It is its own inverse. A fourth terminal (the substrate) goes with the common
+    terminal of the connection it was simulated in, and stays on that terminal.
+    """
+    y11, y12, y21, y22 = _parts(y)
+    out = np.empty(np.shape(y), dtype=complex)
+    out[..., 0, 0] = y11 + y12 + y21 + y22
+    out[..., 0, 1] = -(y12 + y22)
+    out[..., 1, 0] = -(y21 + y22)
+    out[..., 1, 1] = y22
+    return out
+
+
 def h21_from_y(y):
     """Short-circuit current gain h21 = Y21 / Y11."""
     y11, _, y21, _ = _parts(y)

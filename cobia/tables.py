@@ -1,4 +1,5 @@
-"""Device tables of the npn13G2 HBT at COBIA's bias: fT, fmax and U(245 GHz) against J_C.
+"""Device tables of the npn13G2 HBT at COBIA's bias: fT, fmax and U(245 GHz) against J_C,
+in the connection the circuit uses: common base, with the substrate on the base's RF ground.
 
     python3 -m cobia.tables bench             one corner, as the sign-off's command bench
     python3 -m cobia.tables collect --out doc/   every corner through 'signoff sim', merged
@@ -9,11 +10,22 @@ SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER):
   1. a DC sweep of V_BE at V_CE = 1.5 V finds the V_BE of each target collector
      current, I_C = 0.5 to 16 mA, four points an octave (Nx = 4);
   2. at each such V_BE, an operating point and two AC runs (5 to 400 GHz in 5 GHz
-     steps): base driven with ac 1 and collector with ac 0, then the reverse.
-     The common-emitter Y-parameters are the sources' currents, negated:
-     Y11 = -I(vb), Y21 = -I(vc) from the first run, Y12, Y22 from the second;
-  3. h21 = Y21/Y11 gives fT = |h21| x f at 50 GHz (checked on the -20 dB/decade
-     slope); Mason's U at 245 GHz gives fmax = sqrt(U) x 245 GHz.
+     steps): emitter driven with ac 1 and collector with ac 0, then the reverse;
+     the base's DC source (ac 0) is its RF ground, and the substrate is on ground.
+     The common-base Y-parameters are the sources' currents, negated:
+     Y11 = -I(ve), Y21 = -I(vc) from the first run, Y12, Y22 from the second;
+  3. Mason's U at 245 GHz of that two-port gives fmax = sqrt(U) x 245 GHz; fT is
+     read from h21 = Y21/Y11 of the same three-terminal device in common emitter
+     (rf.y_swap_common; the substrate stays on the base), |h21| x f at 50 GHz,
+     checked on the -20 dB/decade slope.
+
+U is the same in every connection of one three-terminal device, but npn13G2 has
+a fourth terminal, the substrate: in common emitter with the substrate on the
+emitter's ground (the first tables) U at 245 GHz read 0.7 to 0.8 dB higher than
+in the connection COBIA uses, at every corner (doc/stage_bound.md). With the
+substrate on the base, its capacitance to the collector counts as feedback in
+the common-emitter h21, so fT reads about 13 % below the textbook figure with
+the substrate on the emitter (the first tables' peak at tt: 358 GHz; these: 310).
 
 The model has self-heating on (selft = 1): each point is at its own operating
 point, with the device's temperature rise dT (its thermal node) in the table.
@@ -57,12 +69,13 @@ class TableError(RuntimeError):
 
 # --- ngspice ------------------------------------------------------------------
 
-def _spiceinit(pdk_root):
+def spiceinit(pdk_root):
+    """.spiceinit for a deck run outside signoff's own: one thread, the kit's OSDI models."""
     osdi = sorted(glob.glob(os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice",
                                          "osdi", "*.osdi")))
     if not osdi:
         raise TableError(f"no OSDI models under $PDK_ROOT/ihp-sg13g2 ({pdk_root})")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {p}" for p in osdi]
     return "\n".join(lines) + "\n"
 
@@ -72,9 +85,10 @@ def _deck_head(title, header, netlist):
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        "ve e 0 dc 0 ac 0",
         f"vb b 0 dc {VBE_SWEEP[0]} ac 0",
         f"vc c 0 dc {VCE} ac 0",
-        f"xq c b 0 0 npn13G2 Nx={NX}",
+        f"xq c b e 0 npn13G2 Nx={NX}",
     ]) + "\n"
 
 
@@ -94,16 +108,16 @@ wrdata dc.txt vbe ic
 
 
 def ac_deck(header, netlist, vbes):
-    """At each V_BE: op (op.txt), then Y from two AC runs (yb.txt, yc.txt)."""
+    """At each V_BE: op (op.txt), then common-base Y from two AC runs (ye.txt, yc.txt)."""
     n, f1, f2 = F_AC
     values = " ".join(f"{v:.6f}" for v in vbes)
-    return _deck_head("npn13G2 common-emitter Y-parameters", header, netlist) + f"""\
+    return _deck_head("npn13G2 common-base Y-parameters", header, netlist) + f"""\
 .control
 set wr_singlescale
 set appendwrite
 foreach vbe_set {values}
   alter vb dc = $vbe_set
-  alter @vb[acmag] = 0
+  alter @ve[acmag] = 0
   alter @vc[acmag] = 0
   op
   let vbe = v(b)
@@ -112,13 +126,13 @@ foreach vbe_set {values}
   let ib = -i(vb)
   let dt = v(xq.t)
   wrdata op.txt vbe vce ic ib dt
-  alter @vb[acmag] = 1
+  alter @ve[acmag] = 1
   ac lin {n} {f1} {f2}
-  wrdata yb.txt i(vb) i(vc)
-  alter @vb[acmag] = 0
+  wrdata ye.txt i(ve) i(vc)
+  alter @ve[acmag] = 0
   alter @vc[acmag] = 1
   ac lin {n} {f1} {f2}
-  wrdata yc.txt i(vb) i(vc)
+  wrdata yc.txt i(ve) i(vc)
 end
 .endc
 .end
@@ -179,26 +193,34 @@ def vbe_for_currents(vbe, ic, targets):
     return np.interp(np.log(targets), np.log(ic), vbe)
 
 
-def figures_from_runs(op, yb, yc, npoints, nfreq):
-    """Table rows (dicts) from op.txt, yb.txt, yc.txt arrays."""
-    if len(op) != npoints or len(yb) != npoints * nfreq or len(yc) != npoints * nfreq:
+def y_from_runs(e, c):
+    """Common-base Y from the two AC runs' rows (f, re/im I(ve), re/im I(vc)).
+
+    The ports' currents flow into the device, the sources' out of it: Y = -I."""
+    y = np.empty((len(e), 2, 2), dtype=complex)
+    y[:, 0, 0] = -(e[:, 1] + 1j * e[:, 2])   # Y11 = -I(ve), emitter driven
+    y[:, 1, 0] = -(e[:, 3] + 1j * e[:, 4])   # Y21 = -I(vc), emitter driven
+    y[:, 0, 1] = -(c[:, 1] + 1j * c[:, 2])   # Y12 = -I(ve), collector driven
+    y[:, 1, 1] = -(c[:, 3] + 1j * c[:, 4])   # Y22 = -I(vc), collector driven
+    return y
+
+
+def figures_from_runs(op, ye, yc, npoints, nfreq):
+    """Table rows (dicts) from op.txt, ye.txt, yc.txt arrays."""
+    if len(op) != npoints or len(ye) != npoints * nfreq or len(yc) != npoints * nfreq:
         raise TableError(f"expected {npoints} operating points and {npoints * nfreq} AC rows each, "
-                         f"got {len(op)}, {len(yb)}, {len(yc)}")
+                         f"got {len(op)}, {len(ye)}, {len(yc)}")
     rows = []
     for k in range(npoints):
         _, vbe, vce, ic, ib, dt = op[k]
-        b = yb[k * nfreq:(k + 1) * nfreq]
+        e = ye[k * nfreq:(k + 1) * nfreq]
         c = yc[k * nfreq:(k + 1) * nfreq]
-        f = b[:, 0]
+        f = e[:, 0]
         if not np.array_equal(f, c[:, 0]):
             raise TableError("the two AC runs differ in frequency")
-        y = np.empty((nfreq, 2, 2), dtype=complex)
-        y[:, 0, 0] = -(b[:, 1] + 1j * b[:, 2])   # Y11 = -I(vb), base driven
-        y[:, 1, 0] = -(b[:, 3] + 1j * b[:, 4])   # Y21 = -I(vc), base driven
-        y[:, 0, 1] = -(c[:, 1] + 1j * c[:, 2])   # Y12 = -I(vb), collector driven
-        y[:, 1, 1] = -(c[:, 3] + 1j * c[:, 4])   # Y22 = -I(vc), collector driven
-        ft = rf.ft_from_h21(f, rf.h21_from_y(y), f_on_slope=F_FT)
-        u = rf.at_frequency(f, rf.mason_u_from_y(y), F_U)
+        y_cb = y_from_runs(e, c)
+        ft = rf.ft_from_h21(f, rf.h21_from_y(rf.y_swap_common(y_cb)), f_on_slope=F_FT)
+        u = rf.at_frequency(f, rf.mason_u_from_y(y_cb), F_U)
         fmax = rf.fmax_from_u(F_U, u)
         rows.append({
             "vbe_v": vbe, "vce_v": vce, "ic_ma": ic * 1e3,
@@ -231,17 +253,17 @@ def bench():
     corner = os.environ["SIGNOFF_CORNER"]
     header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
     netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-    spiceinit = _spiceinit(os.environ["PDK_ROOT"])
+    init = spiceinit(os.environ["PDK_ROOT"])
     os.chdir(os.environ["SIGNOFF_DIR"])
     with open(".spiceinit", "w") as fh:
-        fh.write(spiceinit)
+        fh.write(init)
 
     run_ngspice("npn13g2_dc.sp", dc_deck(header, netlist), ["dc.txt"])
     dc = read_columns("dc.txt", 3)
     vbes = vbe_for_currents(dc[:, 1], dc[:, 2], IC_TARGETS)
 
-    run_ngspice("npn13g2_ac.sp", ac_deck(header, netlist, vbes), ["op.txt", "yb.txt", "yc.txt"])
-    rows = figures_from_runs(read_columns("op.txt", 6), read_columns("yb.txt", 5),
+    run_ngspice("npn13g2_ac.sp", ac_deck(header, netlist, vbes), ["op.txt", "ye.txt", "yc.txt"])
+    rows = figures_from_runs(read_columns("op.txt", 6), read_columns("ye.txt", 5),
                              read_columns("yc.txt", 5), len(vbes), F_AC[0])
     for r in rows:
         r["corner"] = corner
@@ -251,8 +273,8 @@ def bench():
               "the figure is the sweep's greatest, not a true peak", file=sys.stderr)
 
     out = f"npn13g2_{corner}.csv"
-    write_csv(out, rows, [f"npn13G2 Nx={NX}, corner {corner}, V_CE = {VCE} V; "
-                          "made by: python3 -m cobia.tables bench"])
+    write_csv(out, rows, [f"npn13G2 Nx={NX} in common base, substrate on the base's RF ground, "
+                          f"corner {corner}, V_CE = {VCE} V; made by: python3 -m cobia.tables bench"])
     print(f"table written: {os.path.join(os.getcwd(), out)}", file=sys.stderr)
     for name, value in pk.items():
         print(f"{name} = {value:.4g}")
@@ -369,8 +391,13 @@ def collect(out_dir):
         "made by: make tables (python3 -m cobia.tables collect --out doc/)",
         f"npn13G2, Nx = {NX}, V_CE = {VCE} V, emitter area Nx x 0.07 um x 0.9 um = "
         f"{EMITTER_AREA_UM2:.3f} um^2; corners as the sign-off configuration sets them",
-        "fT = |h21| x 50 GHz (h21 = Y21/Y11, on its -20 dB/decade slope); "
-        "fmax = sqrt(U) x 245 GHz; U = Mason's unilateral gain at 245 GHz",
+        "common base as COBIA runs it: emitter and collector driven, base and substrate "
+        "on RF ground (schematic-level device, no layout)",
+        "U = Mason's unilateral gain at 245 GHz of that two-port; fmax = sqrt(U) x 245 GHz; "
+        "fT = |h21| x 50 GHz (on its -20 dB/decade slope) of the same three-terminal "
+        "device in common emitter, substrate still on the base (its capacitance to the "
+        "collector then counts as feedback: about 13 % below fT with the substrate on the "
+        "emitter)",
         "self-heating on (selft = 1): each row at its own operating point; "
         "dt_k is the device's temperature rise over the corner's temperature",
     ] + summary
@@ -408,14 +435,14 @@ def plot(rows, corners, path):
         ax.set_xlabel("J_C (mA/um^2)")
         ax.grid(True, which="both", alpha=0.3)
     ax1.set_ylabel("fT, fmax (GHz)")
-    ax1.set_title("fT = |h21| x 50 GHz (solid), fmax = sqrt(U) x 245 GHz (dashed)",
-                  fontsize=9)
+    ax1.set_title("fT = |h21| x 50 GHz, h21 in CE, substrate on the base (solid);\n"
+                  "fmax = sqrt(U) x 245 GHz (dashed)", fontsize=9)
     ax2.set_ylabel("U at 245 GHz (dB)")
-    ax2.set_title("Mason's U at 245 GHz", fontsize=9)
+    ax2.set_title("Mason's U at 245 GHz, common base", fontsize=9)
     ax1.legend(fontsize=6, ncol=2)
     ax2.legend(fontsize=7)
-    fig.suptitle(f"npn13G2, Nx = {NX}, V_CE = {VCE} V, self-heating on. "
-                 "Made by `make tables`", fontsize=10)
+    fig.suptitle(f"npn13G2, Nx = {NX}, V_CE = {VCE} V, common base, substrate on the base's "
+                 "RF ground, self-heating on (schematic). Made by `make tables`", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, metadata={"Software": None})
     plt.close(fig)

@@ -9,6 +9,14 @@ plan; each was checked here with the shortest run that shows it.  The
 finding, and says so where the cover is not built yet.  Figures are from the
 schematic (no layout is drawn yet) and name the run that made them.
 
+D1 to D7 came from a review of the first circuit as built: one reviewer
+read the plan's step 2 (corners, margins, layout) against the first
+circuit's netlist, and the first circuit was measured (one CB stage alone at every corner, the whole
+amplifier with its passives' Q raised, the device in both connections); each
+finding was checked against the kit's model cards, extraction deck, DRC deck
+and back-end stack.  Their figures are that round's, on the first circuit,
+not rerun here.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 8 30 25 32
@@ -133,3 +141,113 @@ schematic (no layout is drawn yet) and name the run that made them.
        is shortened by the same length; a negative remainder fails.
      - tests/test_netlist.py; route lengths from the drawn layout are not
        built yet (pending: layout).
+   * - D1
+     - high
+     - The drawn base path holds more inductance than stage 1's whole
+       base-inductance budget: the npn13G2 cell's base terminal lies 2.3 um
+       inside its outline (0.9 pH), the climb from Metal1 to the bank's
+       TopMetal1 is 4.4 um of via stack (1.4 to 1.8 pH), and a 4 x 4 plate
+       grid fed at one edge adds 0.8 pH.  Fixed part about 3.7 pH against
+       the 1.04 pH counted, so LB1 at lb_scale 0.6 would be -0.5 pH and the
+       silicon would carry 1.9 to 2.5 x the netlist's base inductance, past
+       the x1.45 where K crosses 1 at fast_cold.  Capacitance-only
+       extraction hides it.
+     - each bank as plates flanking a wide TopMetal1 bus landing on a via
+       stack directly over the base; the layout script works out each
+       stage's via stack, bus and plate inductance from the drawing and the
+       kit's back-end stack; the netlist carries them as lumped parts at the
+       core's pins (cb_lstkN, cb_lgridN, cb_lbankN in
+       spice/cobia_drawn.spice, read by spice/cobia.spice); LB_total,n at or
+       above the fixed part / 0.6; fast_cold closed at x1.4 with it before
+       the rest is drawn.
+     - Not built yet.  spice/cobia_drawn.spice holds estimates until the
+       layout script prints the drawn inductances into it; then
+       tests/test_layout.py (against the printed inductances) and the k,
+       mu and ring rows at lb_scale 0.6, 1.0 and 1.4 on the extracted core
+       cover it.  Being built now.
+   * - D2
+     - high
+     - The series MIMs and the vertical runs are inductors that no netlist
+       carried.  The kit's RF-MIM fit gives a plate 0.353 pH/um x l +
+       0.49 pH, so Cc2 (14.4 um, 313 fF) self-resonates near 120 GHz and is
+       +j6.5 ohm at 245 GHz, not -j2.07 ohm: every interstage gains +6 to
+       +12.5 ohm.  The emitter on Metal2 lies 3.9 um under TopMetal1 (+1.6
+       to +3.5 pH at the low-impedance input) and the collector's run up to
+       Cc was counted as zero.  S11 at fast_cold had 1.2 dB of margin.
+     - the coupling caps Cc1 to Cc3 are cap_rfcmim, whose kit model carries
+       the plate and feed inductance (spice/cobia_core.spice); Co stays
+       cap_cmim with its plate inductance from the same fit as a lumped part
+       (cb_lco); every in-core run (emitter, collector, coupling-cap plates,
+       tap) is a lumped inductor at its core pin (XLE, XLC, XLI, XLK, XLT in
+       spice/cobia.spice), in place of C3's 60 ohm line sections; the circuit
+       is retuned with them on the sp deck before drawing (under way).
+     - In the schematic now: the sp, power and kick benches run at tt with
+       these parts (values estimated).  Not built yet: the sp rows on the
+       extracted core, with the drawn run lengths.  Being built.
+   * - D3
+     - medium
+     - Banks drawn as bare Metal5, MIM, Vmim and TopMetal1 extract as
+       cap_cmim: the kit's extraction makes a cap_rfcmim only under a PWell
+       block, so all 96 bank plates would miss LVS against the schematic's
+       cap_rfcmim.
+     - one PWell block and ptap ring round each whole bank, plates at
+       7.6 um pitch inside; LVS of one bank cell first.
+     - Not built yet: signoff lvs on signoff/cobia_core.toml, once the core
+       is drawn.  Being built.
+   * - D4
+     - medium
+     - Cdec as one cap_cmim of 82 x 82 um (6724 um2) breaks MIM.g (at most
+       5625 um2 a MIM device).
+     - Cdec as two cap_cmim plates of 58 x 58 um in parallel, 10.1 pF
+       (XCdec1, XCdec2 in spice/cobia_core.spice).
+     - In the schematic now.  Not built yet: signoff drc on
+       signoff/cobia_core.toml, once the core is drawn.  Being built.
+   * - D5
+     - high
+     - The device tables overstate U of the stage as used by 0.7 dB at
+       every corner: they drive npn13G2 in common emitter with the substrate
+       on the emitter's ground, while COBIA runs it in common base with the
+       substrate on the base's RF ground (tt, 8.2 mA, 245 GHz: CE 4.85 dB,
+       CB 4.08 dB; slow_hot 0.92 dB against the tables' 1.65 dB).  The
+       stages were sized from the higher figure.
+     - tables made in the connection the circuit uses (CB, substrate to
+       ground), with a test that a CB and a CE two-port of the same bias
+       give each connection's figures.
+     - Not built yet: the stage bench (``signoff sim signoff/cobia.toml
+       stage``), the tables in the CB connection (make tables) and the test
+       in tests/.  Being built.
+   * - D6
+     - high
+     - S21 at slow_hot cannot reach 6 dB (high) or 2 dB (low) with four
+       npn13G2 CB stages within the typical power rows: one stage alone has
+       MAG 1.07 dB at 0 pH and 1.15 dB at the base inductance that keeps
+       fast_cold stable at x1.4; four lossless stages reach about 4.6 dB;
+       the whole amplifier with every Q at 1000 reached 3.27 dB, with the
+       stated Q -2.29 dB.  The base inductance adds 0.2 dB at slow_hot
+       against 2.1 dB at tt.
+     - the bound recorded from the project's own stage bench; s21_high and
+       s21_low stay pending at slow_hot with the analysis and three
+       attempts, and only the specification's owner marks them out of
+       reach; slow_cold and the low range closed by cutting passive loss and
+       re-centring the tuning.
+     - sp rows s21_high, s21_low and nf_high at every corner (pending, with
+       the attempts, in signoff/pending).  Not built yet: the stage bench's
+       record, doc/stage_bound.md.  Being built.
+   * - D7
+     - medium
+     - Margins rest on little: each stage alone has K(245 GHz) below 1 at
+       fast_cold at its chosen base inductance, so the chain is stable
+       through its neighbours' loading; the amplifier's least K at fast_cold
+       is 2.6 at lb_scale 1.4, 0.90 at 1.5, -0.15 at 1.6.  mu at 1 GHz was
+       1.0022 at every corner and rested on the lines' loss alone, because
+       the emitter stubs and load lines short both ports at low frequency.
+     - a resistive termination below the band: the output stub ends on Ct
+       (an RF short at 245 GHz) with Rt across it (XRt, XCt in
+       spice/cobia_core.spice); the chain to be kept stable to lb_scale 1.6
+       or more at fast_cold (an aim in the README, not a new row).
+     - mu rows mu_high, mu_low and mu_high_mismatch (sp bench; with the termination,
+       ``signoff sim signoff/cobia.toml sp --corner tt`` on the schematic
+       puts the least mu near 120 GHz, 1.028, no longer at 1 GHz; the
+       other corners not rerun).  Not run yet: sp and kick
+       at lb_scale 1.6 and 2.0 at fast_cold, to be run and recorded; NF and
+       S11 at 245 GHz before and after the termination, not recorded yet.

@@ -2,98 +2,92 @@
 * cobia_chain: the amplifier with its three interstage cut points brought out
 * as pairs (kNo, eNi): the model bench puts a port on each side of a cut.
 * cobia: the chain with every pair joined; pins rfin rfout vcc iref range gnd.
-*
 * Decks include this file, lumped.spice and the two matches; never the core
 * (signoff supplies cobia_core: schematic until drawn, then extracted).
 *
-* Base inductance (the technique), stage n: LB_total,n is all inductance from
-* the base to the RF ground: the lumped LBn, the bypass bank's own
-* inductance L_bank,n (kit cap_rfcmim model: one 7 x 7 um plate with a 5 um
-* feed is L_skin + L_mim + L_feed = 1.7 + 4.9 + 3.6 = 10.2 pH, so nb = 16
-* plates in parallel give 0.64 pH) and the route from the base to the bank,
-* L_route,n (estimated until drawn: the base pin sits beside its bank pin,
-* next to the transistor, a 1 um strap at about 0.4 pH/um, 0.4 pH):
-*   LBn = lb_scale x LB_total,n - L_bank,n - L_route,n
-* so that lb_scale 0.6, 1.0, 1.4 move the whole base inductance by -40 %,
-* 0 and +40 %.  LBn must not be negative at lb_scale 0.6 (a negative
-* inductor is a negative resistance too): tests/test_netlist.py.
+* The drawn core's runs (spice/cobia_drawn.spice, from the drawing) sit at
+* the core's pins as lumped inductors; the lines start at the core's edge.
 *
-* Routes inside the core (emitter, collector and coupling-cap output to the
-* core's edge) carry inductance that extraction does not give: each is a
-* series line section (60 ohm, estimated length until drawn) at its pin, and
-* the lumped line that continues it is shortened by the same length; a
-* negative remainder fails tests/test_netlist.py.
+* Base inductance (the technique), stage n: LB_total,n is all inductance
+* from the base to its bank's RF ground: the via stack (cb_lstkN), the
+* lumped LBn, the bank's bus (cb_lgridN) and the bank's own plates (the kit
+* model, cb_lbankN).  LBn = lb_scale x LB_total,n - the fixed part, so that
+* lb_scale 0.6, 1.0, 1.4 move the whole base inductance by -40 %, 0, +40 %;
+* LBn >= 0 at 0.6 (python3 -m cobia.netlist).
+.include cobia_drawn.spice
 
-* ---- design values (first cut) ----
-* Sized on the schematic at tt (both ranges) with fast_cold at lb_scale 1.4
-* held stable at the ports (K, mu > 1) and slow_hot gain pushed up as far as
-* that allows: a Nelder-Mead search over these lengths, the coupling caps
-* and LB_total on the sp deck (5 GHz steps; the fast_cold stability runs on
-* the bench's own 1 GHz grid, K > 1.2 asked), then a small grid over the
-* input match, Cc1 and LB_total,1 for S11 at fast_cold.  doc/failures.md
-* and signoff/pending record what it could not reach.
-* LB_total per stage (H): smallest at the ports (stages 1 and 4), where
-* it moves S11 and S22 most; the boost is spent in stages 2 and 3
-.param cb_lbt1 = 1.80p cb_lbt2 = 3.02p cb_lbt3 = 3.04p cb_lbt4 = 2.36p
-.param cb_lbank = 0.64p cb_lroute = 0.40p
-* in-core route lengths (m): emitter, collector, coupling-cap output
-.param cb_re = 10u cb_rc = 10u cb_rk = 8u
-* designed total line lengths (m), routes included
-.param cb_sh1 = 144.2u cb_sh2 = 102.8u cb_sh3 = 103.0u cb_sh4 = 120.5u
-.param cb_ld1 = 103.8u cb_ld2 = 98.3u cb_ld3 = 95.7u cb_ld4 = 76.0u
-.param cb_ser2 = 62.3u cb_ser3 = 69.1u cb_ser4 = 67.8u
-.param cb_inser = 14.0u cb_instub = 128.0u cb_outser = 82.1u cb_outstub = 33.8u
-* vcc rail segments between taps (m): stage pitch from the floorplan estimate
-.param cb_rail = 100u
+* ---- design values ----
+* LB_total per stage (H)
+.param cb_lbt1 = 3.9p cb_lbt2 = 3.9p cb_lbt3 = 3.9p cb_lbt4 = 3.9p
+* line lengths (m), from the core's edge
+.param cb_sh1 = 134u cb_sh2 = 93u cb_sh3 = 93u cb_sh4 = 110u
+.param cb_ld1 = 94u cb_ld2 = 88u cb_ld3 = 86u cb_ld4 = 66u
+.param cb_ser2 = 54u cb_ser3 = 61u cb_ser4 = 60u
+.param cb_inser = 14.0u cb_instub = 128.0u cb_outser = 74u cb_outstub = 33.8u
+* vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
+* the vcc pin, each as long as the drawn core's pins are apart
+.param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 31.6u
 
 .subckt cobia_chain rfin rfout vcc iref range gnd k1o e2i k2o e3i k3o e4i
-XCORE e1 b1 bp1 c1 k1 tap1 e2 b2 bp2 c2 k2 tap2 e3 b3 bp3 c3 k3 tap3
-+ e4 b4 bp4 c4 k4 tap4 vcc iref range gnd cobia_core
-* input match to the first emitter's junction ej1
+XCORE e1 b1 bp1 c1 ci1 k1 tap1 e2 b2 bp2 c2 ci2 k2 tap2
++ e3 b3 bp3 c3 ci3 k3 tap3 e4 b4 bp4 c4 ci4 k4 tap4 ot vcc iref range gnd cobia_core
 XIN rfin ej1 gnd cobia_inmatch lser={cb_inser} lstub={cb_instub}
 * ---- stage 1 ----
-XRE1 e1 ej1 gnd tline z0=60 len={cb_re}
-XSH1 ej1 gnd gnd tline z0=50 len={cb_sh1-cb_re}
-XLB1 b1 bpr1 lq l={lb_scale*cb_lbt1-cb_lbank-cb_lroute} q=10
-XLR1 bpr1 bp1 lq l={cb_lroute} q=10
-XRC1 c1 cj1 gnd tline z0=60 len={cb_rc}
-XLD1 cj1 tap1 gnd tline z0=50 len={cb_ld1-cb_rc}
-XRK1 k1 k1o gnd tline z0=60 len={cb_rk}
+XLE1 e1 ej1 lq l={cb_le1} q=10
+XSH1 ej1 gnd gnd tline z0=50 len={cb_sh1}
+XLS1 b1 bs1 lq l={cb_lstk1} q=10
+XLB1 bs1 bg1 lq l={lb_scale*cb_lbt1-cb_lstk1-cb_lgrid1-cb_lbank1} q=10
+XLG1 bg1 bp1 lq l={cb_lgrid1} q=10
+XLC1 c1 cj1 lq l={cb_lc1} q=10
+XLD1 cj1 tj1 gnd tline z0=50 len={cb_ld1}
+XLT1 tj1 tap1 lq l={cb_ltap1} q=10
+XLI1 cj1 ci1 lq l={cb_lci1} q=10
+XLK1 k1 k1o lq l={cb_lk1} q=10
 * ---- stage 2 ----
-XSER2 e2i ej2 gnd tline z0=50 len={cb_ser2-cb_rk}
-XRE2 e2 ej2 gnd tline z0=60 len={cb_re}
-XSH2 ej2 gnd gnd tline z0=50 len={cb_sh2-cb_re}
-XLB2 b2 bpr2 lq l={lb_scale*cb_lbt2-cb_lbank-cb_lroute} q=10
-XLR2 bpr2 bp2 lq l={cb_lroute} q=10
-XRC2 c2 cj2 gnd tline z0=60 len={cb_rc}
-XLD2 cj2 tap2 gnd tline z0=50 len={cb_ld2-cb_rc}
-XRK2 k2 k2o gnd tline z0=60 len={cb_rk}
+XSER2 e2i ej2 gnd tline z0=50 len={cb_ser2}
+XLE2 e2 ej2 lq l={cb_le2} q=10
+XSH2 ej2 gnd gnd tline z0=50 len={cb_sh2}
+XLS2 b2 bs2 lq l={cb_lstk2} q=10
+XLB2 bs2 bg2 lq l={lb_scale*cb_lbt2-cb_lstk2-cb_lgrid2-cb_lbank2} q=10
+XLG2 bg2 bp2 lq l={cb_lgrid2} q=10
+XLC2 c2 cj2 lq l={cb_lc2} q=10
+XLD2 cj2 tj2 gnd tline z0=50 len={cb_ld2}
+XLT2 tj2 tap2 lq l={cb_ltap2} q=10
+XLI2 cj2 ci2 lq l={cb_lci2} q=10
+XLK2 k2 k2o lq l={cb_lk2} q=10
 * ---- stage 3 ----
-XSER3 e3i ej3 gnd tline z0=50 len={cb_ser3-cb_rk}
-XRE3 e3 ej3 gnd tline z0=60 len={cb_re}
-XSH3 ej3 gnd gnd tline z0=50 len={cb_sh3-cb_re}
-XLB3 b3 bpr3 lq l={lb_scale*cb_lbt3-cb_lbank-cb_lroute} q=10
-XLR3 bpr3 bp3 lq l={cb_lroute} q=10
-XRC3 c3 cj3 gnd tline z0=60 len={cb_rc}
-XLD3 cj3 tap3 gnd tline z0=50 len={cb_ld3-cb_rc}
-XRK3 k3 k3o gnd tline z0=60 len={cb_rk}
+XSER3 e3i ej3 gnd tline z0=50 len={cb_ser3}
+XLE3 e3 ej3 lq l={cb_le3} q=10
+XSH3 ej3 gnd gnd tline z0=50 len={cb_sh3}
+XLS3 b3 bs3 lq l={cb_lstk3} q=10
+XLB3 bs3 bg3 lq l={lb_scale*cb_lbt3-cb_lstk3-cb_lgrid3-cb_lbank3} q=10
+XLG3 bg3 bp3 lq l={cb_lgrid3} q=10
+XLC3 c3 cj3 lq l={cb_lc3} q=10
+XLD3 cj3 tj3 gnd tline z0=50 len={cb_ld3}
+XLT3 tj3 tap3 lq l={cb_ltap3} q=10
+XLI3 cj3 ci3 lq l={cb_lci3} q=10
+XLK3 k3 k3o lq l={cb_lk3} q=10
 * ---- stage 4 ----
-XSER4 e4i ej4 gnd tline z0=50 len={cb_ser4-cb_rk}
-XRE4 e4 ej4 gnd tline z0=60 len={cb_re}
-XSH4 ej4 gnd gnd tline z0=50 len={cb_sh4-cb_re}
-XLB4 b4 bpr4 lq l={lb_scale*cb_lbt4-cb_lbank-cb_lroute} q=10
-XLR4 bpr4 bp4 lq l={cb_lroute} q=10
-XRC4 c4 cj4 gnd tline z0=60 len={cb_rc}
-XLD4 cj4 tap4 gnd tline z0=50 len={cb_ld4-cb_rc}
-XRK4 k4 k4j gnd tline z0=60 len={cb_rk}
-* output match from the output cap's junction
-XOUT k4j rfout gnd cobia_outmatch lser={cb_outser-cb_rk} lstub={cb_outstub}
-* ---- vcc rail (R3): the supply pad feeds tap4 first; each tap has its own
+XSER4 e4i ej4 gnd tline z0=50 len={cb_ser4}
+XLE4 e4 ej4 lq l={cb_le4} q=10
+XSH4 ej4 gnd gnd tline z0=50 len={cb_sh4}
+XLS4 b4 bs4 lq l={cb_lstk4} q=10
+XLB4 bs4 bg4 lq l={lb_scale*cb_lbt4-cb_lstk4-cb_lgrid4-cb_lbank4} q=10
+XLG4 bg4 bp4 lq l={cb_lgrid4} q=10
+XLC4 c4 cj4 lq l={cb_lc4} q=10
+XLD4 cj4 tj4 gnd tline z0=50 len={cb_ld4}
+XLT4 tj4 tap4 lq l={cb_ltap4} q=10
+XLI4 cj4 ci4 lq l={cb_lci4} q=10
+* Co's output run and its plate inductance (cap_cmim carries none)
+XLK4 k4 k4j lq l={cb_lk4+cb_lco} q=10
+XOUT k4j rfout ot1 gnd cobia_outmatch lser={cb_outser} lstub={cb_outstub}
+XLOT ot1 ot lq l={cb_lot} q=10
+* ---- vcc rail (R3): the supply pad feeds tap 4 first; each tap has its own
 * RF short (Cd in the core), joined by wide 25 ohm rail segments ----
-XRAIL4 vcc tap4 gnd tline z0=25 len={cb_rail}
-XRAIL3 tap4 tap3 gnd tline z0=25 len={cb_rail}
-XRAIL2 tap3 tap2 gnd tline z0=25 len={cb_rail}
-XRAIL1 tap2 tap1 gnd tline z0=25 len={cb_rail}
+XRAIL4 vcc tj4 gnd tline z0=25 len={cb_rail4} eeff=3.4
+XRAIL3 tj4 tj3 gnd tline z0=25 len={cb_rail3} eeff=3.4
+XRAIL2 tj3 tj2 gnd tline z0=25 len={cb_rail2} eeff=3.4
+XRAIL1 tj2 tj1 gnd tline z0=25 len={cb_rail1} eeff=3.4
 .ends cobia_chain
 
 .subckt cobia rfin rfout vcc iref range gnd

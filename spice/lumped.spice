@@ -40,10 +40,15 @@ C2 b g {csec/2}
 
 * tline: lossy line of impedance z0 (ohm) and length len (m), effective
 * permittivity eeff, quality factor q at 245 GHz (Q = w L' / R'; G' = 0).
+* q = 40: a TopMetal2 line over a Metal1 ground on the kit's stack has Q 47
+* at 50 ohm (45 at 60 ohm, 51 at 25 ohm) by Wheeler's incremental-inductance
+* rule, smooth metal and no dielectric loss counted (`python3 -m cobia.lines`);
+* 40 leaves room for both.  eeff 3.1 is the stack's 50 ohm line (Hammerstad),
+* so len is the drawn length; the 25 ohm rail gives its own (3.4).
 * Twelve sections: a section is at most 1/8 of a quarter wave at 400 GHz
-* (11.7 um at eeff = 4) for len up to 140 um; longer lines are two
+* (13.3 um at eeff = 3.1) for len up to 140 um; longer lines are two
 * instances in series (tests/test_netlist.py holds every len to 140 um).
-.subckt tline a b g z0=50 len=50u eeff=4.0 q=20
+.subckt tline a b g z0=50 len=50u eeff=3.1 q=40
 .param lsec = {z0*sqrt(eeff)/2.99792458e8*len/12}
 .param csec = {sqrt(eeff)/(z0*2.99792458e8)*len/12}
 .param rsec = {6.283185*245e9*lsec/q}

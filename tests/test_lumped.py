@@ -1,6 +1,6 @@
 """Q of the lumped models in spice/lumped.spice, from an ngspice run.
 
-lq is stated at Q = 10 and tline at Q = 20, both at 245 GHz, with a series
+lq is stated at Q = 10 and tline at its default Q = 40, both at 245 GHz, with a series
 loss rising as sqrt(f), so Q rises as sqrt(f) too: at 100 GHz Q is
 sqrt(100/245) of its 245 GHz value.  The run prints the Q it measures.
 """
@@ -21,7 +21,7 @@ X1 a 0 lq l=3p q=10
 * a 50 ohm line between 50 ohm ports: S21 = exp(-(alpha + j beta) len)
 V2 b 0 dc 0 ac 1 portnum 2 z0 50
 V3 c 0 dc 0 ac 1 portnum 3 z0 50
-X2 b c 0 tline z0=50 len=76.47u q=20
+X2 b c 0 tline z0=50 len=86.87u
 .control
 set num_threads=1
 sp lin 3 100e9 245e9 0
@@ -63,6 +63,7 @@ def test_stated_q_at_245_ghz_and_sqrt_f_loss(tmp_path):
     # loss as sqrt(f): Q(100 GHz) = 10 x sqrt(100/245) = 6.39 (a flat R would give
     # 4.08; the Foster fit is within 5 % and its own reactance is trimmed at 245 GHz only)
     assert f["qlq_100"] == pytest.approx(10.0 * math.sqrt(100 / 245), rel=0.1)
-    # 76.47 um at eeff 4 is 45 degrees at 245 GHz, and Q = beta / (2 alpha) = 20
+    # the defaults: 86.87 um at eeff 3.1 is 45 degrees at 245 GHz, and
+    # Q = beta / (2 alpha) = 40
     assert f["deg_245"] == pytest.approx(45.0, rel=0.02)
-    assert f["qtl_245"] == pytest.approx(20.0, rel=0.05)
+    assert f["qtl_245"] == pytest.approx(40.0, rel=0.05)

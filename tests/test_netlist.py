@@ -9,14 +9,22 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def product():
-    return netlist.read_params((ROOT / "spice" / "cobia.spice").read_text())
+    return netlist.read_netlist(str(ROOT / "spice" / "cobia.spice"))
 
 
 def test_product_netlist_keeps_every_rule():
     rows, faults = netlist.check(product())
     assert faults == []
     # every stage, every scale, every line is counted
-    assert sum(1 for name, _ in rows if name.startswith("LB")) == 12
+    assert sum(1 for name, _ in rows if name.startswith("LB") and "lb_scale" in name) == 12
+
+
+def test_drawn_values_come_from_the_include():
+    p = product()
+    # spice/cobia.spice holds none of these itself: they come from cobia_drawn.spice
+    text = (ROOT / "spice" / "cobia.spice").read_text()
+    assert ".param cb_lstk1" not in text
+    assert p["cb_lstk1"] > 0 and p["cb_lbank4"] > 0
 
 
 def test_numbers_with_suffixes():
@@ -28,29 +36,36 @@ def test_numbers_with_suffixes():
 
 
 def test_negative_base_inductance_is_a_fault():
-    # LB_total 3 pH, bank 1 pH and 10 um of route at 0.5 pH/um: LBn = -3 pH
+    # LB_total 3 pH against a fixed part of 1 + 4 + 1 pH: LB2 = -3 pH at lb_scale 1.0
     p = product()
-    p["cb_lbt2"], p["cb_lbank"], p["cb_lroute"] = 3e-12, 1e-12, 5e-12
+    p["cb_lbt2"], p["cb_lstk2"], p["cb_lgrid2"], p["cb_lbank2"] = 3e-12, 1e-12, 4e-12, 1e-12
     _, faults = netlist.check(p)
     assert any(f.startswith("LB2 = -3.000 pH at lb_scale 1.0") for f in faults)
-    # LB1 breaks too, since it shares the bank and route estimates
-    assert any(f.startswith("LB1") for f in faults)
+    # the other stages keep their own fixed parts, so only stage 2 breaks
+    assert not any(f.startswith("LB1") for f in faults)
 
 
 def test_base_inductance_negative_only_at_0p6_is_a_fault():
     p = product()
-    p["cb_lbank"], p["cb_lroute"] = 1e-12, 0.0
+    p["cb_lstk3"], p["cb_lgrid3"], p["cb_lbank3"] = 1e-12, 0.0, 0.0
     p["cb_lbt3"] = 1.5e-12          # 0.6 x 1.5 = 0.9 pH < 1 pH; 1.0 x 1.5 = 1.5 pH > 1 pH
     _, faults = netlist.check(p)
     lb3 = [f for f in faults if f.startswith("LB3")]
     assert len(lb3) == 1 and "lb_scale 0.6" in lb3[0]
 
 
-def test_route_longer_than_its_line_is_a_fault():
+def test_negative_drawn_inductance_is_a_fault():
     p = product()
-    p["cb_re"] = p["cb_sh3"] + 1e-6
+    p["cb_le2"] = -0.1e-12
     _, faults = netlist.check(p)
-    assert any(f.startswith("TLsh3:") and "route" in f for f in faults)
+    assert any(f.startswith("cb_le2 = -0.100 pH") for f in faults)
+
+
+def test_negative_line_is_a_fault():
+    p = product()
+    p["cb_sh3"] = -1e-6
+    _, faults = netlist.check(p)
+    assert any(f.startswith("TLsh3:") and "negative" in f for f in faults)
 
 
 def test_line_too_long_for_one_instance_is_a_fault():
@@ -62,14 +77,21 @@ def test_line_too_long_for_one_instance_is_a_fault():
 
 def test_missing_value_fails():
     p = product()
-    del p["cb_lbank"]
+    del p["cb_lgrid3"]
     with pytest.raises(netlist.NetlistError):
         netlist.check(p)
 
 
+def test_missing_include_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".include nothere.spice\n.param cb_lbt1 = 1p\n")
+    with pytest.raises(OSError):
+        netlist.read_netlist(str(top))
+
+
 def test_expression_in_a_design_value_is_refused():
     with pytest.raises(netlist.NetlistError):
-        netlist.read_params(".param cb_lbt1 = {2*cb_lbank}\n")
+        netlist.read_params(".param cb_lbt1 = {2*cb_lbank1}\n")
 
 
 def test_params_inside_a_subckt_are_not_design_values():

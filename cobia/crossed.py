@@ -1,0 +1,296 @@
+"""COBIA at the crossed corners: the page doc/crossed_corners.md.
+
+    python3 -m cobia.crossed corners CONFIG
+    python3 -m cobia.crossed doc CONFIG RUNS OUT [--command TEXT]
+
+corners: prints the names of CONFIG's [[corner]] entries, one a line.
+
+doc: for each corner NAME of CONFIG, reads what
+`signoff sim CONFIG ... --corner NAME --out RUNS/NAME` left in RUNS/NAME/spec/:
+values.csv (every figure, at every point of each row's `at`) and table.md
+(signoff's status of each row at that corner).  Writes OUT: the corners, a
+table of each row's figures at each corner beside the row's limit, and the
+rows that signoff did not report as met, in its own words.  Nothing here
+holds a figure against its limit: the statuses are signoff's.
+
+A garbled values.csv or table.md (a header, row, corner, unit or number that
+differs from what CONFIG says) is an error: the reason on stderr,
+exit status 1, and OUT not written.  A corner with no run is printed as
+such, and the exit status is 1.
+"""
+
+import csv
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+class CrossedError(ValueError):
+    """An input that is missing, garbled or not what the configuration says."""
+
+
+def read_config(path):
+    """Return (corners, rows) of a signoff configuration: lists of dicts.
+
+    Each corner gets 'why': the comment lines just above its [[corner]]."""
+    with open(path, "rb") as f:
+        cfg = tomllib.load(f)
+    corners = cfg.get("corner", [])
+    rows = cfg.get("spec", [])
+    if not corners or not rows:
+        raise CrossedError(f"{path}: no [[corner]] or no [[spec]]")
+    whys = []
+    comment = []
+    with open(path, encoding="utf-8") as f:
+        for line in f:
+            s = line.strip()
+            if s.startswith("#"):
+                comment.append(s.lstrip("#").strip())
+            elif s == "[[corner]]":
+                whys.append(" ".join(comment))
+                comment = []
+            else:
+                comment = []
+    for corner, why in zip(corners, whys):
+        corner["why"] = why
+    return corners, rows
+
+
+def read_values(path, corner, rows):
+    """values.csv of one corner's run: {(row, at): (value, netlist)}, in file order."""
+    units = {r["name"]: r.get("unit", "") for r in rows}
+    out = {}
+    with open(path, newline="", encoding="utf-8") as f:
+        reader = csv.reader(f)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise CrossedError(f"{path}: header {header}, not {VALUES_HEADER}")
+        for n, rec in enumerate(reader, start=2):
+            if len(rec) != len(VALUES_HEADER):
+                raise CrossedError(f"{path}:{n}: {len(rec)} fields, not {len(VALUES_HEADER)}")
+            row, where, value, unit, netlist = rec
+            if row not in units:
+                raise CrossedError(f"{path}:{n}: row {row!r} is not in the configuration")
+            head, _, at = where.partition(" ")
+            if head != corner:
+                raise CrossedError(f"{path}:{n}: corner {head!r} in the run of {corner!r}")
+            if unit != units[row]:
+                raise CrossedError(f"{path}:{n}: unit {unit!r} where {row} has {units[row]!r}")
+            try:
+                x = float(value)
+            except ValueError:
+                raise CrossedError(f"{path}:{n}: value {value!r} is not a number") from None
+            if (row, at) in out:
+                raise CrossedError(f"{path}:{n}: {row} at {at!r} twice")
+            out[(row, at)] = (x, netlist)
+    return out
+
+
+def read_statuses(path, corner, rows):
+    """table.md of one corner's run: {row: (status, worst, where)} for every row."""
+    by_text = {}
+    for r in rows:
+        by_text[r.get("about", r["name"])] = r["name"]
+    out = {}
+    with open(path, encoding="utf-8") as f:
+        lines = [s.strip() for s in f if s.strip()]
+    cells = [[c.strip() for c in s.strip("|").split("|")] for s in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER:
+        raise CrossedError(f"{path}: not signoff's table (header {cells[0] if cells else None})")
+    for n, c in enumerate(cells[2:], start=3):
+        if len(c) != len(TABLE_HEADER):
+            raise CrossedError(f"{path}:{n}: {len(c)} cells, not {len(TABLE_HEADER)}")
+        text, _, worst, _, where, _, _, status = c
+        if text not in by_text:
+            raise CrossedError(f"{path}:{n}: row {text!r} is not in the configuration")
+        if where and where.partition(" ")[0] != corner:
+            raise CrossedError(f"{path}:{n}: corner of {where!r} in the run of {corner!r}")
+        if not status:
+            raise CrossedError(f"{path}:{n}: no status")
+        out[by_text[text]] = (status, worst, where.partition(" ")[2])
+    missing = [r["name"] for r in rows if r["name"] not in out]
+    if missing:
+        raise CrossedError(f"{path}: no line for {', '.join(missing)}")
+    return out
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def figure_table(corners, rows, runs):
+    """Markdown lines: one line for each row and point, one column for each corner.
+
+    runs: {corner name: {(row, at): (value, netlist)}} for the corners that ran."""
+    names = [c["name"] for c in corners]
+    head = ["row", "figure", "at", "limit"] + names
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        ats = []
+        for name in names:
+            for (row, at) in runs.get(name, {}):
+                if row == r["name"] and at not in ats:
+                    ats.append(at)
+        for at in ats or ["(none)"]:
+            cells = [r["name"], r["figure"], at, limit_text(r)]
+            for name in names:
+                if name not in runs:
+                    cells.append("not run")
+                    continue
+                got = runs[name].get((r["name"], at))
+                if got is None:
+                    cells.append("no figure")
+                else:
+                    value, netlist = got
+                    cells.append(f"{value:.4g}" + ("" if netlist == "schematic" else f" ({netlist})"))
+            lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def misses(corners, rows, statuses, runs):
+    """Plain lines for each row at each corner that signoff did not report as met,
+    with the row's figures there at each point of its `at`.
+
+    statuses: {corner name: {row: (status, worst, where)}} for the corners that ran;
+    runs: as for figure_table."""
+    about = {r["name"]: r.get("about", "") for r in rows}
+    units = {r["name"]: r.get("unit", "") for r in rows}
+    out = []
+    for c in corners:
+        got = statuses.get(c["name"])
+        if got is None:
+            continue
+        for r in rows:
+            status, worst, where = got[r["name"]]
+            if status.startswith("met"):
+                continue
+            line = f"- {c['name']}: {r['name']} ({about[r['name']]}), {limit_text(r)}: {status}"
+            if worst:
+                line += f"; worst {worst}{' ' + units[r['name']] if units[r['name']] else ''} at {where}"
+            figs = [f"{v:.4g} at {at}" for (row, at), (v, _) in runs.get(c["name"], {}).items()
+                    if row == r["name"]]
+            if len(figs) > 1:
+                line += f" (figures: {'; '.join(figs)})"
+            out.append(line)
+    return out
+
+
+def render(config, corners, rows, runs, statuses, command, source):
+    """The whole page as text."""
+    netlists = sorted({nl for run in runs.values() for (_, nl) in run.values()})
+    lines = [
+        "# COBIA at crossed corners",
+        "",
+        "Made by `make crossed` (not in CI), which ran, for each crossing NAME below:",
+        "",
+        f"    {command}",
+        "",
+        f"then `python3 -m cobia.crossed doc` on the runs.  Source: {source}; "
+        f"written {datetime.date.today().isoformat()}.",
+        "",
+        f"Every figure below is from those `signoff sim` runs, on the "
+        f"{', '.join(netlists) if netlists else '(no)'} netlist of cobia_core, one run "
+        "folder a corner.  The rows are the project's own in "
+        f"{config}, written with the specification's limits; supply power is bound "
+        "by the specification at the typical corner only and is shown here beside "
+        "that limit.  The status of each row is signoff's (its table.md); this page "
+        "judges nothing itself.",
+        "",
+        "## Crossings",
+        "",
+        "| corner | process | res | cap | hbt | temp (C) | vdd (V) | vlogic (V) | why |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for c in corners:
+        params = c.get("params", {})
+        lines.append(
+            f"| {c['name']} | {c.get('process', '')} | {c.get('res', 'typ')} | "
+            f"{c.get('cap', 'typ')} | {c.get('hbt', 'typ')} | {c.get('temp', '')} | "
+            f"{c.get('vdd', '')} | {params.get('vlogic', '')} | {c.get('why', '')} |")
+    lines += ["", f"## Figures ({', '.join(netlists) if netlists else 'none'})", ""]
+    lines += figure_table(corners, rows, runs)
+    lines += ["", "## What misses (signoff's status at each crossing)", ""]
+    missed = misses(corners, rows, statuses, runs)
+    not_run = [c["name"] for c in corners if c["name"] not in runs]
+    lines += missed or ["- Nothing: signoff reported every row met at every crossing that ran."]
+    if not_run:
+        lines += ["", "## Not run", ""]
+        lines += [f"- {name}: no run folder with spec/values.csv and spec/table.md" for name in not_run]
+    return "\n".join(lines) + "\n"
+
+
+def collect(config, runs_dir):
+    """Read CONFIG and every corner's run under RUNS_DIR."""
+    corners, rows = read_config(config)
+    runs, statuses = {}, {}
+    for c in corners:
+        spec = os.path.join(runs_dir, c["name"], "spec")
+        values = os.path.join(spec, "values.csv")
+        table = os.path.join(spec, "table.md")
+        if not (os.path.isfile(values) and os.path.isfile(table)):
+            continue
+        runs[c["name"]] = read_values(values, c["name"], rows)
+        statuses[c["name"]] = read_statuses(table, c["name"], rows)
+    return corners, rows, runs, statuses
+
+
+def git_source():
+    try:
+        out = subprocess.run(["git", "describe", "--always", "--dirty"],
+                             capture_output=True, text=True, check=True)
+        return "git " + out.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+
+
+USAGE = ("usage: python3 -m cobia.crossed corners CONFIG\n"
+         "       python3 -m cobia.crossed doc CONFIG RUNS OUT [--command TEXT]")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    command = "signoff sim CONFIG sp power --corner NAME --out RUNS/NAME"
+    if "--command" in argv:
+        i = argv.index("--command")
+        if i + 1 >= len(argv):
+            print(USAGE, file=sys.stderr)
+            return 1
+        command = argv[i + 1]
+        del argv[i:i + 2]
+    try:
+        if len(argv) == 2 and argv[0] == "corners":
+            corners, _ = read_config(argv[1])
+            for c in corners:
+                print(c["name"])
+            return 0
+        if len(argv) == 4 and argv[0] == "doc":
+            config, runs_dir, out = argv[1:]
+            corners, rows, runs, statuses = collect(config, runs_dir)
+            text = render(config, corners, rows, runs, statuses, command, git_source())
+            with open(out, "w", encoding="utf-8") as f:
+                f.write(text)
+            not_run = [c["name"] for c in corners if c["name"] not in runs]
+            if not_run:
+                print(f"cobia.crossed: no run at {', '.join(not_run)}", file=sys.stderr)
+                return 1
+            return 0
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as e:
+        print(f"cobia.crossed: {e}", file=sys.stderr)
+        return 1
+    print(USAGE, file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+"""layout/cobia_core.py: the inductance formulas and the sheet solver against known
+answers, the schematic's sizes as read, the drawing's pins, plates and distances,
+and the committed spice/cobia_drawn.spice against what the script prints."""
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import cobia_core as cc  # noqa: E402
+from cobia import lines  # noqa: E402
+
+UM = 1e-6
+MU0 = 4e-7 * math.pi
+Box = cc.Box
+
+
+def need_kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set: the layout needs the kit")
+
+
+# ---- back-end stack
+
+def test_stack_heights_are_cobia_lines():
+    need_kit()
+    z = cc.stack_z()
+    # ITF: a conductor sits on the dielectric below it; heights sum the oxides
+    assert z["Metal1"][:2] == pytest.approx((1.48, 1.90))
+    assert z["TopMetal1"][:2] == pytest.approx((6.83, 8.83))
+    assert z["TopMetal2"][:2] == pytest.approx((11.63, 14.63))
+    # the kit's 2.5D view gives the same gaps: TopVia1 0.85 um, TopVia2 2.8 um
+    assert z["TopMetal1"][0] - z["Metal5"][1] == pytest.approx(0.85)
+    assert z["TopMetal2"][0] - z["TopMetal1"][1] == pytest.approx(2.80)
+    # resistivity from the sheet resistance: TopMetal1 18 mohm/sq x 2 um
+    assert z["TopMetal1"][2] == pytest.approx(0.018 * 2e-6)
+
+
+# ---- inductance
+
+def test_filament_mutual_known_value():
+    # l = d = 1 m: mu0/2pi (asinh 1 - sqrt 2 + 1) = 2e-7 x 0.467160
+    assert cc.filament_mutual(1.0, 1.0) == pytest.approx(2e-7 * 0.467160, rel=1e-5)
+
+
+def test_long_bar_is_grovers():
+    l, w, t = 1000 * UM, 1 * UM, 1 * UM
+    # mu0 l / 2pi [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l] = 1.4816 nH
+    assert cc.grover_bar(l, w, t) == pytest.approx(1.4816e-9, rel=1e-4)
+    assert cc.bar_inductance(l, w, t) == pytest.approx(1.4816e-9, rel=1e-3)
+
+
+def test_bar_square_section_gmd():
+    # a square's geometric mean distance is 0.44705 a (Maxwell)
+    l, a = 1e4 * UM, 1 * UM
+    exact = MU0 * l / (2 * math.pi) * (math.log(2 * l / (0.44705 * a)) - 1)
+    assert cc.bar_inductance(l, a, a) == pytest.approx(exact, rel=1e-5)
+
+
+def test_short_bar_values_and_symmetry():
+    # a base stack: 6.14 um high on a 7.5 x 2 um footprint
+    assert cc.bar_inductance(6.14 * UM, 7.5 * UM, 2 * UM) == pytest.approx(1.3884e-12, rel=1e-3)
+    assert cc.bar_inductance(6.14 * UM, 2 * UM, 7.5 * UM) == pytest.approx(
+        cc.bar_inductance(6.14 * UM, 7.5 * UM, 2 * UM), rel=1e-9)
+    # a shorter bar has less
+    assert cc.bar_inductance(4.04 * UM, 7.5 * UM, 2 * UM) < 0.55 * cc.bar_inductance(6.14 * UM, 7.5 * UM, 2 * UM)
+
+
+def test_strip_lprime_is_cobia_lines_and_counts_the_skin():
+    w, h, t = 7.5 * UM, 0.85 * UM, 2 * UM
+    # without skin depth: the air line's Z0 over c (cobia.lines, Hammerstad and Jensen)
+    assert cc.strip_lprime(w, h, t) == pytest.approx(lines.z0_air(w, h, t) / lines.C0, rel=1e-12)
+    # each wall receded by half its skin depth: more inductance
+    d = lines.skin_depth(3.6e-8, 245e9)
+    assert cc.strip_lprime(w, h, t, d, d) > 1.1 * cc.strip_lprime(w, h, t)
+    # a wide strip tends to the parallel plate, mu0 (h + d) / w
+    wide = cc.strip_lprime(200 * UM, 1 * UM, 0.5 * UM, 0.2 * UM, 0.2 * UM)
+    assert wide == pytest.approx(MU0 * 1.2 * UM / (200 * UM), rel=0.05)
+
+
+def test_rfcmim_model_inductance():
+    # 7 x 7 um, wfeed 2 um: L_plate 2.9578 + 2 x L_feed 5.3015 - L_skin 1.6723
+    # + L_skin || R_skin at 245 GHz 0.0187 = 11.907 pH
+    assert cc.rfcmim_plate_l(7 * UM, 7 * UM, 2 * UM) == pytest.approx(11.907e-12, abs=0.005e-12)
+    # a wider feed has less
+    assert cc.rfcmim_plate_l(7 * UM, 7 * UM, 4 * UM) < cc.rfcmim_plate_l(7 * UM, 7 * UM, 2 * UM) - 1e-12
+
+
+def test_rf_mim_plate_fit():
+    assert cc.rfmim_plate_l(5.4 * UM) == pytest.approx(2.3962e-12, rel=1e-4)
+
+
+def test_fed_strip():
+    assert cc.fed_strip_l(1e-7, 3 * UM, 30 * UM) == pytest.approx(1e-7 * 13 * UM)
+
+
+# ---- sheets: squares of the current in a drawn sheet
+
+def test_sheet_fed_at_one_end_into_loads_along_it_is_a_third():
+    # 4 x 20 um, fed over its top 0.4 um, loads over the rest: the current falls
+    # linearly, 19.6/4/3 squares, plus 0.4/4/3 over the feed where it rises
+    sq = cc.sheet_squares([Box(0, -20, 4, 0).poly()], [Box(0, -0.4, 4, 0).poly()],
+                          [Box(0, -20, 4, -0.4).poly()])
+    assert sq == pytest.approx(20.0 / 4 / 3, rel=0.01)
+
+
+def test_sheet_fed_at_one_end_into_the_other_is_length_over_width():
+    sq = cc.sheet_squares([Box(0, -20, 4, 0).poly()], [Box(0, -0.4, 4, 0).poly()],
+                          [Box(0, -20, 4, -19.6).poly()])
+    assert sq == pytest.approx(19.2 / 4 + 2 * 0.4 / 4 / 3, rel=0.005)
+
+
+def test_sheet_half_annulus_spreads_as_a_log():
+    # radial current in half an annulus: (1/pi) ln(R2/R1), between the feed and sink rings
+    r1, r2, d = 2.0, 20.0, 0.4
+    arc = dict(initial_angle=0, final_angle=math.pi, tolerance=0.005)
+    region = cc.gdstk.ellipse((0, 0), r2, inner_radius=r1, **arc)
+    feed = cc.gdstk.ellipse((0, 0), r1 + d, inner_radius=r1, **arc)
+    sink = cc.gdstk.ellipse((0, 0), r2, inner_radius=r2 - d, **arc)
+    expect = (math.log((r2 - d) / (r1 + d)) + (d / r1) / 3 + (d / r2) / 3) / math.pi
+    assert cc.sheet_squares([region], [feed], [sink]) == pytest.approx(expect, rel=0.02)
+
+
+def test_sheet_feed_in_the_middle_beats_the_corner():
+    region = [Box(0, -30, 30, 0).poly()]
+    plates = [Box(1 + 7.5 * i, -7.5 * (j + 1) + 1, 7.5 * (i + 1) - 1, -7.5 * j - 1).poly()
+              for i in range(4) for j in range(4)]
+    mid = cc.sheet_squares(region, [Box(11.25, -0.4, 18.75, 0).poly()], plates)
+    corner = cc.sheet_squares(region, [Box(22.5, -0.4, 30, 0).poly()], plates)
+    assert mid < 0.8 * corner
+
+
+def test_sheet_between_two_grounds_takes_their_heights_in_parallel():
+    need_kit()
+    L = cc.Layout("t")
+    strip = Box(0, -20, 4, 0)
+    region, feed, sink = [strip.poly()], [Box(0, -0.4, 4, 0).poly()], [Box(0, -20, 4, -19.6).poly()]
+    cover = [strip.grow(1).poly()]
+    sq = L.sheet("a", "Metal5", [("TopMetal1", cover)], region, feed, sink, "one")
+    L.sheet("b", "Metal5", [("TopMetal1", cover), ("Metal4", cover)], region, feed, sink, "two")
+    h1 = L.height("Metal5", "TopMetal1")
+    h2 = L.height("Metal5", "Metal4")
+    z = L.z
+    assert h1 == pytest.approx((z["TopMetal1"][0] - z["Metal5"][1]) * UM + (L.skin("Metal5") + L.skin("TopMetal1")) / 2)
+    assert L.total("a") == pytest.approx(MU0 * h1 * sq, rel=1e-6)
+    assert L.total("b") == pytest.approx(MU0 * h1 * h2 / (h1 + h2) * sq, rel=1e-6)
+    # half the strip with no ground over it counts the substrate's height there
+    L.sheet("c", "Metal5", [("TopMetal1", [Box(-1, -21, 5, -10).poly()])], region, feed, sink, "half")
+    ha = L.height("Metal5", "Activ")
+    assert L.total("c") == pytest.approx(MU0 * (h1 + ha) / 2 * sq, rel=0.03)
+
+
+# ---- geometry helpers
+
+def test_rects_of_a_ring_and_cuts_inside_it():
+    need_kit()
+    ring = cc.minus(cc.offset([Box(0, 0, 20, 10)], 1.3), cc.offset([Box(0, 0, 20, 10)], 0.3))
+    rects = cc.rects_of(ring)
+    assert sum(r.w * r.h for r in rects) == pytest.approx(sum(p.area() for p in ring))
+    L = cc.Layout("t")
+    n = L.array_in("TopVia1", ring, 0.42, 0.42, 0.1)
+    cuts = [cc.Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in L.cell.polygons]
+    assert n == len(cuts) > 40
+    for c in cuts:   # each inside the ring with its enclosure, none nearer than the space
+        g = c.grow(0.1)
+        assert all(cc.gdstk.inside([(g.x0, g.y0), (g.x1, g.y0), (g.x0, g.y1), (g.x1, g.y1)], ring))
+    for i, a in enumerate(cuts):
+        for b in cuts[i + 1:]:
+            assert max(b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1) >= 0.42 - 1e-6
+
+
+# ---- schematic
+
+def test_schematic_sizes_are_read():
+    s = cc.schematic()
+    assert s["pins"][:7] == ["e1", "b1", "bp1", "c1", "ci1", "k1", "tap1"]
+    assert s["pins"][-4:] == ["vcc", "iref", "range", "gnd"]
+    text = (ROOT / "spice" / "cobia_core.spice").read_text()
+    for n, st in enumerate(s["stages"], 1):
+        line = next(x for x in text.splitlines() if x.startswith(f"X{n} "))
+        assert f"nx={st['nx']}" in line and f"nb={st['nb']}" in line and f"nd={st['nd']}" in line
+    assert s["bias"]["mp"] == (30.0, 0.13, 6)
+    assert s["base_on"] in ("TopMetal1", "Metal5")
+
+
+def schematic_copy(d, bank_pins, nx):
+    """A copy of the schematic with the base bank's plates on bank_pins and Nx = nx."""
+    for name in ("cobia_core", "cobia_stage", "cobia_bias"):
+        shutil.copy(ROOT / "spice" / f"{name}.spice", d)
+    stage = (d / "cobia_stage.spice").read_text()
+    stage = re.sub(r"^XCb +\S+ +\S+ ", f"XCb {bank_pins} ", stage, flags=re.M)
+    (d / "cobia_stage.spice").write_text(stage)
+    core = re.sub(r" nx=\d+", f" nx={nx}", (d / "cobia_core.spice").read_text())
+    (d / "cobia_core.spice").write_text(core)
+    return d
+
+
+@pytest.fixture(scope="module")
+def turned(tmp_path_factory):
+    """A copy of the schematic whose base bank is turned round (gnd on its top plate)
+    and whose Q have Nx = 3."""
+    return schematic_copy(tmp_path_factory.mktemp("turned"), "gnd bp", 3)
+
+
+@pytest.fixture(scope="module")
+def flat(tmp_path_factory):
+    """A copy whose base bank has the base on its top plate (TopMetal1), Nx = 3."""
+    return schematic_copy(tmp_path_factory.mktemp("flat"), "bp gnd", 3)
+
+
+def test_the_base_plate_and_nx_follow_the_schematic(turned):
+    s = cc.schematic(turned)
+    assert s["base_on"] == "Metal5"
+    assert {st["nx"] for st in s["stages"]} == {3}
+
+
+# ---- the drawing
+
+@pytest.fixture(scope="module")
+def drawn():
+    need_kit()
+    sch = cc.schematic()
+    layout = cc.draw_core(sch)[0]
+    return sch, layout
+
+
+def pin_centres(layout):
+    out = {}
+    for lab in layout.cell.labels:
+        if lab.texttype == 2:
+            out[lab.text] = lab.origin
+    return out
+
+
+def test_every_pin_is_labelled_and_rf_pins_on_the_north_edge(drawn):
+    sch, layout = drawn
+    labels = {lab.text: lab for lab in layout.cell.labels if lab.texttype == 2}
+    assert set(sch["pins"]) <= set(labels)
+    (x0, y0), (x1, y1) = layout.cell.bounding_box()
+    for name in [f"{p}{n}" for p in ("e", "c", "ci", "k", "tap") for n in range(1, 5)] + ["ot", "vcc"]:
+        shapes = [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(labels[name].origin)]
+        assert any(abs(p.bounding_box()[1][1] - y1) < 1e-6 for p in shapes), name
+    for name in ("gnd", "iref"):
+        shapes = [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(labels[name].origin)]
+        assert any(abs(p.bounding_box()[0][0] - x0) < 1e-6 for p in shapes), name
+    assert len(labels) == len(sch["pins"])
+
+
+def test_rf_plates_sit_under_a_pwell_block(drawn):
+    sch, layout = drawn
+    mims = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (36, 0)]
+    blocks = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (46, 21)]
+    under = [m for m in mims if any(cc.gdstk.inside([m.points.mean(axis=0)], b)[0] for b in blocks)]
+    rf = sum(st["nb"] + st["nd"] for st in sch["stages"]) + 3 + sch["ct"][2]
+    assert len(under) == rf
+    assert len(mims) - len(under) == 1 + 2 + 2   # Co, Cdec x 2, CB2, CG
+
+
+def test_distances_are_manhattan_between_pin_centres(drawn):
+    sch, layout = drawn
+    c = pin_centres(layout)
+    d = cc.distances(layout)
+    assert set(d) == {f"cb_dser{n}" for n in (2, 3, 4)} | {f"cb_drail{n}" for n in range(1, 5)} \
+        | {f"cb_dld{n}" for n in range(1, 5)} | {f"cb_dci{n}" for n in range(1, 5)}
+    for name, (metres, a, b) in d.items():
+        manhattan = abs(c[a][0] - c[b][0]) + abs(c[a][1] - c[b][1])
+        assert metres == pytest.approx(manhattan * UM, abs=1e-9), name
+    assert d["cb_dser2"][1:] == ("k1", "e2") and d["cb_drail4"][1:] == ("tap4", "vcc")
+
+
+def test_fixed_part_parts_are_there_and_positive(drawn):
+    sch, layout = drawn
+    for n in range(1, 5):
+        for name in ("cb_lstk", "cb_lgrid", "cb_lbank", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap"):
+            assert layout.total(f"{name}{n}") > 0, f"{name}{n}"
+        # the base bank's sheet: under a square's worth, over a tenth
+        squares = float(re.search(r"([\d.]+) squares", layout.parts[f"cb_lgrid{n}"][0][0]).group(1))
+        assert 0.1 < squares < 1.5
+
+
+def test_a_turned_bank_climbs_less_and_is_drawn_on_metal5(turned, flat):
+    need_kit()
+    sch = cc.schematic(turned)
+    layout = cc.draw_core(sch)[0]
+    flat = cc.draw_core(cc.schematic(flat))[0]
+    for n in range(1, 5):
+        b = [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(pin_centres(layout)[f"b{n}"])]
+        assert {p.layer for p in b} == {cc.LAYER["Metal5"][0]}
+        assert "Metal1-Metal5" in layout.parts[f"cb_lstk{n}"][0][0]
+        assert layout.total(f"cb_lgrid{n}") < flat.total(f"cb_lgrid{n}")
+    assert "nx 3" in cc.report(layout, sch)
+
+
+def test_committed_parameters_are_the_scripts():
+    out = subprocess.run([sys.executable, str(ROOT / "layout" / "cobia_core.py"), "--params",
+                          "--gds", str(ROOT / "build" / "layout" / "test_params.gds")],
+                         capture_output=True, text=True, check=True).stdout
+    assert out == (ROOT / "spice" / "cobia_drawn.spice").read_text()
+    assert "GENERATED by `python3 layout/cobia_core.py --params" in out
+    for stem in ("cb_dser2", "cb_drail4", "cb_dld1", "cb_dci4", "cb_lgrid1", "cb_lco", "cb_lot"):
+        assert re.search(rf"\b{stem} = [\d.]+[pu]\b", out), stem

@@ -56,3 +56,28 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: s21_high at slow_hot is -2.29 dB, s21_low -6.75 dB, nf_high 17.4 dB (sign-off run in the README).
 - Cause: U of the device at 245 GHz is 1.7 dB at slow_hot against 4.9 dB at tt (doc/npn13g2_tables.csv): four stages give at most about 7 dB before any line or match loss, and the base-inductance boost that could add to it is the same boost that made fast_cold unstable at lb_scale 1.4.
 - Fix: none yet.  Three tunings are recorded in signoff/pending with their figures; the best slow_hot gain found by any tuning (tuned for slow_hot alone) was -0.66 dB, still 6.7 dB short.
+
+## Drawn core: the layout's own slips (found by DRC and LVS while drawing)
+- MIM.e on a base bank's bus: the TopMetal1 bus edge ended on the first plate's corner (three violations). Fix: plates 0.6 um from the bus, the gap bridged in TopMetal1.
+- pSD.b: Cc's ring pSD lay 0.07 um from Q's outline, and neighbouring rings 0.24 um apart. Fix: pSD at least 0.31 um apart (rings 0.35 um outside Q, 0.4 um apart).
+- k1 shorted to gnd in LVS with DRC clean: Cc's output Metal5 stack overlapped the tap bank's Metal5 ground sheet. Fix: the tap bank placed 0.6 um past the east end of Cc's metal.
+- Cnt.g at MN's gate: the poly head was as narrow as the 0.13 um gate. Fix: a head at least 0.3 um wide round its contact.
+- LVS put MP's body on its own net: the ntap's Via1 landing sat above the ntap's Metal1. Fix: the landing placed on the ntap, with Metal2 up to the source bar.
+- A bank's bus inductance printed in microhenries: an H/m figure was multiplied by lengths in um. Caught on the first printout. Fix: lengths in metres everywhere, and known-answer tests (tests/test_layout.py).
+- RF pins 0.03 um inside the core's edge: the rings' pSD, 0.03 um beyond their Activ, set the bounding box. Caught by the edge test. Fix: ring tops 0.03 um below the edge.
+- LVS refused the schematic: the estimated wire loads (cparasitic) in spice/cobia_core.spice are ideal elements to LVS. Fix: removed once the core was drawn; the extracted core carries its own wiring.
+
+## Stage bench: operating point undefined at slow_hot
+- What failed: the first stage bench gave I_C = +-128 A at slow_hot, and its I_C check stopped the run.
+- Cause: the ports held their nodes' DC level beside the DC chokes, and the lines made a second DC path beside the chokes: loops of ideal sources and inductors whose current the operating point leaves undefined.
+- Fix: 1 uF DC blocks on the ports and 1 uF fixture caps as the lines' far-end RF shorts (bench fixture parts, not the IP).
+
+## Device tables in the wrong connection (D5)
+- What failed: the tables drove npn13G2 in common emitter with the substrate on the emitter's ground; COBIA runs it in common base with the substrate on the base's RF ground. They overstated U at 245 GHz by 0.69 to 0.80 dB a stage (`make bound`: tt, 8.3 mA, CE 4.86 dB against CB 4.08 dB; slow_hot 1.61 against 0.92 dB).
+- Cause: U is invariant only between connections of the same three-terminal device; moving the substrate node changes the device.
+- Fix: `make tables` in the CB connection (doc/npn13g2_tables.csv); the CE case is kept as a test (tests/test_tables.py).
+
+## Line height read from the stack file with the wrong convention
+- What failed: the first `python3 -m cobia.lines` put TopMetal2 14.1 um above Metal1 and gave a 50 ohm line Q of 66; the layout script, reading the same file, put it 9.7 um above.
+- Cause: the ITF lists a conductor inside the dielectric above it; adding each conductor's thickness to the height stacked it twice.
+- Fix: conductors add no height of their own (tests/test_lines.py); Q 47 at 50 ohm, and the lines are stated at 40.
