@@ -8,7 +8,7 @@
 
 * I_REF, chosen from the power bench at tt: 8.3 mA a stage and 52.5 mW in the
 * high range, 4.2 mA and 28.0 mW in the low one
-.param iref_a = 1.85m
+.param iref_a = 1.97m
 
 .subckt cobia_drive vsup vcc iref rdrv range
 * supply: bond wire (1 nH, 0.5 ohm) from the pad to vcc, 100 nF off chip

@@ -18,6 +18,10 @@
 .include spice/cobia.spice
 .include benches/drive.inc
 .param range_high = 1 lb_scale = 1.0
+* KLU: on the extracted core (about 4,000 equations) a transient with it took
+* 60 s where the default solver took about 20 min, with every printed figure
+* equal to the last digit (tt, high range); there is no noise analysis here
+.options klu
 * ramp time, settle time, edge time
 .param t_ramp = 100n t_set = 100n t_edge = 100p
 Vdd vsup 0 PWL(0 0 {t_ramp} {vdd})

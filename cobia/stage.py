@@ -400,18 +400,8 @@ def bench():
 
 # --- CSV ------------------------------------------------------------------------
 
-def _fmt(value):
-    return value if isinstance(value, str) else f"{value:.6g}"
-
-
 def write_csv(path, rows, comments):
-    with open(path, "w", newline="") as fh:
-        for c in comments:
-            fh.write(f"# {c}\n")
-        w = csv.writer(fh, lineterminator="\n")
-        w.writerow(COLUMNS)
-        for r in rows:
-            w.writerow([_fmt(r[c]) for c in COLUMNS])
+    tables.write_csv(path, rows, comments, COLUMNS, 6)
 
 
 def read_csv(path):
@@ -777,13 +767,7 @@ def write_bound_csv(path, brows, comments):
             "stage_is_mag", "stage_mag0_db", "stage_ideal_mag_db", "stage_nfmin_db",
             "lossless_lb0_db", "lossless_db", "lossless_ideal_lb_db", "nf_lossless_db"]
     keys += sorted({k for b in brows for k in b if k.startswith(("passives_", "nf_passives_"))})
-    with open(path, "w", newline="") as fh:
-        for c in comments:
-            fh.write(f"# {c}\n")
-        w = csv.writer(fh, lineterminator="\n")
-        w.writerow(keys)
-        for b in brows:
-            w.writerow(["" if b.get(k) is None else _fmt(b[k]) for k in keys])
+    tables.write_csv(path, [{k: b.get(k) for k in keys} for b in brows], comments, keys, 6)
 
 
 # --- bound: every corner ------------------------------------------------------------

@@ -283,18 +283,20 @@ def bench():
 
 # --- CSV ------------------------------------------------------------------------
 
-def _fmt(value):
-    return value if isinstance(value, str) else f"{value:.5g}"
-
-
-def write_csv(path, rows, comments):
+def write_csv(path, rows, comments, columns=COLUMNS, digits=5):
+    """A CSV with '# ' comment lines, a header and one row a dict; numbers to `digits`,
+    a missing value (None) as an empty field."""
+    def fmt(value):
+        if value is None:
+            return ""
+        return value if isinstance(value, str) else f"{value:.{digits}g}"
     with open(path, "w", newline="") as fh:
         for c in comments:
             fh.write(f"# {c}\n")
         w = csv.writer(fh, lineterminator="\n")
-        w.writerow(COLUMNS)
+        w.writerow(columns)
         for r in rows:
-            w.writerow([_fmt(r[c]) for c in COLUMNS])
+            w.writerow([fmt(r[c]) for c in columns])
 
 
 def read_csv(path):

@@ -6,8 +6,9 @@ specification, the locked limits and the plan; R1 to R9 are their findings,
 with the fix taken into the plan.  C1 to C3 came from a second reading of the
 plan; each was checked here with the shortest run that shows it.  The
 "covered by" column names the test or run of this project that covers each
-finding, and says so where the cover is not built yet.  Figures are from the
-schematic (no layout is drawn yet) and name the run that made them.
+finding, and says so where the cover is not built yet.  R1 to R9 and C1 to C3
+give the figures of their own round (the first circuit, schematic); D1 to D7 say
+what covers each now, on the drawn core.
 
 D1 to D7 came from a review of the first circuit as built: one reviewer
 read the plan's step 2 (corners, margins, layout) against the first
@@ -160,11 +161,14 @@ not rerun here.
        spice/cobia_drawn.spice, read by spice/cobia.spice); LB_total,n at or
        above the fixed part / 0.6; fast_cold closed at x1.4 with it before
        the rest is drawn.
-     - Not built yet.  spice/cobia_drawn.spice holds estimates until the
-       layout script prints the drawn inductances into it; then
-       tests/test_layout.py (against the printed inductances) and the k,
-       mu and ring rows at lb_scale 0.6, 1.0 and 1.4 on the extracted core
-       cover it.  Being built now.
+     - tests/test_layout.py (the script's inductance, sheet, stack and
+       resistance formulas against known answers; the committed
+       spice/cobia_drawn.spice equal to ``--params``); tests/test_netlist.py
+       (LBn >= 0 at lb_scale 0.6 against the drawn fixed part, 1.70 to 1.84 pH
+       a stage); the k, mu and ring rows at lb_scale 0.6, 1.0 and 1.4 on the
+       extracted core (``signoff run signoff/cobia.toml``, all met; the least
+       K 7.40 at fast_cold, high range, x1.4).  The base bank was turned round
+       to get there (doc/failures.md, doc/stability.md).
    * - D2
      - high
      - The series MIMs and the vertical runs are inductors that no netlist
@@ -181,9 +185,11 @@ not rerun here.
        tap) is a lumped inductor at its core pin (XLE, XLC, XLI, XLK, XLT in
        spice/cobia.spice), in place of C3's 60 ohm line sections; the circuit
        is retuned with them on the sp deck before drawing (under way).
-     - In the schematic now: the sp, power and kick benches run at tt with
-       these parts (values estimated).  Not built yet: the sp rows on the
-       extracted core, with the drawn run lengths.  Being built.
+     - The sp rows on the extracted core (``signoff run signoff/cobia.toml``);
+       each run's inductance and its Q from the drawing in
+       spice/cobia_drawn.spice, held by tests/test_layout.py; the lines at
+       least as long as the drawn pins are apart (cb_d* in the same file,
+       tests/test_netlist.py).  C3's 60 ohm line sections are gone.
    * - D3
      - medium
      - Banks drawn as bare Metal5, MIM, Vmim and TopMetal1 extract as
@@ -192,16 +198,17 @@ not rerun here.
        cap_rfcmim.
      - one PWell block and ptap ring round each whole bank, plates at
        7.6 um pitch inside; LVS of one bank cell first.
-     - Not built yet: signoff lvs on signoff/cobia_core.toml, once the core
-       is drawn.  Being built.
+     - ``signoff run signoff/cobia_core.toml``: LVS match, every bank plate
+       extracted as cap_rfcmim; its planted fault
+       (tests/faults/bank_pwell_block_datatype.patch: the PWell block on the
+       wrong datatype) is caught by LVS.
    * - D4
      - medium
      - Cdec as one cap_cmim of 82 x 82 um (6724 um2) breaks MIM.g (at most
        5625 um2 a MIM device).
      - Cdec as two cap_cmim plates of 58 x 58 um in parallel, 10.1 pF
        (XCdec1, XCdec2 in spice/cobia_core.spice).
-     - In the schematic now.  Not built yet: signoff drc on
-       signoff/cobia_core.toml, once the core is drawn.  Being built.
+     - ``signoff run signoff/cobia_core.toml``: DRC zero errors.
    * - D5
      - high
      - The device tables overstate U of the stage as used by 0.7 dB at
@@ -213,9 +220,11 @@ not rerun here.
      - tables made in the connection the circuit uses (CB, substrate to
        ground), with a test that a CB and a CE two-port of the same bias
        give each connection's figures.
-     - Not built yet: the stage bench (``signoff sim signoff/cobia.toml
-       stage``), the tables in the CB connection (make tables) and the test
-       in tests/.  Being built.
+     - the stage bench (``signoff sim signoff/cobia.toml stage``,
+       cobia/stage.py); ``make tables`` in the CB connection
+       (doc/npn13g2_tables.csv); tests/test_tables.py and tests/test_stage.py
+       (a CE and a CB two-port of one device give each connection's figures).
+       The bench gives CE 4.86 dB and CB 4.08 dB at tt, 8.3 mA.
    * - D6
      - high
      - S21 at slow_hot cannot reach 6 dB (high) or 2 dB (low) with four
@@ -230,9 +239,10 @@ not rerun here.
        attempts, and only the specification's owner marks them out of
        reach; slow_cold and the low range closed by cutting passive loss and
        re-centring the tuning.
-     - sp rows s21_high, s21_low and nf_high at every corner (pending, with
-       the attempts, in signoff/pending).  Not built yet: the stage bench's
-       record, doc/stage_bound.md.  Being built.
+     - doc/stage_bound.md (``make bound``): slow_hot out of reach even with
+       lossless lines (4.53 dB at the power ceiling); sp rows s21_high,
+       s21_low and nf_high at every corner, pending with their analysis and
+       attempts in signoff/pending.
    * - D7
      - medium
      - Margins rest on little: each stage alone has K(245 GHz) below 1 at
@@ -245,9 +255,8 @@ not rerun here.
        (an RF short at 245 GHz) with Rt across it (XRt, XCt in
        spice/cobia_core.spice); the chain to be kept stable to lb_scale 1.6
        or more at fast_cold (an aim in the README, not a new row).
-     - mu rows mu_high, mu_low and mu_high_mismatch (sp bench; with the termination,
-       ``signoff sim signoff/cobia.toml sp --corner tt`` on the schematic
-       puts the least mu near 120 GHz, 1.028, no longer at 1 GHz; the
-       other corners not rerun).  Not run yet: sp and kick
-       at lb_scale 1.6 and 2.0 at fast_cold, to be run and recorded; NF and
-       S11 at 245 GHz before and after the termination, not recorded yet.
+     - mu rows (met; least mu 1.0372 to 1.0516 on the extracted core, so the
+       1.05 aim is not met at three corners: pending as margin_mu); sp and
+       kick at fast_cold, lb_scale 1.6 and 2.0 (stable at 1.6, K 1.72; not
+       at 2.0, K -1.13; README, doc/stability.md); the termination costs
+       0.08 dB of S21 and no NF or S11 at 245 GHz (README, margins).

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """cobia_core: the drawn core of COBIA on IHP SG13G2, the inductances that
-capacitance-only extraction leaves out, and the pin-to-pin distances that the
-lines outside the core must span.
+capacitance-only extraction leaves out with their Q at 245 GHz, and the
+pin-to-pin distances that the lines outside the core must span.
 
     python3 layout/cobia_core.py                  write build/layout/cobia_core.gds
     python3 layout/cobia_core.py --params         print spice/cobia_drawn.spice
-    python3 layout/cobia_core.py --report         each inductance's parts, each distance
+    python3 layout/cobia_core.py --report         each inductance's parts with their R and
+                                                  Q at 245 GHz, each distance
     python3 layout/cobia_core.py --png FILE       also write a picture of the layout
                                                   (klayout's LayoutView, run under
                                                   $PYTHON_EXE; doc/cobia_core_layout.png)
@@ -92,6 +93,46 @@ Inductances (H), printed as .param lines for spice/cobia.spice:
 Not counted: the ground's own paths (the rings, posts and the Metal1 that ties
 them), as the netlist's ground is ideal.
 
+Series resistance (ohm) at 245 GHz of each run above, and its Q = 2 pi 245 GHz
+L / R, printed as .param lines beside the inductances (cb_lbankN has none: the
+kit model carries its own loss).  Each part of a run takes the same geometry as
+its inductance:
+* A metal's sheet resistance at 245 GHz: the one-dimensional skin solution of
+  a slab of thickness t and resistivity rho (RPSQ x t, the ITF), carrying a
+  share a of its current on one face and 1 - a on the other,
+  Rsq = Re{rho k [(a^2 + (1-a)^2) coth(k t) + 2 a (1-a) csch(k t)]},
+  k = (1 + j)/delta.  It is the ITF's RPSQ where t << delta and rho/delta
+  (a = 1) or rho/(2 delta) (a = 1/2) where t >> delta; at 245 GHz the skin
+  depth is 0.19 um on TopMetal1 (t/delta 10: 5.2 x RPSQ on both faces), 0.21
+  um on Metal2-Metal5 (t/delta 2.3: 1.15 x), 0.22 um on Metal1 (1.07 x).
+* A via stack: each via level's cuts, as many as the drawing places in the
+  footprint, in parallel at the ITF's RPV each (Via1-Via4 9 ohm, TopVia1 2.2,
+  TopVia2 1.1); the levels in series.  Every cut is taken to carry an equal
+  share, and the metals' own path up through the stack (rho t over the
+  footprint, 1 to 2 % of the cuts') is left out: a lower bound, as the
+  inductance is (at 245 GHz the current also crowds to the array's edge).
+* A strip: squares (length / width, the same length the inductance takes: a
+  third of the loaded length of a strip that feeds loads along it) times its
+  metal's Rsq with the current on both faces (a = 1/2), uniform across its
+  width.  The return current's loss in the plane under a strip is not counted:
+  it spreads wider than the strip, and under most strips it is the substrate.
+* A sheet: the squares of the same potential flow the inductance solves for,
+  each cell at its own Rsq.  The sheet carries a cell's current on its face
+  toward the ground sheets that cover it, split between two in proportion to
+  1/height (their inductances in parallel), and on its lower face where none
+  covers it (the substrate).  Each ground sheet returns its share f of a
+  cell's current on its face toward the sheet: f^2 x its Rsq (a = 1), a part
+  of its own in --report (the inductance counts that metal too: its wall
+  recedes by half a skin depth).
+* Co's plate (cb_lco): its TopMetal1, from the TopVia2 cuts of pin ci to the
+  plate's Vmim cuts, and its Metal5, from the Vmim cuts to the tab's start,
+  each a sheet of the same flow with its current on both faces (no ground
+  sheet is drawn at Co).  The kit's cap_cmim has a fixed series R1 (55 mohm)
+  of its own, about as much as this: with both, Co's plate loss is counted
+  about twice (--report prints both).
+Q is an upper figure: roughness, the dielectric's loss and the current's
+crowding to the edges of strips and via arrays are not counted.
+
 Distances (m), for the lines outside the core: Manhattan distance between pin
 centres, the least length a line joining the two pins can have.
 """
@@ -126,6 +167,18 @@ def kit():
 
 
 # ---------------------------------------------------------------- back-end stack
+
+def stack_vias():
+    """{via: (lower metal, upper metal, area um^2, ohm per cut)} from the kit's ITF."""
+    return read_vias((kit() / "libs.tech/parasitics/itf/sg13g2_typ.itf").read_text())
+
+
+def cmim_series_r():
+    """The fixed series resistance (ohm) of the kit's cap_cmim model (its R1)."""
+    text = (kit() / "libs.tech/ngspice/models/capacitors_mod.lib").read_text()
+    body = re.search(r"^\.subckt\s+cap_cmim\b(.*?)^\.ends", text, flags=re.M | re.S | re.I).group(1)
+    return spice_number(re.search(r"^R\w*\s+\S+\s+\S+\s+r=(\S+)", body, flags=re.M | re.I).group(1))
+
 
 def stack_z():
     """{metal: (z_bottom, z_top, rho)}: um, um, ohm m, from the kit's ITF (cobia.lines)."""
@@ -192,8 +245,59 @@ def rfmim_plate_l(l):
 
 def fed_strip_l(lprime, approach, loaded):
     """A strip that runs `approach` to its first load, then feeds loads spread evenly
-    over `loaded`: the current falls linearly there, which counts a third."""
+    over `loaded`: the current falls linearly there, which counts a third (of its
+    energy and of its loss alike: lprime may be a resistance per length)."""
     return lprime * (approach + loaded / 3)
+
+
+# ---------------------------------------------------------------- resistance
+
+def read_vias(text):
+    """{via: (lower metal, upper metal, area um^2, ohm per cut)} from the ITF's VIA lines."""
+    out = {}
+    for m in re.finditer(r"^\s*VIA\s+(\w+)\s*\{([^}]*)\}", text, flags=re.M):
+        f = dict(re.findall(r"(\w+)\s*=\s*([-+.\w]+)", m.group(2)))
+        out[m.group(1)] = (f["FROM"], f["TO"], float(f["AREA"]), float(f["RPV"]))
+    return out
+
+
+def face_rsq(rho, t, a=0.5, f=F_RF):
+    """Sheet resistance (ohm) at f of a slab of resistivity rho (ohm m), thickness t (m),
+    with a share a of its current on one face and 1 - a on the other (a may be an
+    array): the one-dimensional skin solution, k = (1 + j)/delta,
+    Re{rho k [(a^2 + (1-a)^2) coth(k t) + 2 a (1-a) csch(k t)]}."""
+    k = (1 + 1j) / lines.skin_depth(rho, f)
+    a = np.asarray(a, dtype=float)
+    z = rho * k * ((a * a + (1 - a) ** 2) / np.tanh(k * t) + 2 * a * (1 - a) / np.sinh(k * t))
+    return np.real(z) if z.ndim else float(np.real(z))
+
+
+def via_stack_r(levels):
+    """A via stack (ohm): each level [(ohm per cut, cuts)] its cuts in parallel, the
+    levels in series."""
+    return sum(rpv / n for rpv, n in levels)
+
+
+def face_shares(covers, heights, below):
+    """Each cell's share of a sheet's current on its lower face, and each ground's
+    share of the return: covers, a boolean array of the cells each ground sheet covers;
+    heights, its height over or under the sheet; below, whether it lies under.  The
+    grounds that cover a cell share its return in proportion to 1/height (their
+    inductances in parallel), each on the sheet's face toward it; where none covers
+    a cell, its current is on the lower face (the substrate) and no ground returns it.
+    Returns (lower, [share of each ground])."""
+    inv = [np.asarray(c, dtype=float) / h for c, h in zip(covers, heights)]
+    total = sum(inv)
+    some = total > 0
+    safe = np.where(some, total, 1.0)
+    shares = [np.where(some, i / safe, 0.0) for i in inv]
+    lower = sum((s for s, b in zip(shares, below) if b), np.zeros_like(safe))
+    return np.where(some, lower, 1.0), shares
+
+
+def q_of(henry, ohm, f=F_RF):
+    """Q = 2 pi f L / R."""
+    return 2 * math.pi * f * henry / ohm
 
 
 # ---------------------------------------------------------------- sheets
@@ -245,19 +349,34 @@ def sheet_energy(mask, src, tol=1e-9, maxit=40000):
     raise RuntimeError("the sheet solution did not converge")
 
 
+def sheet_flow(region, feed, sinks, g=0.4, layers=()):
+    """The potential flow in a drawn sheet (union of gdstk polygons `region`) fed
+    uniformly over the polygons `feed`, each polygon of `sinks` taking an equal share
+    of the current uniformly over its area.  Two grids, g and g/2, their energies
+    extrapolated to zero cell (the error falls as the cell).  Returns (squares, share,
+    covers): share, each cell's part of the energy (and of the loss in a uniform sheet)
+    on the finer grid, summing to one; covers, for each of `layers` (polygons), the
+    finer grid's cells it covers."""
+    e = [_sheet_on_grid(region, feed, sinks, gg, layers) for gg in (g, g / 2)]
+    energy, cell, covers = e[1]
+    return 2 * energy - e[0][0], cell / energy, covers
+
+
+def mean_height(share, covers, heights, fallback):
+    """The energy's mean height over its ground: each cell's 1/h summed over the
+    planes that cover it, `fallback` where none does."""
+    inv = sum((c / h for c, h in zip(covers, heights)), np.zeros_like(share))
+    return float((share * np.where(inv > 0, 1.0 / np.maximum(inv, 1e-30), fallback)).sum())
+
+
 def sheet_squares(region, feed, sinks, g=0.4, planes=None, fallback=1.0):
-    """Squares of a drawn sheet (union of gdstk polygons `region`) fed uniformly over
-    the polygons `feed`, each polygon of `sinks` taking an equal share of the current
-    uniformly over its area.  Two grids, g and g/2, extrapolated to zero (the error
-    falls as the cell).  With `planes`, [(polygons, h)], also the squares times the
-    energy's mean height over its ground, from the finer grid: each cell's 1/h summed
-    over the planes that cover it, `fallback` where none does.  Returns squares, or
-    (squares, squares x mean height)."""
-    e = [_sheet_on_grid(region, feed, sinks, gg, planes, fallback) for gg in (g, g / 2)]
-    squares = 2 * e[1][0] - e[0][0]
+    """Squares of a drawn sheet (sheet_flow).  With `planes`, [(polygons, h)], also
+    the squares times the energy's mean height over its ground (mean_height).
+    Returns squares, or (squares, squares x mean height)."""
+    squares, share, covers = sheet_flow(region, feed, sinks, g, [p for p, _ in planes or []])
     if planes is None:
         return squares
-    return squares, squares * e[1][1] / e[1][0]
+    return squares, squares * mean_height(share, covers, [h for _, h in planes], fallback)
 
 
 def _raster(polys, X, Y):
@@ -265,7 +384,7 @@ def _raster(polys, X, Y):
     return np.array(gdstk.inside(pts, polys), dtype=bool).reshape(X.shape)
 
 
-def _sheet_on_grid(region, feed, sinks, g, planes, fallback):
+def _sheet_on_grid(region, feed, sinks, g, layers):
     bb = np.array([p.bounding_box() for p in region])
     x0, y0 = bb[:, 0, 0].min(), bb[:, 0, 1].min()
     x1, y1 = bb[:, 1, 0].max(), bb[:, 1, 1].max()
@@ -283,8 +402,6 @@ def _sheet_on_grid(region, feed, sinks, g, planes, fallback):
             raise ValueError("a plate lies off the sheet")
         src[s] -= 1.0 / len(sinks) / s.sum()
     energy, _, x = sheet_energy(mask, src)
-    if planes is None:
-        return (energy,)
     m = mask.astype(float)
     ex = (x[:, 1:] - x[:, :-1]) ** 2 * m[:, 1:] * m[:, :-1]
     ey = (x[1:, :] - x[:-1, :]) ** 2 * m[1:, :] * m[:-1, :]
@@ -293,12 +410,8 @@ def _sheet_on_grid(region, feed, sinks, g, planes, fallback):
     cell[:, :-1] += ex / 2
     cell[1:, :] += ey / 2
     cell[:-1, :] += ey / 2
-    inv = np.zeros(X.shape)
-    for shapes, h in planes:
-        if shapes:
-            inv += _raster(shapes, X, Y) / h
-    h_local = np.where(inv > 0, 1.0 / np.maximum(inv, 1e-30), fallback)
-    return energy, float((cell * h_local).sum())
+    covers = [_raster(shapes, X, Y) if shapes else np.zeros(X.shape, dtype=bool) for shapes in layers]
+    return energy, cell, covers
 
 
 # ---------------------------------------------------------------- schematic
@@ -540,7 +653,9 @@ class Layout:
         self.lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
         self.cell = self.lib.new_cell(name)
         self.z = stack_z()
-        self.parts = {}     # .param name -> [(what, henry)]
+        self.rpv = {v: r for v, (_, _, _, r) in stack_vias().items()}   # ohm per cut
+        self.parts = {}     # .param name -> [(what, henry, ohm)]
+        self.cuts = {}      # a stack's (lo, hi, footprint) -> [(via, cuts drawn)]
         self.pcells = {}
         self.pins = {}      # pin name -> Box
 
@@ -624,9 +739,12 @@ class Layout:
                 raise ValueError(f"{METALS[i]} footprint {box.w:.2f} x {box.h:.2f} too small")
             if metals_too:
                 self.rect(METALS[i], box)
+        levels = []
         for i in range(i0, i1):
             via, size, space, enc_lo, enc_hi = VIAS[i]
-            self.array(via, box.grow(-max(enc_lo, enc_hi)), size, space)
+            levels.append((via, self.array(via, box.grow(-max(enc_lo, enc_hi)), size, space)))
+        self.cuts[(lo, hi, box.x0, box.y0, box.x1, box.y1)] = levels
+        return levels
 
     def stack_in(self, region, lo, hi):
         """Metal lo to metal hi over polygons `region`, every via array between."""
@@ -637,19 +755,36 @@ class Layout:
             via, size, space, enc_lo, enc_hi = VIAS[i]
             self.array_in(via, region, size, space, max(enc_lo, enc_hi))
 
-    # -- inductance bookkeeping
+    # -- inductance and resistance bookkeeping
     def zmid(self, metal):
         lo, hi, _ = self.z[metal]
         return (lo + hi) / 2
 
-    def add(self, name, what, henry):
-        self.parts.setdefault(name, []).append((what, henry))
+    def add(self, name, what, henry, ohm):
+        """A part of run `name`: its inductance and its resistance at 245 GHz (None
+        for the kit model's part, which carries its own loss)."""
+        self.parts.setdefault(name, []).append((what, henry, ohm))
 
     def climb(self, name, box, lo, hi):
-        """A via stack's inductance: a bar of its footprint between its metals' middles."""
+        """A via stack: its inductance, a bar of its footprint between its metals'
+        middles; its resistance, the cuts that stack() drew there, each level's in
+        parallel (via_stack_r)."""
+        key = (lo, hi, box.x0, box.y0, box.x1, box.y1)
+        if key not in self.cuts:
+            raise ValueError(f"no stack {lo}-{hi} drawn on {box}")
+        levels = self.cuts[key]
         length = self.zmid(hi) - self.zmid(lo)
         henry = bar_inductance(length * UM, box.w * UM, box.h * UM)
-        self.add(name, f"stack {lo}-{hi} {box.w:.2f} x {box.h:.2f} um, {length:.2f} um", henry)
+        ohm = via_stack_r([(self.rpv[via], n) for via, n in levels])
+        counts = "/".join(str(n) for _, n in levels)
+        self.add(name, f"stack {lo}-{hi} {box.w:.2f} x {box.h:.2f} um, {length:.2f} um, cuts {counts}",
+                 henry, ohm)
+
+    def rsq(self, metal, a=0.5):
+        """Sheet resistance (ohm) of `metal` at 245 GHz, a share a of its current on one
+        face (face_rsq)."""
+        lo, hi, rho = self.z[metal]
+        return face_rsq(rho, (hi - lo) * UM, a)
 
     def skin(self, metal):
         """Skin depth (m) of a metal at 245 GHz, from its sheet resistance."""
@@ -662,8 +797,10 @@ class Layout:
         return strip_lprime(width * UM, h * UM, t * UM, self.skin(metal), self.skin(ground))
 
     def strip(self, name, metal, ground, width, length, what="run"):
+        """A strip `width` x `length` um: L' x length; its squares x Rsq on both faces."""
         henry = self.lprime(metal, ground, width) * length * UM
-        self.add(name, f"{what} {metal} over {ground} {width:.2f} um x {length:.2f} um", henry)
+        ohm = self.rsq(metal) * length / width
+        self.add(name, f"{what} {metal} over {ground} {width:.2f} um x {length:.2f} um", henry, ohm)
 
     def height(self, metal, plane):
         """Height (m) of `metal` over or under `plane`, each wall receded by half its
@@ -678,16 +815,45 @@ class Layout:
         """A sheet on `metal` between the ground sheets `grounds`, [(layer, polygons)],
         fed over `feed`, into `sinks`: each cell of it counts mu0 x its height over the
         grounds that cover it (their heights in parallel where two do; the substrate's
-        Activ where none does)."""
-        planes = [(shapes, self.height(metal, layer)) for layer, shapes in grounds]
-        sq, weighted = sheet_squares(region, feed, sinks, planes=planes, fallback=self.height(metal, "Activ"))
-        henry = MU0 * weighted
+        Activ where none does).  Its resistance: each cell at the sheet's Rsq with the
+        current on the faces toward those grounds (face_shares), and each ground's
+        share f of the return, f^2 x its Rsq on one face, as a part of its own."""
+        heights = [self.height(metal, layer) for layer, _ in grounds]
+        sq, share, covers = sheet_flow(region, feed, sinks, layers=[shapes for _, shapes in grounds])
+        henry = MU0 * sq * mean_height(share, covers, heights, self.height(metal, "Activ"))
+        # its loss: each cell's Rsq with the current on the faces toward its grounds,
+        # and each ground's share of the return on its face toward the sheet
+        lower, returns = face_shares(covers, heights, [self.z[layer][0] < self.z[metal][0] for layer, _ in grounds])
+        ohm = sq * float((share * self.rsq(metal, lower)).sum())
         names = " and ".join(layer for layer, _ in grounds)
-        self.add(name, f"{what}: {metal} sheet, ground {names}, {sq:.3f} squares", henry)
+        self.add(name, f"{what}: {metal} sheet, ground {names}, {sq:.3f} squares", henry, ohm)
+        for (layer, _), f in zip(grounds, returns):
+            self.add(name, f"its return in the {layer} ground, on the face toward the sheet", 0.0,
+                     sq * float((share * f * f).sum()) * self.rsq(layer, 1.0))
         return sq
 
+    def plate(self, name, what, henry, sheets):
+        """A plate whose inductance the kit gives (henry): its resistance from its
+        sheets [(metal, region, feed, sinks)], each the squares of its flow x Rsq on both
+        faces (no ground sheet drawn at it)."""
+        squares = [(metal, sheet_squares(region, feed, sinks)) for metal, region, feed, sinks in sheets]
+        ohm = sum(sq * self.rsq(metal) for metal, sq in squares)
+        self.add(name, what + "; R from " + ", ".join(f"{metal} {sq:.3f} squares" for metal, sq in squares),
+                 henry, ohm)
+
     def total(self, name):
-        return sum(h for _, h in self.parts.get(name, []))
+        return sum(h for _, h, _ in self.parts.get(name, []))
+
+    def resistance(self, name):
+        """The run's resistance at 245 GHz (ohm)."""
+        parts = self.parts.get(name, [])
+        if not parts or any(r is None for _, _, r in parts):
+            raise ValueError(f"{name}: no resistance (the kit model's part carries its own)")
+        return sum(r for _, _, r in parts)
+
+    def q(self, name):
+        """The run's Q at 245 GHz."""
+        return q_of(self.total(name), self.resistance(name))
 
     # -- kit PCells
     def pcell(self, kind, params, tag):
@@ -885,7 +1051,8 @@ def row(L, n, xq, st, sch):
     L.pin("TopMetal2", Box(fpe.x0, EDGE - 2.4, fpe.x1, EDGE), f"e{n}")
     L.add(f"cb_le{n}", f"emitter bar Metal2 over Metal1 {E.h:.2f} um, {E.x0 - link.x1:.2f} um to the "
           f"link, fingers along {E.w:.2f} um (a third)",
-          fed_strip_l(L.lprime("Metal2", "Metal1", E.h), (E.x0 - link.x1) * UM, E.w * UM))
+          fed_strip_l(L.lprime("Metal2", "Metal1", E.h), (E.x0 - link.x1) * UM, E.w * UM),
+          fed_strip_l(L.rsq("Metal2") / E.h, E.x0 - link.x1, E.w))
     L.strip(f"cb_le{n}", "Metal2", "Activ", link.h, link.x1 - fpe.x1, "link to the stack")
     L.strip(f"cb_le{n}", "Metal2", "Activ", fpe.h, fpe.w / 2, "into the stack's middle")
     L.climb(f"cb_le{n}", fpe, "Metal2", "TopMetal2")
@@ -928,7 +1095,13 @@ def row(L, n, xq, st, sch):
         L.rect("PWellBlock", mim.grow(BLOCK_MARGIN))
         L.text("rfcmim", mim.cx, mim.cy)
     else:
-        L.parts["cb_lco"] = [(f"Co's plate, l = {s} um: 0.353 pH/um x l + 0.49 pH", rfmim_plate_l(s * UM))]
+        # its loss: TopMetal1 from pin ci's TopVia2 cuts over the plate, Metal5 from
+        # the plate to the tab's start (where cb_lk's tab begins)
+        L.plate("cb_lco", f"Co's plate, l = {s} um: 0.353 pH/um x l + 0.49 pH",
+                rfmim_plate_l(s * UM),
+                [("TopMetal1", union([top, pad]), [pad.grow(-0.5).poly()], [mim.grow(-0.49).poly()]),
+                 ("Metal5", [Box(m5.x0, m5.y0, mim.x1, m5.y1).poly()],
+                  [Box(mim.x1 - 0.4, tab.y0, mim.x1, tab.y1).poly()], [mim.grow(-0.49).poly()])])
     g.update(mim=mim, cc_block=mim.grow(BLOCK_MARGIN), top=top, pad=pad, m5=m5, kstack=kstack, tab=tab,
              rf=rf)
     # what the banks below must keep clear of, per layer
@@ -1161,7 +1334,7 @@ def draw_core(sch):
         n = g["n"]
         bank.name, bank.feed, bank.what = f"cb_lgrid{n}", feed, f"{st['nb']} plates from the feed"
         L.add(f"cb_lbank{n}", f"kit model, {st['nb']} plates in parallel",
-              rfcmim_plate_l(st["cb"][0] * UM, st["cb"][1] * UM) / st["nb"])
+              rfcmim_plate_l(st["cb"][0] * UM, st["cb"][1] * UM) / st["nb"], None)
     # the output termination east of tap 4 (pin ot) with Rt under it, then Cdec
     ctw, _, ctm = sch["ct"]
     ct = tap_bank(L, "cb_lot", "ot", x_west, ctm, ctw, {})
@@ -1431,12 +1604,18 @@ def distances(L):
     return out
 
 
+def q_name(stem):
+    """The Q's .param for an inductance's: cb_lstk -> cb_qlstk."""
+    return "cb_q" + stem[3:]
+
+
 def drawn_params(L, sch):
-    """spice/cobia_drawn.spice: one .param per inductance (H) and per distance (m)."""
+    """spice/cobia_drawn.spice: one .param per inductance (H), per Q at 245 GHz and per
+    distance (m)."""
     out = ["* COBIA: inductances of the drawn core that capacitance-only extraction",
            "* leaves out, one .param each (H), carried by spice/cobia.spice as lumped",
-           "* parts at the core's pins; and the distance each line outside the core",
-           "* must span between its two pins (m).",
+           "* parts at the core's pins, and each one's Q at 245 GHz; and the distance",
+           "* each line outside the core must span between its two pins (m).",
            "* GENERATED by `python3 layout/cobia_core.py --params > spice/cobia_drawn.spice`",
            "* from the drawing and the kit's back-end stack; do not edit (the method is",
            "* in the script's docstring, each part in `python3 layout/cobia_core.py --report`).",
@@ -1448,6 +1627,14 @@ def drawn_params(L, sch):
     for name, _ in PARAM_ROWS:
         out.append(".param " + " ".join(f"{name}{n} = {L.total(f'{name}{n}') * 1e12:.3f}p" for n in range(1, 5)))
     out.append(f".param cb_lco = {L.total('cb_lco') * 1e12:.3f}p cb_lot = {L.total('cb_lot') * 1e12:.3f}p")
+    out += ["* Q at 245 GHz of each run above, for the q of its lq: 2 pi 245 GHz L / R,",
+            "* R from the drawing (each via level's cuts at the ITF's RPV in parallel; each",
+            "* metal's squares at its sheet resistance, raised for skin effect).  None for",
+            "* cb_lbankN: the kit model carries its own loss."]
+    for name, _ in PARAM_ROWS:
+        if name != "cb_lbank":
+            out.append(".param " + " ".join(f"{q_name(name)}{n} = {L.q(f'{name}{n}'):.2f}" for n in range(1, 5)))
+    out.append(f".param cb_qlco = {L.q('cb_lco'):.2f} cb_qlot = {L.q('cb_lot'):.2f}")
     out.append("* Distances, Manhattan between pin centres (the least length of a line")
     out.append("* that joins the two pins):")
     for stem, what, _, _ in DISTANCES:
@@ -1461,12 +1648,19 @@ def drawn_params(L, sch):
 
 
 def report(L, sch):
-    """Each inductance's parts, the fixed part of each base path, each distance."""
-    out = []
+    """Each inductance's parts with their resistance at 245 GHz, each run's Q, the
+    fixed part of each base path, each distance."""
+    out = ["each run: L (pH), R at 245 GHz (ohm), Q; then its parts' L and R"]
     for name in sorted(L.parts):
-        out.append(f"{name:10s} {L.total(name) * 1e12:7.3f} pH")
-        for what, h in L.parts[name]:
-            out.append(f"    {h * 1e12:7.3f}  {what}")
+        parts = L.parts[name]
+        if any(r is None for _, _, r in parts):
+            out.append(f"{name:10s} {L.total(name) * 1e12:7.3f} pH   (the kit model carries its loss)")
+        else:
+            out.append(f"{name:10s} {L.total(name) * 1e12:7.3f} pH  {L.resistance(name):7.4f} ohm"
+                       f"  Q {L.q(name):6.2f}")
+        for what, h, r in parts:
+            out.append(f"    {h * 1e12:7.3f}  " + ("        " if r is None else f"{r:7.4f}") + f"  {what}")
+    out.append(f"(cb_lco: the kit's cap_cmim carries a fixed {cmim_series_r():.4f} ohm of its own beside it)")
     out.append("")
     out.append(f"base on the bank's {sch['base_on']} plate; fixed part of the base path "
                "(cb_lstk + cb_lgrid + cb_lbank), pH:")
@@ -1487,7 +1681,7 @@ def main():
     ap.add_argument("--params", action="store_true", help="print spice/cobia_drawn.spice")
     ap.add_argument("--gds", default=str(BUILD / "cobia_core.gds"))
     ap.add_argument("--png", help="also write a picture of the layout")
-    ap.add_argument("--report", action="store_true", help="print each inductance's parts and each distance")
+    ap.add_argument("--report", action="store_true", help="print each inductance's parts with R and Q, and each distance")
     ap.add_argument("--spice", help="read the schematic from this folder instead of spice/")
     args = ap.parse_args()
     sch = schematic(args.spice)

@@ -18,12 +18,12 @@
 
 * ---- design values ----
 * LB_total per stage (H)
-.param cb_lbt1 = 3.9p cb_lbt2 = 3.9p cb_lbt3 = 3.9p cb_lbt4 = 3.9p
+.param cb_lbt1 = 3.36p cb_lbt2 = 3.00p cb_lbt3 = 2.87p cb_lbt4 = 2.99p
 * line lengths (m), from the core's edge
-.param cb_sh1 = 134u cb_sh2 = 93u cb_sh3 = 93u cb_sh4 = 110u
-.param cb_ld1 = 94u cb_ld2 = 88u cb_ld3 = 86u cb_ld4 = 66u
-.param cb_ser2 = 54u cb_ser3 = 61u cb_ser4 = 60u
-.param cb_inser = 14.0u cb_instub = 128.0u cb_outser = 74u cb_outstub = 33.8u
+.param cb_sh1 = 140.0u cb_sh2 = 95.5u cb_sh3 = 119.6u cb_sh4 = 97.8u
+.param cb_ld1 = 65.9u cb_ld2 = 68.4u cb_ld3 = 67.3u cb_ld4 = 63.4u
+.param cb_ser2 = 29.9u cb_ser3 = 52.7u cb_ser4 = 31.6u
+.param cb_inser = 12.3u cb_instub = 140.0u cb_outser = 56.1u cb_outstub = 30.2u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
 .param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 31.6u
@@ -33,55 +33,55 @@ XCORE e1 b1 bp1 c1 ci1 k1 tap1 e2 b2 bp2 c2 ci2 k2 tap2
 + e3 b3 bp3 c3 ci3 k3 tap3 e4 b4 bp4 c4 ci4 k4 tap4 ot vcc iref range gnd cobia_core
 XIN rfin ej1 gnd cobia_inmatch lser={cb_inser} lstub={cb_instub}
 * ---- stage 1 ----
-XLE1 e1 ej1 lq l={cb_le1} q=10
+XLE1 e1 ej1 lq l={cb_le1} q={cb_qle1}
 XSH1 ej1 gnd gnd tline z0=50 len={cb_sh1}
-XLS1 b1 bs1 lq l={cb_lstk1} q=10
+XLS1 b1 bs1 lq l={cb_lstk1} q={cb_qlstk1}
 XLB1 bs1 bg1 lq l={lb_scale*cb_lbt1-cb_lstk1-cb_lgrid1-cb_lbank1} q=10
-XLG1 bg1 bp1 lq l={cb_lgrid1} q=10
-XLC1 c1 cj1 lq l={cb_lc1} q=10
+XLG1 bg1 bp1 lq l={cb_lgrid1} q={cb_qlgrid1}
+XLC1 c1 cj1 lq l={cb_lc1} q={cb_qlc1}
 XLD1 cj1 tj1 gnd tline z0=50 len={cb_ld1}
-XLT1 tj1 tap1 lq l={cb_ltap1} q=10
-XLI1 cj1 ci1 lq l={cb_lci1} q=10
-XLK1 k1 k1o lq l={cb_lk1} q=10
+XLT1 tj1 tap1 lq l={cb_ltap1} q={cb_qltap1}
+XLI1 cj1 ci1 lq l={cb_lci1} q={cb_qlci1}
+XLK1 k1 k1o lq l={cb_lk1} q={cb_qlk1}
 * ---- stage 2 ----
 XSER2 e2i ej2 gnd tline z0=50 len={cb_ser2}
-XLE2 e2 ej2 lq l={cb_le2} q=10
+XLE2 e2 ej2 lq l={cb_le2} q={cb_qle2}
 XSH2 ej2 gnd gnd tline z0=50 len={cb_sh2}
-XLS2 b2 bs2 lq l={cb_lstk2} q=10
+XLS2 b2 bs2 lq l={cb_lstk2} q={cb_qlstk2}
 XLB2 bs2 bg2 lq l={lb_scale*cb_lbt2-cb_lstk2-cb_lgrid2-cb_lbank2} q=10
-XLG2 bg2 bp2 lq l={cb_lgrid2} q=10
-XLC2 c2 cj2 lq l={cb_lc2} q=10
+XLG2 bg2 bp2 lq l={cb_lgrid2} q={cb_qlgrid2}
+XLC2 c2 cj2 lq l={cb_lc2} q={cb_qlc2}
 XLD2 cj2 tj2 gnd tline z0=50 len={cb_ld2}
-XLT2 tj2 tap2 lq l={cb_ltap2} q=10
-XLI2 cj2 ci2 lq l={cb_lci2} q=10
-XLK2 k2 k2o lq l={cb_lk2} q=10
+XLT2 tj2 tap2 lq l={cb_ltap2} q={cb_qltap2}
+XLI2 cj2 ci2 lq l={cb_lci2} q={cb_qlci2}
+XLK2 k2 k2o lq l={cb_lk2} q={cb_qlk2}
 * ---- stage 3 ----
 XSER3 e3i ej3 gnd tline z0=50 len={cb_ser3}
-XLE3 e3 ej3 lq l={cb_le3} q=10
+XLE3 e3 ej3 lq l={cb_le3} q={cb_qle3}
 XSH3 ej3 gnd gnd tline z0=50 len={cb_sh3}
-XLS3 b3 bs3 lq l={cb_lstk3} q=10
+XLS3 b3 bs3 lq l={cb_lstk3} q={cb_qlstk3}
 XLB3 bs3 bg3 lq l={lb_scale*cb_lbt3-cb_lstk3-cb_lgrid3-cb_lbank3} q=10
-XLG3 bg3 bp3 lq l={cb_lgrid3} q=10
-XLC3 c3 cj3 lq l={cb_lc3} q=10
+XLG3 bg3 bp3 lq l={cb_lgrid3} q={cb_qlgrid3}
+XLC3 c3 cj3 lq l={cb_lc3} q={cb_qlc3}
 XLD3 cj3 tj3 gnd tline z0=50 len={cb_ld3}
-XLT3 tj3 tap3 lq l={cb_ltap3} q=10
-XLI3 cj3 ci3 lq l={cb_lci3} q=10
-XLK3 k3 k3o lq l={cb_lk3} q=10
+XLT3 tj3 tap3 lq l={cb_ltap3} q={cb_qltap3}
+XLI3 cj3 ci3 lq l={cb_lci3} q={cb_qlci3}
+XLK3 k3 k3o lq l={cb_lk3} q={cb_qlk3}
 * ---- stage 4 ----
 XSER4 e4i ej4 gnd tline z0=50 len={cb_ser4}
-XLE4 e4 ej4 lq l={cb_le4} q=10
+XLE4 e4 ej4 lq l={cb_le4} q={cb_qle4}
 XSH4 ej4 gnd gnd tline z0=50 len={cb_sh4}
-XLS4 b4 bs4 lq l={cb_lstk4} q=10
+XLS4 b4 bs4 lq l={cb_lstk4} q={cb_qlstk4}
 XLB4 bs4 bg4 lq l={lb_scale*cb_lbt4-cb_lstk4-cb_lgrid4-cb_lbank4} q=10
-XLG4 bg4 bp4 lq l={cb_lgrid4} q=10
-XLC4 c4 cj4 lq l={cb_lc4} q=10
+XLG4 bg4 bp4 lq l={cb_lgrid4} q={cb_qlgrid4}
+XLC4 c4 cj4 lq l={cb_lc4} q={cb_qlc4}
 XLD4 cj4 tj4 gnd tline z0=50 len={cb_ld4}
-XLT4 tj4 tap4 lq l={cb_ltap4} q=10
-XLI4 cj4 ci4 lq l={cb_lci4} q=10
+XLT4 tj4 tap4 lq l={cb_ltap4} q={cb_qltap4}
+XLI4 cj4 ci4 lq l={cb_lci4} q={cb_qlci4}
 * Co's output run and its plate inductance (cap_cmim carries none)
-XLK4 k4 k4j lq l={cb_lk4+cb_lco} q=10
+XLK4 k4 k4j lq l={cb_lk4+cb_lco} q={cb_qlk4*(cb_lk4+cb_lco)/cb_lk4}
 XOUT k4j rfout ot1 gnd cobia_outmatch lser={cb_outser} lstub={cb_outstub}
-XLOT ot1 ot lq l={cb_lot} q=10
+XLOT ot1 ot lq l={cb_lot} q={cb_qlot}
 * ---- vcc rail (R3): the supply pad feeds tap 4 first; each tap has its own
 * RF short (Cd in the core), joined by wide 25 ohm rail segments ----
 XRAIL4 vcc tj4 gnd tline z0=25 len={cb_rail4} eeff=3.4

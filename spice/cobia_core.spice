@@ -16,19 +16,19 @@
 * stages: nb = 16 base plates (0.52 pH of kit-model inductance in all),
 * nd = 8 tap plates (0.6 pF, about -j1.1 ohm at 245 GHz beside a 50 ohm
 * load line); Rn 340 ohm isolates each bank from the shared ladder node
-X1 e1 b1 bp1 c1 tap1 iref gnd cobia_stage nx=4 nb=16 nd=8 rnl=24u
-X2 e2 b2 bp2 c2 tap2 iref gnd cobia_stage nx=4 nb=16 nd=8 rnl=24u
-X3 e3 b3 bp3 c3 tap3 iref gnd cobia_stage nx=4 nb=16 nd=8 rnl=24u
-X4 e4 b4 bp4 c4 tap4 iref gnd cobia_stage nx=4 nb=16 nd=8 rnl=24u
+X1 e1 b1 bp1 c1 tap1 iref gnd cobia_stage nx=3 nb=24 nd=8 rnl=24u
+X2 e2 b2 bp2 c2 tap2 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
+X3 e3 b3 bp3 c3 tap3 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
+X4 e4 b4 bp4 c4 tap4 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
 * coupling caps Cc1..Cc3: cap_rfcmim, whose kit model carries the plate and
 * feed inductance (a series MIM is an inductor at 245 GHz too); each side
 * tunes its interstage with the lines of cobia.spice
-XCc1 ci1 k1 gnd cap_rfcmim w=9.5u l=9.5u
-XCc2 ci2 k2 gnd cap_rfcmim w=14.4u l=14.4u
-XCc3 ci3 k3 gnd cap_rfcmim w=10.1u l=10.1u
+XCc1 ci1 k1 gnd cap_rfcmim w=7.0u l=7.0u
+XCc2 ci2 k2 gnd cap_rfcmim w=12.3u l=12.3u
+XCc3 ci3 k3 gnd cap_rfcmim w=8.6u l=8.6u
 * Co: the output DC block, cap_cmim; its plate inductance (the kit's RF-MIM
 * fit) is a lumped part outside the core (cobia.spice)
-XCo ci4 k4 cap_cmim w=5.4u l=5.4u
+XCo ci4 k4 cap_cmim w=4.4u l=4.4u
 * output termination below the band: the output stub ends on Ct, an RF
 * short at 245 GHz, with Rt across it, so that at low frequency the output
 * port sees about 50 ohm, not the stub's short (mu margin at 1 to 20 GHz)

@@ -1,6 +1,7 @@
-"""layout/cobia_core.py: the inductance formulas and the sheet solver against known
-answers, the schematic's sizes as read, the drawing's pins, plates and distances,
-and the committed spice/cobia_drawn.spice against what the script prints."""
+"""layout/cobia_core.py: the inductance and resistance formulas and the sheet solver
+against known answers, the schematic's sizes as read, the drawing's pins, plates,
+via cuts and distances, and the committed spice/cobia_drawn.spice against what the
+script prints."""
 import math
 import os
 import pathlib
@@ -98,6 +99,124 @@ def test_rf_mim_plate_fit():
 
 def test_fed_strip():
     assert cc.fed_strip_l(1e-7, 3 * UM, 30 * UM) == pytest.approx(1e-7 * 13 * UM)
+
+
+# ---- resistance at 245 GHz
+
+def test_itf_vias_are_read_and_are_the_drawn_cuts():
+    need_kit()
+    v = cc.stack_vias()
+    assert v["Via1"] == ("Metal1", "Metal2", pytest.approx(0.0361), pytest.approx(9.0))
+    assert v["TopVia1"][3] == pytest.approx(2.2) and v["TopVia2"][3] == pytest.approx(1.1)
+    # each cut the script draws is the size the ITF's RPV is for
+    for via, size, _, _, _ in cc.VIAS:
+        assert size * size == pytest.approx(v[via][2], rel=1e-6), via
+    assert cc.cmim_series_r() == pytest.approx(0.055)
+
+
+def test_face_rsq_known_values():
+    rho, f = 4.0e-8, 245e9
+    d = lines.skin_depth(rho, f)
+    # thin: the DC sheet resistance, however the current is shared
+    assert cc.face_rsq(rho, 0.01 * d, 0.5, f) == pytest.approx(rho / (0.01 * d), rel=1e-4)
+    assert cc.face_rsq(rho, 0.01 * d, 1.0, f) == pytest.approx(rho / (0.01 * d), rel=1e-4)
+    # thick: a skin depth on each face that carries current
+    assert cc.face_rsq(rho, 40 * d, 0.5, f) == pytest.approx(rho / (2 * d), rel=1e-6)
+    assert cc.face_rsq(rho, 40 * d, 1.0, f) == pytest.approx(rho / d, rel=1e-6)
+    assert cc.face_rsq(rho, 40 * d, 0.7, f) == pytest.approx(0.58 * rho / d, rel=1e-6)
+    # t = 2 delta, worked by hand: Re{(1+j)/2 coth(1+j)} = 0.54282,
+    # Re{(1+j) coth(2+2j)} = 0.94890
+    assert cc.face_rsq(rho, 2 * d, 0.5, f) == pytest.approx(0.54282 * rho / d, rel=1e-4)
+    assert cc.face_rsq(rho, 2 * d, 1.0, f) == pytest.approx(0.94890 * rho / d, rel=1e-4)
+    # an array of shares gives each its own
+    both = cc.face_rsq(rho, 2 * d, [0.5, 1.0], f)
+    assert both[0] == pytest.approx(0.54282 * rho / d, rel=1e-4) and both[1] == pytest.approx(0.94890 * rho / d, rel=1e-4)
+
+
+def test_metal_rsq_on_the_kits_stack():
+    need_kit()
+    L = cc.Layout("t")
+    # TopMetal1 (2 um, 18 mohm/sq, delta 0.193 um): rho / (2 delta) on both faces
+    assert L.rsq("TopMetal1") == pytest.approx(0.09329, rel=1e-3)
+    assert L.rsq("TopMetal1", 1.0) == pytest.approx(0.18660, rel=1e-3)
+    # Metal2 (0.49 um, 88 mohm/sq, t/delta 2.3): raised 15 %; Metal1 (t/delta 1.9) 7 %
+    assert L.rsq("Metal2") == pytest.approx(0.10127, rel=1e-3)
+    assert L.rsq("Metal1") == pytest.approx(0.11807, rel=1e-3)
+
+
+def test_via_stack_counts_the_drawn_cuts():
+    need_kit()
+    L = cc.Layout("t")
+    # the base stack's footprint: 16 x 4 cuts of 0.19 um at 0.48 um pitch, each level
+    box = Box(0, 0, 7.5, 1.74)
+    assert L.stack(box, "Metal1", "Metal5") == [("Via1", 64), ("Via2", 64), ("Via3", 64), ("Via4", 64)]
+    assert cc.via_stack_r([(9.0, 64)] * 4) == pytest.approx(0.5625)
+    L.climb("s", box, "Metal1", "Metal5")
+    assert L.resistance("s") == pytest.approx(4 * 9.0 / 64)
+    # a pad: 5 TopVia2 of 0.9 um at 1.96 um pitch in one row, 1.1 ohm each
+    pad = Box(20, 0, 30, 2.4)
+    assert L.stack(pad, "TopMetal1", "TopMetal2") == [("TopVia2", 5)]
+    L.climb("p", pad, "TopMetal1", "TopMetal2")
+    assert L.resistance("p") == pytest.approx(0.22)
+    assert L.q("p") == pytest.approx(2 * math.pi * 245e9 * L.total("p") / 0.22)
+    with pytest.raises(ValueError):
+        L.climb("x", Box(40, 0, 45, 2.4), "TopMetal1", "TopMetal2")   # nothing drawn there
+
+
+def test_strip_resistance_is_squares_at_the_skin_rsq():
+    need_kit()
+    L = cc.Layout("t")
+    L.strip("a", "Metal2", "Metal1", 2.0, 10.0)      # 5 squares, both faces
+    assert L.resistance("a") == pytest.approx(5 * 0.10127, rel=1e-3)
+    L.strip("b", "Metal2", "Metal1", 10.0, 2.0)      # 0.2 squares
+    assert L.resistance("b") == pytest.approx(0.2 * 0.10127, rel=1e-3)
+    # a strip that feeds loads along it: approach + a third of the loaded length
+    assert cc.fed_strip_l(0.1, 0.3, 7.5) == pytest.approx(0.1 * 2.8)
+
+
+def test_face_shares_follow_one_over_height():
+    import numpy as np
+    above = np.array([True, True, False])
+    below = np.array([True, False, False])
+    lower, (fa, fb) = cc.face_shares([above, below], [1.05, 0.74], [False, True])
+    # both cover: the lower face (toward the ground 0.74 under) takes 1.05 / 1.79
+    assert lower[0] == pytest.approx(1.05 / 1.79) and fb[0] == pytest.approx(1.05 / 1.79)
+    assert fa[0] == pytest.approx(0.74 / 1.79)
+    # the upper ground alone: all on the upper face, all its return
+    assert lower[1] == 0 and fa[1] == 1 and fb[1] == 0
+    # none: the lower face (the substrate), no ground returns it
+    assert lower[2] == 1 and fa[2] == 0 and fb[2] == 0
+
+
+def test_sheet_resistance_over_one_and_two_grounds():
+    need_kit()
+    L = cc.Layout("t")
+    strip = Box(0, -20, 4, 0)
+    region, feed, sink = [strip.poly()], [Box(0, -0.4, 4, 0).poly()], [Box(0, -20, 4, -19.6).poly()]
+    cover = [strip.grow(1).poly()]
+    sq = L.sheet("a", "TopMetal1", [("Metal5", cover)], region, feed, sink, "one")
+    assert sq == pytest.approx(19.2 / 4 + 2 * 0.4 / 4 / 3, rel=0.005)
+    # the sheet's lower face and its ground's upper face carry it all
+    assert L.resistance("a") == pytest.approx(sq * (L.rsq("TopMetal1", 1.0) + L.rsq("Metal5", 1.0)), rel=1e-6)
+    assert L.resistance("a") == pytest.approx(4.8667 * (0.18660 + 0.19998), rel=0.01)
+    # Metal5 between TopMetal1 (h1) and Metal4 (h2): the lower face takes h1 / (h1 + h2)
+    L.sheet("b", "Metal5", [("TopMetal1", cover), ("Metal4", cover)], region, feed, sink, "two")
+    h1, h2 = L.height("Metal5", "TopMetal1"), L.height("Metal5", "Metal4")
+    a = h1 / (h1 + h2)
+    expect = sq * (L.rsq("Metal5", a) + (1 - a) ** 2 * L.rsq("TopMetal1", 1.0) + a * a * L.rsq("Metal4", 1.0))
+    assert L.resistance("b") == pytest.approx(expect, rel=1e-6)
+    assert [r for _, _, r in L.parts["b"]][1:] == pytest.approx([sq * (1 - a) ** 2 * L.rsq("TopMetal1", 1.0),
+                                                                 sq * a * a * L.rsq("Metal4", 1.0)], rel=1e-6)
+
+
+def test_plate_resistance_is_its_sheets_on_both_faces():
+    need_kit()
+    L = cc.Layout("t")
+    strip = [Box(0, -20, 4, 0).poly()]
+    feed, sink = [Box(0, -0.4, 4, 0).poly()], [Box(0, -20, 4, -19.6).poly()]
+    L.plate("p", "plate", 1e-12, [("TopMetal1", strip, feed, sink), ("Metal5", strip, feed, sink)])
+    sq = 19.2 / 4 + 2 * 0.4 / 4 / 3
+    assert L.resistance("p") == pytest.approx(sq * (0.09329 + 0.10127), rel=0.01)
 
 
 # ---- sheets: squares of the current in a drawn sheet
@@ -284,6 +403,44 @@ def test_fixed_part_parts_are_there_and_positive(drawn):
         assert 0.1 < squares < 1.5
 
 
+def test_every_stack_counts_the_cuts_drawn_in_its_footprint(drawn):
+    sch, layout = drawn
+    cuts = {}
+    for p in layout.cell.polygons:
+        (x0, y0), (x1, y1) = p.bounding_box()
+        cuts.setdefault((p.layer, p.datatype), []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+    for (lo, hi, x0, y0, x1, y1), levels in layout.cuts.items():
+        for via, n in levels:
+            inside = [c for c in cuts[cc.LAYER[via]] if x0 < c[0] < x1 and y0 < c[1] < y1]
+            assert len(inside) == n, (lo, hi, via)
+
+
+def test_every_run_has_its_resistance_and_q(drawn):
+    sch, layout = drawn
+    runs = [f"{s}{n}" for s in ("cb_lstk", "cb_lgrid", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap")
+            for n in range(1, 5)] + ["cb_lco", "cb_lot"]
+    for name in runs:
+        r = layout.resistance(name)
+        assert 0.01 < r < 2.0, name
+        assert layout.q(name) == pytest.approx(2 * math.pi * 245e9 * layout.total(name) / r, rel=1e-12)
+    # the base stack: 64 cuts a level, four levels of 9 ohm each
+    for n in range(1, 5):
+        assert "cuts 64/64/64/64" in layout.parts[f"cb_lstk{n}"][0][0]
+        assert layout.resistance(f"cb_lstk{n}") == pytest.approx(0.5625)
+        with pytest.raises(ValueError):
+            layout.resistance(f"cb_lbank{n}")      # the kit model carries its own loss
+        # the emitter bar: 0.31 um, then a third of the 7.4 um it feeds, over its 1.56 um
+        what, _, ohm = layout.parts[f"cb_le{n}"][0]
+        w, approach, loaded = map(float, re.search(
+            r"Metal1 ([\d.]+) um, ([\d.]+) um to the link, fingers along ([\d.]+) um", what).groups())
+        assert ohm == pytest.approx((approach + loaded / 3) / w * 0.10127, rel=0.01)
+        # the tap bank's TopMetal1 sheet over its Metal5 ground: one face each
+        what, _, ohm = layout.parts[f"cb_ltap{n}"][1]
+        squares = float(re.search(r"([\d.]+) squares", what).group(1))
+        assert ohm == pytest.approx(squares * 0.18660, rel=0.01)
+        assert layout.parts[f"cb_ltap{n}"][2][2] == pytest.approx(squares * 0.19998, rel=0.01)
+
+
 def test_a_turned_bank_climbs_less_and_is_drawn_on_metal5(turned, flat):
     need_kit()
     sch = cc.schematic(turned)
@@ -305,3 +462,10 @@ def test_committed_parameters_are_the_scripts():
     assert "GENERATED by `python3 layout/cobia_core.py --params" in out
     for stem in ("cb_dser2", "cb_drail4", "cb_dld1", "cb_dci4", "cb_lgrid1", "cb_lco", "cb_lot"):
         assert re.search(rf"\b{stem} = [\d.]+[pu]\b", out), stem
+    # a Q for every inductance but the kit model's
+    for stem in ("cb_qlstk", "cb_qlgrid", "cb_qle", "cb_qlc", "cb_qlci", "cb_qlk", "cb_qltap"):
+        for n in range(1, 5):
+            assert re.search(rf"\b{stem}{n} = [\d.]+(?=\s|$)", out), f"{stem}{n}"
+    for stem in ("cb_qlco", "cb_qlot"):
+        assert re.search(rf"\b{stem} = [\d.]+(?=\s|$)", out), stem
+    assert "cb_qlbank" not in out

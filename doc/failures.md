@@ -81,3 +81,38 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: the first `python3 -m cobia.lines` put TopMetal2 14.1 um above Metal1 and gave a 50 ohm line Q of 66; the layout script, reading the same file, put it 9.7 um above.
 - Cause: the ITF lists a conductor inside the dielectric above it; adding each conductor's thickness to the height stacked it twice.
 - Fix: conductors add no height of their own (tests/test_lines.py); Q 47 at 50 ohm, and the lines are stated at 40.
+
+## Drawn runs stated at Q 10: most are below it
+- What failed: every drawn run sat in spice/cobia.spice as an lq at q = 10, a guess. From the drawing at 245 GHz (`python3 layout/cobia_core.py --report`) the base via stack has Q 2.0, the base bank's sheet 4.1, pin ci's climb 4.7, the tap banks 5.8, the collector 7.6; only the emitter (10.3), Cc's output run (19; 15 at Co), Co's plate (71) reach it.
+- Cause: the via cuts. Via1 to Via4 are 9 ohm a cut (the kit's ITF): the base stack's 64 cuts a level give 0.56 ohm against 1.1 ohm of reactance, and pin ci's pad holds 3 TopVia2 (0.37 ohm). TopMetal1, 10 skin depths thick, has 5 times its DC sheet resistance at 245 GHz.
+- Fix: each run's Q from the drawing, printed beside its inductance (cb_q* in spice/cobia_drawn.spice) for its lq's q; spice/cobia.spice still to take them.
+
+## The first retune with the drawn core's parts: passband near 200 GHz, fast_cold unstable
+- What failed: with the drawing's in-core inductances (3 to 4.4 pH at each emitter, collector and coupling-cap pin) and its wiring capacitance (extracted, about 13 fF at each emitter) added to the first circuit's tuning, the gain peaked near 200 GHz: tt -7.5 dB at 245 GHz, and fast_cold unstable at lb_scale 1.0 (search runs of the sp deck on the schematic with the extracted wiring capacitance added; that schematic gave 1.51 dB where the extracted core gave 1.68 dB at tt in `signoff sim signoff/cobia.toml sp --corner tt`).
+- Cause: every pin's climb to the lines' metal is a series inductor the first circuit never had, and the wiring capacitance loads the low-impedance emitters.
+- Fix: lines shortened and every length searched again with the parts in (Nelder-Mead on the sp deck over the four corners, K and mu held at fast_cold x1.4 and at the fast-transistor, slow-passive crossing).
+
+## Collector-to-emitter wiring capacitance: 4.4 fF made every stage potentially unstable
+- What failed: one CB stage with the first drawing's wiring capacitance (scratch stage runs, ideal-choke fixture, Nx 2 at 4.15 mA, LB_total 6.1 pH): K(245 GHz) fell from 1.64 to 0.17 at tt, and below 0 at fast_cold; MAG fell 1.3 dB and NFmin rose 2.3 dB.  Each wiring capacitance tried alone showed the 4.4 fF from collector to emitter as the cause.
+- Cause: the emitter's Metal2 sheet ran under the collector's Metal1 strip: a feedback path round a common-base stage, which has its gain from isolating output from input.
+- Fix: the emitter's climb 4 um from the collector's, the collector's climb starting 1 um north of the emitter bar: 1.67 fF in the second drawing (build/extracted/cobia_core.spice from `signoff extract signoff/cobia_core.toml`).
+
+## The drawn base path too long for the base-inductance rows
+- What failed: the first drawing's base path had a fixed part of 3.66 pH a stage (stack 1.39, bank bus 1.53, the kit model's 16 plates 0.74), so LB_total had to be 6.1 pH or more for LBn >= 0 at lb_scale 0.6, and at lb_scale 1.4 (8.5 pH) fast_cold was unstable in every search run (Nx 2, 3 and 4).
+- Cause: a one-dimensional TopMetal1 bus fed from one edge of a 4 x 4 plate grid, and the base on the plates' top (TopMetal1), 7 um of via stack above the base strip.
+- Fix: the bank turned round (the base on the plates' Metal5 bottom, gnd on top: `XCb gnd bp gnd`), fed at its middle as a sheet, plates on both sides of the stack, 24 plates: fixed part 1.70 to 1.85 pH (spice/cobia_drawn.spice), LB_total 2.87 to 3.36 pH.
+
+## The drawn runs' loss: every run was stated at Q = 10
+- What failed: the in-core runs were all stated at Q = 10, where the drawing gives the base stack Q 2.0 (0.56 ohm), the tap pads 5.8, pin ci 4.7 (`python3 layout/cobia_core.py --report`).
+- Cause: the 9 ohm Via1 to Via4 cuts (64 a level in the base stack), pin ci's three TopVia2 cuts, and TopMetal1 at five times its DC sheet resistance at 245 GHz.
+- Fix: the Q of each run from the drawing (cb_q* in spice/cobia_drawn.spice), carried by each lq in spice/cobia.spice.
+
+## S11 at fast_cold over -6 dB with an Nx 4 input stage
+- What failed: with Nx 4 in all four stages, the best search point had s11_max_db -5.2 to -5.4 dB at fast_cold, high range (search runs on the schematic with the extracted wiring capacitance); s11_high asks for -6 dB or less.
+- Cause: the input stage's negative emitter resistance grows most at fast_cold and moves its input impedance away from the match centred on the other corners.
+- Fix: Nx 3 in stage 1 (a smaller device sees the same base inductance as a smaller share of its impedance): -7.5 dB at fast_cold in the search, K at fast_cold x1.4 up from 1.2 to 6.4; NF at tt up from 11.5 to 13.0 dB.
+
+## A spurious operating point with the supply collapsed
+- What failed: one search point at fast_cold gave s21_db -62 dB; its operating point drew 2.7 A, vcc at 0.22 V, Q1 carrying it all at V_CE 0.014 V.
+- Cause: ngspice's operating point landed on a solution of the transistor model far outside its valid current (ic < 3 mA x Nx); nothing in the circuit changed but line lengths.
+- Fix: the search refuses any point whose supply current is outside 5 to 80 mA; the sign-off runs print ivdd beside every sp figure, and the power bench, which starts from zero with a ramp, is where start-up is judged.
