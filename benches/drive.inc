@@ -6,8 +6,9 @@
 * and instantiates XDRV vsup vcc iref rdrv range cobia_drive.
 * power.sp opens the range pin by altering r.xdrv.rrange: keep the names.
 
-* I_REF, chosen from the power bench at tt: 8.3 mA a stage and 52.5 mW in the
-* high range, 4.2 mA and 28.0 mW in the low one
+* I_REF, searched with the circuit and read from the power bench at tt: 6.75 mA
+* in stage 1 (Nx 3) and 8.9 mA in the others, 52.9 mW in the high range;
+* 28.3 mW in the low one
 .param iref_a = 1.97m
 
 .subckt cobia_drive vsup vcc iref rdrv range

@@ -585,8 +585,8 @@ def record(rows, brows, corners, notes, limits, command, crows):
         + " and ".join(f"{q:g}" for q in qs)
         + f" ({stated:g} is the Q spice/lumped.spice stated when the bench ran; "
         f"{Q_LINE_FIRST} the first circuit's), with LB_total as lq Q = {Q_LB}. Line lengths "
-        f"as spice/cobia.spice had them when the bench ran (it is being retuned): "
-        f"{notes['lengths']}. Not included: the in-core runs (cb_le, cb_lc, estimates), the "
+        f"as spice/cobia.spice had them when the bench ran: "
+        f"{notes['lengths']}. Not included: the in-core runs (cb_le, cb_lc and the rest, from the drawing), the "
         "coupling caps and series lines TLser, the banks' and taps' own loss, the input and "
         "output matches, the vcc rail. A bound on S21: for stable stages a cascade's gain "
         "is at most the product of its stages' MAG.",

@@ -17,7 +17,12 @@
 .include cobia_drawn.spice
 
 * ---- design values ----
-* LB_total per stage (H)
+* Searched on the sp deck over the four corners and both ranges (Nelder-Mead
+* over every length below, the coupling caps, LB_total and I_REF), with the
+* core's extracted wiring capacitance, K >= 1.2 and mu >= 1.02 held at
+* fast_cold x0.6, x1.0, x1.4 and at fast transistors with slow passives,
+* S11 <= -7.5 dB asked at every corner; doc/stability.md says why.
+* LB_total per stage (H): at or just above the drawn fixed part / 0.6
 .param cb_lbt1 = 3.36p cb_lbt2 = 3.00p cb_lbt3 = 2.87p cb_lbt4 = 2.99p
 * line lengths (m), from the core's edge
 .param cb_sh1 = 140.0u cb_sh2 = 95.5u cb_sh3 = 119.6u cb_sh4 = 97.8u

@@ -13,16 +13,18 @@
 
 .subckt cobia_core e1 b1 bp1 c1 ci1 k1 tap1 e2 b2 bp2 c2 ci2 k2 tap2
 + e3 b3 bp3 c3 ci3 k3 tap3 e4 b4 bp4 c4 ci4 k4 tap4 ot vcc iref range gnd
-* stages: nb = 16 base plates (0.52 pH of kit-model inductance in all),
-* nd = 8 tap plates (0.6 pF, about -j1.1 ohm at 245 GHz beside a 50 ohm
-* load line); Rn 340 ohm isolates each bank from the shared ladder node
+* stages: Nx 3 at the input (a smaller device sees its base inductance as a
+* smaller share of its impedance: S11 at fast_cold -7.6 dB where Nx 4 gave
+* -5.2 dB; 6.75 mA at tt), Nx 4 after it (8.9 mA); nb = 24 base plates (the
+* drawn fixed part 1.70 to 1.84 pH), nd = 8 tap plates (0.6 pF beside a
+* 50 ohm load line); Rn 340 ohm isolates each bank from the ladder node
 X1 e1 b1 bp1 c1 tap1 iref gnd cobia_stage nx=3 nb=24 nd=8 rnl=24u
 X2 e2 b2 bp2 c2 tap2 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
 X3 e3 b3 bp3 c3 tap3 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
 X4 e4 b4 bp4 c4 tap4 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
 * coupling caps Cc1..Cc3: cap_rfcmim, whose kit model carries the plate and
-* feed inductance (a series MIM is an inductor at 245 GHz too); each side
-* tunes its interstage with the lines of cobia.spice
+* feed inductance (above its self-resonance at 245 GHz: a DC block that
+* acts as an inductor); each side searched with the lines of cobia.spice
 XCc1 ci1 k1 gnd cap_rfcmim w=7.0u l=7.0u
 XCc2 ci2 k2 gnd cap_rfcmim w=12.3u l=12.3u
 XCc3 ci3 k3 gnd cap_rfcmim w=8.6u l=8.6u

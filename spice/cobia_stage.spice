@@ -13,9 +13,11 @@ XQ c b e gnd npn13G2 Nx={nx}
 * Rn: rsil 0.5 um wide, about 340 ohm at 24 um: feeds the base from the
 * ladder into the bank, so the base's RF ground is the bank, not the ladder
 XRn vb bp gnd rsil w=0.5u l={rnl} b=0
-* Cb: nb cap_rfcmim plates of 7 x 7 um (75 fF each) in parallel under one
-* PWell block: many small plates keep the bank's own inductance (the kit
-* model's, per plate) down to a fraction of a pH
+* Cb: nb cap_rfcmim plates of 7 x 7 um (75 fF each) under one PWell block;
+* many small plates keep the kit model's 11.9 pH a plate to 0.5 pH (nb 24).
+* Turned round: the base on the plates' Metal5 (MINUS), ground on top, so
+* the base's stack stops at Metal5 (cb_lstk 0.72 pH against 1.39 pH to
+* TopMetal1 in the first drawing)
 XCb gnd bp gnd cap_rfcmim w=7u l=7u m={nb}
 * Cd: this stage's own RF short at the end of its load line (no two stages
 * share an RF node), small plates for the same reason

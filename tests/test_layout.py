@@ -423,10 +423,15 @@ def test_every_run_has_its_resistance_and_q(drawn):
         r = layout.resistance(name)
         assert 0.01 < r < 2.0, name
         assert layout.q(name) == pytest.approx(2 * math.pi * 245e9 * layout.total(name) / r, rel=1e-12)
-    # the base stack: 64 cuts a level, four levels of 9 ohm each
+    # the base stack: four levels of 9 ohm cuts, the same count at each level;
+    # under an Nx 4 base strip 64 a level (0.5625 ohm), under an Nx 3 one fewer
     for n in range(1, 5):
-        assert "cuts 64/64/64/64" in layout.parts[f"cb_lstk{n}"][0][0]
-        assert layout.resistance(f"cb_lstk{n}") == pytest.approx(0.5625)
+        text = layout.parts[f"cb_lstk{n}"][0][0]
+        cuts = [int(c) for c in re.search(r"cuts (\d+)/(\d+)/(\d+)/(\d+)", text).groups()]
+        assert len(set(cuts)) == 1, text
+        assert layout.resistance(f"cb_lstk{n}") == pytest.approx(4 * 9.0 / cuts[0])
+        if sch["stages"][n - 1]["nx"] == 4:
+            assert cuts[0] == 64
         with pytest.raises(ValueError):
             layout.resistance(f"cb_lbank{n}")      # the kit model carries its own loss
         # the emitter bar: 0.31 um, then a third of the 7.4 um it feeds, over its 1.56 um

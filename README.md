@@ -80,6 +80,16 @@ says 0.6/1.0/1.4.
 | s21_high_stretch (dB) | >= 10 (stretch) | 8.82 / -6.26 / 0.67 / 19.48 | | stretch, not met |
 | bw3db_high_stretch (GHz) | >= 20 (stretch) | not built | | stretch |
 
+A fifth corner, the project's own, runs every row that has no corners of its own:
+fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
+fast transistors with slow passives from `make crossed` (doc/crossed_corners.md), where
+the circuit was once unstable while the locked corners were not. There (extracted,
+`signoff sim signoff/cobia.toml sp`, `kick` and `power --corner fastdev_slowpas`):
+s21_high 20.01 dB, s21_low 16.03 dB, K 7.81 (high) and 27.3 (low) at lb_scale 1.4, mu
+1.0412, nf_high 10.39 dB, s11_high -10.65 dB, s11_low -17.78 dB, ring_ratio 0.00095 and
+0.00058, vce_peak 1.565 V; its supply power, 61.3 mW high and 31.6 mW low, is not a row
+(the power rows hold at tt).
+
 K and mu are the least over 1 to 400 GHz and over the three base inductances (the
 extracted K column gives the least at each corner; its least of all is 7.40, fast_cold,
 high range, lb_scale 1.4). The schematic's mismatch rows ran at every corner; the table

@@ -4,7 +4,7 @@ Made by `python3 -m cobia.stage bound --out doc/` (`make bound`, 2026-12-20), wh
 
 The stage: npn13G2 in common base, emitter port 1, collector port 2, base to its RF ground through LB_total (lq, Q = 10 at 245 GHz; `ideal` is Q = 1e+06), substrate on that ground; emitter at 0 V, collector at the corner's vdd, self-heating on; the same current a stage at every corner: high 8.3 mA (Nx = 4), low 4.2 mA (Nx = 4), high_pmax 9.5 mA (Nx = 4), low_pmax 4.85 mA (Nx = 4), high_nx6 12.45 mA (Nx = 6). high and low are the first circuit's currents; high_pmax and low_pmax are about where the typical power rows (60 and 32 mW) would be reached; high_nx6 is 1.5 x the high range's current at its density.
 
-With passives: each stage n embedded in its emitter shunt line TLsh n (emitter to ground) and its collector load line TLload n (collector to an ideal RF short), both tline z0 = 50 ohm, eeff 3.1, at line Q 20 and 40 (40 is the Q spice/lumped.spice stated when the bench ran; 20 the first circuit's), with LB_total as lq Q = 10. Line lengths as spice/cobia.spice had them when the bench ran (it is being retuned): cb_sh1 = 134 cb_ld1 = 94 cb_sh2 = 93 cb_ld2 = 88 cb_sh3 = 93 cb_ld3 = 86 cb_sh4 = 110 cb_ld4 = 66. Not included: the in-core runs (cb_le, cb_lc, estimates), the coupling caps and series lines TLser, the banks' and taps' own loss, the input and output matches, the vcc rail. A bound on S21: for stable stages a cascade's gain is at most the product of its stages' MAG.
+With passives: each stage n embedded in its emitter shunt line TLsh n (emitter to ground) and its collector load line TLload n (collector to an ideal RF short), both tline z0 = 50 ohm, eeff 3.1, at line Q 20 and 40 (40 is the Q spice/lumped.spice stated when the bench ran; 20 the first circuit's), with LB_total as lq Q = 10. Line lengths as spice/cobia.spice had them when the bench ran: cb_sh1 = 140 cb_ld1 = 65.9 cb_sh2 = 95.5 cb_ld2 = 68.4 cb_sh3 = 119.6 cb_ld3 = 67.3 cb_sh4 = 97.8 cb_ld4 = 63.4. Not included: the in-core runs (cb_le, cb_lc and the rest, from the drawing), the coupling caps and series lines TLser, the banks' and taps' own loss, the input and output matches, the vcc rail. A bound on S21: for stable stages a cascade's gain is at most the product of its stages' MAG.
 
 ## The stage at 245 GHz
 
@@ -83,7 +83,7 @@ U, least K (1 to 400 GHz) and NFmin of the bare stage, at LB_total 0 and 3 pH; d
 | fast_cold | low_pmax | 4.85 | 24.9 | 6.45 | 6.37 | 0.31 | 0.20 | 5.33 | 5.58 |
 | fast_cold | high_nx6 | 12.46 | 44.4 | 7.12 | 6.95 | 0.28 | 0.05 | 5.98 | 6.40 |
 
-The bare stage's least K lies below the band (1 to 122 GHz for LB_total up to 4 pH), where a common-base device between 50 ohm ports is potentially unstable; in the circuit the emitter shunt line and the collector load line short both ports there: embedded in them (LB_total 0) its least K over 1 to 400 GHz is 1.27 or more at every corner.
+The bare stage's least K lies below the band (1 to 122 GHz for LB_total up to 4 pH), where a common-base device between 50 ohm ports is potentially unstable; in the circuit the emitter shunt line and the collector load line short both ports there: embedded in them (LB_total 0) its least K over 1 to 400 GHz is 1.41 or more at every corner.
 
 ## Common base against the first tables' common emitter
 
@@ -118,37 +118,37 @@ LB_total is the largest of 0, 1, 2, 3, 4, 6, 8 pH whose x 1.4 keeps the bare sta
 
 | corner | bias | LB_total pH | K(245) | stage MAG | 4 x MAG at 0 pH | 4 x MAG | 4 x MAG ideal LB | Q 20 | Q 40 | stage NFmin | NF lossless | NF Q 20 | NF Q 40 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | high | 1 | 1.79 | 5.11 | 18.99 | 20.46 | 20.73 | 14.50 | 17.20 | 7.60 | 8.93 | 9.82 | 9.37 |
-| slow_hot | high | 1 | 2.73 | 1.14 | 4.30 | 4.57 | 4.79 | 0.32 | 2.32 | 9.52 | 13.69 | 15.25 | 14.47 |
-| slow_cold | high | 1 | 2.40 | 2.77 | 10.42 | 11.09 | 11.33 | 6.48 | 8.64 | 8.75 | 11.36 | 12.57 | 11.96 |
-| fast_cold | high | 1 | 1.14 | 9.55 | 33.06 | 38.21 | 38.52 | 27.43 | 31.66 | 6.04 | 6.43 | 7.05 | 6.75 |
-| tt | low | 1 | 2.07 | 4.18 | 15.68 | 16.71 | 16.97 | 10.50 | 13.33 | 6.80 | 8.45 | 9.68 | 9.05 |
-| slow_hot | low | 1 | 3.17 | 0.26 | 0.93 | 1.02 | 1.24 | -3.56 | -1.40 | 8.73 | 13.93 | 15.99 | 14.96 |
-| slow_cold | low | 1 | 2.71 | 2.00 | 7.56 | 8.01 | 8.24 | 3.11 | 5.40 | 7.90 | 11.06 | 12.65 | 11.85 |
-| fast_cold | low | 1 | 1.35 | 8.12 | 29.24 | 32.47 | 32.78 | 22.67 | 26.75 | 5.29 | 5.82 | 6.64 | 6.23 |
-| tt | high_pmax | 0 | 1.95 | 4.83 | 19.30 | 19.30 | 19.30 | 13.73 | 16.29 | 7.75 | 9.19 | 10.08 | 9.63 |
-| slow_hot | high_pmax | 0 | 2.80 | 1.13 | 4.53 | 4.53 | 4.53 | 0.36 | 2.33 | 9.66 | 13.85 | 15.38 | 14.61 |
-| slow_cold | high_pmax | 0 | 2.53 | 2.66 | 10.63 | 10.63 | 10.63 | 6.16 | 8.26 | 8.89 | 11.61 | 12.80 | 12.20 |
-| fast_cold | high_pmax | 0 | 1.38 | 8.37 | 33.50 | 33.50 | 33.50 | 25.28 | 28.80 | 6.18 | 6.71 | 7.31 | 7.01 |
-| tt | low_pmax | 1 | 1.99 | 4.43 | 16.58 | 17.71 | 17.97 | 11.54 | 14.35 | 6.92 | 8.47 | 9.60 | 9.03 |
-| slow_hot | low_pmax | 1 | 3.04 | 0.51 | 1.89 | 2.02 | 2.24 | -2.49 | -0.37 | 8.83 | 13.71 | 15.64 | 14.68 |
-| slow_cold | low_pmax | 1 | 2.62 | 2.22 | 8.37 | 8.87 | 9.10 | 4.03 | 6.29 | 8.02 | 11.01 | 12.50 | 11.75 |
-| fast_cold | low_pmax | 1 | 1.29 | 8.45 | 30.23 | 33.82 | 34.13 | 23.84 | 27.95 | 5.41 | 5.89 | 6.66 | 6.28 |
-| tt | high_nx6 | 0 | 1.83 | 5.03 | 20.14 | 20.14 | 20.14 | 15.87 | 17.86 | 7.52 | 8.87 | 9.49 | 9.18 |
-| slow_hot | high_nx6 | 0 | 2.62 | 1.35 | 5.41 | 5.41 | 5.41 | 2.28 | 3.77 | 9.41 | 13.34 | 14.41 | 13.87 |
-| slow_cold | high_nx6 | 0 | 2.35 | 2.90 | 11.61 | 11.61 | 11.61 | 8.24 | 9.84 | 8.64 | 11.16 | 11.98 | 11.57 |
-| fast_cold | high_nx6 | 0 | 1.31 | 8.61 | 34.44 | 34.44 | 34.44 | 27.85 | 30.73 | 5.98 | 6.47 | 6.90 | 6.68 |
+| tt | high | 1 | 1.79 | 5.11 | 18.99 | 20.46 | 20.73 | 13.48 | 16.60 | 7.60 | 8.93 | 10.05 | 9.48 |
+| slow_hot | high | 1 | 2.73 | 1.14 | 4.30 | 4.57 | 4.79 | -0.40 | 1.92 | 9.52 | 13.69 | 15.62 | 14.66 |
+| slow_cold | high | 1 | 2.40 | 2.77 | 10.42 | 11.09 | 11.33 | 5.69 | 8.19 | 8.75 | 11.36 | 12.86 | 12.10 |
+| fast_cold | high | 1 | 1.14 | 9.55 | 33.06 | 38.21 | 38.52 | 25.90 | 30.60 | 6.04 | 6.43 | 7.21 | 6.83 |
+| tt | low | 1 | 2.07 | 4.18 | 15.68 | 16.71 | 16.97 | 9.45 | 12.70 | 6.80 | 8.45 | 9.99 | 9.21 |
+| slow_hot | low | 1 | 3.17 | 0.26 | 0.93 | 1.02 | 1.24 | -4.33 | -1.84 | 8.73 | 13.93 | 16.46 | 15.20 |
+| slow_cold | low | 1 | 2.71 | 2.00 | 7.56 | 8.01 | 8.24 | 2.27 | 4.92 | 7.90 | 11.06 | 13.03 | 12.04 |
+| fast_cold | low | 1 | 1.35 | 8.12 | 29.24 | 32.47 | 32.78 | 21.16 | 25.75 | 5.29 | 5.82 | 6.85 | 6.33 |
+| tt | high_pmax | 0 | 1.95 | 4.83 | 19.30 | 19.30 | 19.30 | 12.77 | 15.72 | 7.75 | 9.19 | 10.31 | 9.74 |
+| slow_hot | high_pmax | 0 | 2.80 | 1.13 | 4.53 | 4.53 | 4.53 | -0.35 | 1.93 | 9.66 | 13.85 | 15.74 | 14.79 |
+| slow_cold | high_pmax | 0 | 2.53 | 2.66 | 10.63 | 10.63 | 10.63 | 5.39 | 7.82 | 8.89 | 11.61 | 13.09 | 12.34 |
+| fast_cold | high_pmax | 0 | 1.38 | 8.37 | 33.50 | 33.50 | 33.50 | 23.96 | 27.96 | 6.18 | 6.71 | 7.46 | 7.09 |
+| tt | low_pmax | 1 | 1.99 | 4.43 | 16.58 | 17.71 | 17.97 | 10.50 | 13.72 | 6.92 | 8.47 | 9.89 | 9.17 |
+| slow_hot | low_pmax | 1 | 3.04 | 0.51 | 1.89 | 2.02 | 2.24 | -3.25 | -0.80 | 8.83 | 13.71 | 16.08 | 14.90 |
+| slow_cold | low_pmax | 1 | 2.62 | 2.22 | 8.37 | 8.87 | 9.10 | 3.20 | 5.82 | 8.02 | 11.01 | 12.85 | 11.92 |
+| fast_cold | low_pmax | 1 | 1.29 | 8.45 | 30.23 | 33.82 | 34.13 | 22.33 | 26.95 | 5.41 | 5.89 | 6.86 | 6.38 |
+| tt | high_nx6 | 0 | 1.83 | 5.03 | 20.14 | 20.14 | 20.14 | 15.11 | 17.42 | 7.52 | 8.87 | 9.64 | 9.25 |
+| slow_hot | high_nx6 | 0 | 2.62 | 1.35 | 5.41 | 5.41 | 5.41 | 1.72 | 3.47 | 9.41 | 13.34 | 14.66 | 14.00 |
+| slow_cold | high_nx6 | 0 | 2.35 | 2.90 | 11.61 | 11.61 | 11.61 | 7.63 | 9.51 | 8.64 | 11.16 | 12.18 | 11.67 |
+| fast_cold | high_nx6 | 0 | 1.31 | 8.61 | 34.44 | 34.44 | 34.44 | 26.74 | 30.04 | 5.98 | 6.47 | 7.00 | 6.74 |
 
 ## Analysis
 
 Device tables. They were made in common emitter with the substrate on the emitter's ground; at the high range's current that read U 0.69 to 0.80 dB a stage above the common-base stage that COBIA runs, at every corner. They are now made in common base, substrate on the base's RF ground.
 
-s21_high (>= 6 dB). Four-stage bounds (dB, lossless / lines at Q 20 / lines at Q 40) at the range's current and at the power rows' ceiling: tt: high 20.46 / 14.50 / 17.20, high_pmax 19.30 / 13.73 / 16.29; slow_hot: high 4.57 / 0.32 / 2.32, high_pmax 4.53 / 0.36 / 2.33; slow_cold: high 11.09 / 6.48 / 8.64, high_pmax 10.63 / 6.16 / 8.26; fast_cold: high 38.21 / 27.43 / 31.66, high_pmax 33.50 / 25.28 / 28.80. Out of reach of four stages within the power rows, lossless: slow_hot; lines at Q 20: slow_hot, with under 1 dB to spare at slow_cold (0.48 dB); lines at Q 40: slow_hot.
+s21_high (>= 6 dB). Four-stage bounds (dB, lossless / lines at Q 20 / lines at Q 40) at the range's current and at the power rows' ceiling: tt: high 20.46 / 13.48 / 16.60, high_pmax 19.30 / 12.77 / 15.72; slow_hot: high 4.57 / -0.40 / 1.92, high_pmax 4.53 / -0.35 / 1.93; slow_cold: high 11.09 / 5.69 / 8.19, high_pmax 10.63 / 5.39 / 7.82; fast_cold: high 38.21 / 25.90 / 30.60, high_pmax 33.50 / 23.96 / 27.96. Out of reach of four stages within the power rows, lossless: slow_hot; lines at Q 20: slow_hot, slow_cold; lines at Q 40: slow_hot.
 
-s21_low (>= 2 dB). Four-stage bounds (dB, lossless / lines at Q 20 / lines at Q 40) at the range's current and at the power rows' ceiling: tt: low 16.71 / 10.50 / 13.33, low_pmax 17.71 / 11.54 / 14.35; slow_hot: low 1.02 / -3.56 / -1.40, low_pmax 2.02 / -2.49 / -0.37; slow_cold: low 8.01 / 3.11 / 5.40, low_pmax 8.87 / 4.03 / 6.29; fast_cold: low 32.47 / 22.67 / 26.75, low_pmax 33.82 / 23.84 / 27.95. Out of reach of four stages within the power rows, lossless: no corner, with under 1 dB to spare at slow_hot (0.02 dB); lines at Q 20: slow_hot; lines at Q 40: slow_hot.
+s21_low (>= 2 dB). Four-stage bounds (dB, lossless / lines at Q 20 / lines at Q 40) at the range's current and at the power rows' ceiling: tt: low 16.71 / 9.45 / 12.70, low_pmax 17.71 / 10.50 / 13.72; slow_hot: low 1.02 / -4.33 / -1.84, low_pmax 2.02 / -3.25 / -0.80; slow_cold: low 8.01 / 2.27 / 4.92, low_pmax 8.87 / 3.20 / 5.82; fast_cold: low 32.47 / 21.16 / 25.75, low_pmax 33.82 / 22.33 / 26.95. Out of reach of four stages within the power rows, lossless: no corner, with under 1 dB to spare at slow_hot (0.02 dB); lines at Q 20: slow_hot; lines at Q 40: slow_hot.
 
 Current. The bound holds each range's current at every corner; the power rows are judged at tt only, so a bias that raised the current at slow_hot alone would move it: Nx = 6 at 1.5 x the high range's current (about 75 mW, over the 60 mW row at tt) gives a lossless bound of tt 20.14 dB, slow_hot 5.41 dB, slow_cold 11.61 dB, fast_cold 34.44 dB.
 
-Noise at slow_hot, high range. Friis over four stages' NFmin (9.52 dB a bare stage) and MAG gives at least 13.69 dB with lossless lines, 15.25 dB with lines at Q 20, 14.47 dB with lines at Q 40, against nf_high <= 15 dB: 0.53 dB of room with the stated Q (40); 1.31 dB of room with lossless lines. The input match's loss adds to each whole, since it comes before any gain.
+Noise at slow_hot, high range. Friis over four stages' NFmin (9.52 dB a bare stage) and MAG gives at least 13.69 dB with lossless lines, 15.62 dB with lines at Q 20, 14.66 dB with lines at Q 40, against nf_high <= 15 dB: 0.34 dB of room with the stated Q (40); 1.31 dB of room with lossless lines. The input match's loss adds to each whole, since it comes before any gain.
 
 Base inductance. At slow_hot the stage's MAG (high_pmax) grows with LB_total to 2.11 dB at 8 pH (8.44 dB for four, lossless); four stages reach 6 dB lossless from 6 pH, while K(245 GHz) at fast_cold with LB_total x 1.4 is 1 or less from 1 pH on: the base inductance that would buy the gain at slow_hot is the one that makes fast_cold unstable, unless the bias follows the corner.
