@@ -823,7 +823,7 @@ def run_notes(comments_by_corner):
 
 
 def collect(out_dir, command, tables_csv):
-    corners = tables.config_corners()
+    corners = tables.config_corners(tables.LOCKED)
     if CORNER_STABLE not in corners:
         raise StageError(f"the configuration has no {CORNER_STABLE} corner")
     outs = run_corners(corners)

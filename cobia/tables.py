@@ -58,6 +58,7 @@ F_AC = (80, 5e9, 400e9)                 # AC grid: points, start, stop (5 GHz st
 F_FT = 50e9                             # Hz, where fT = |h21| x f is read
 F_U = 245e9                             # Hz, COBIA's centre: U and fmax = sqrt(U) x f
 CONFIG = "signoff/cobia.toml"
+LOCKED = "signoff/cobia.limits.toml"     # the specification's four corners
 BENCH = "tables"
 COLUMNS = ["corner", "vbe_v", "vce_v", "ic_ma", "jc_ma_um2", "ib_ua", "dt_k",
            "ft_ghz", "fmax_ghz", "u245_db"]
@@ -374,7 +375,7 @@ def find_table(corner, out):
 
 
 def collect(out_dir):
-    corners = config_corners()
+    corners = config_corners(LOCKED)
     outs = run_corners(corners)
     rows, summary = [], []
     for c in corners:

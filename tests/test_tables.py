@@ -174,7 +174,11 @@ def test_csv_round_trip_and_missing_table(tmp_path):
 
 def test_corners_are_the_signoff_configuration_s():
     os.chdir(ROOT)
-    assert tables.config_corners() == ["tt", "slow_hot", "slow_cold", "fast_cold"]
+    # the tables and the bound run at the specification's four locked corners
+    assert tables.config_corners(tables.LOCKED) == ["tt", "slow_hot", "slow_cold", "fast_cold"]
+    # the configuration adds the project's own crossing, and keeps all four
+    every = tables.config_corners()
+    assert set(every) == {"tt", "slow_hot", "slow_cold", "fast_cold", "fastdev_slowpas"}
 
 
 def test_matplotlib_only_imported_to_plot():

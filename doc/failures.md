@@ -116,3 +116,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: one search point at fast_cold gave s21_db -62 dB; its operating point drew 2.7 A, vcc at 0.22 V, Q1 carrying it all at V_CE 0.014 V.
 - Cause: ngspice's operating point landed on a solution of the transistor model far outside its valid current (ic < 3 mA x Nx); nothing in the circuit changed but line lengths.
 - Fix: the search refuses any point whose supply current is outside 5 to 80 mA; the sign-off runs print ivdd beside every sp figure, and the power bench, which starts from zero with a ramp, is where start-up is judged.
+
+## Unstable where fast transistors meet slow passives (crossed corners)
+- What failed: the first `make crossed` (schematic, while the circuit was being retuned) found K 0.763 and mu 0.918 at 227 GHz at the chosen base inductance, high range, with fast transistors (ff, hbt bcs) and slow passives (res and cap wcs) at 0 C and 1.575 V, and K below 0 at lb_scale 1.4 in both ranges, while the four locked corners were stable.
+- Cause: the locked fast corner pairs fast transistors with fast passives; slow (larger) capacitors lower every interstage's resonance towards the fast device's highest gain.
+- Fix: the search held K and mu at that crossing too, and signoff/cobia.toml runs it as a fifth corner (fastdev_slowpas): K 7.81 at lb_scale 1.4 on the extracted core (README).
