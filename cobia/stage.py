@@ -774,26 +774,10 @@ def write_bound_csv(path, brows, comments):
 
 def run_corners(corners, parallel=2):
     """signoff sim of the stage bench at each corner, `parallel` at a time."""
-    outs = {c: os.path.join("build", "signoff", f"cobia.stage.{c}") for c in corners}
-    failed = []
-    pending = list(corners)
-    while pending:
-        batch, pending = pending[:parallel], pending[parallel:]
-        procs = []
-        for c in batch:
-            cmd = ["signoff", "sim", CONFIG, BENCH, "--corner", c, "--out", outs[c]]
-            print("running: " + " ".join(cmd), flush=True)
-            procs.append((c, subprocess.Popen(cmd, stdout=subprocess.PIPE,
-                                              stderr=subprocess.STDOUT, text=True)))
-        for c, p in procs:
-            text, _ = p.communicate()
-            print("\n".join(text.splitlines()[-3:]), flush=True)
-            if p.returncode != 0:
-                print(text, flush=True)
-                failed.append(c)
-    if failed:
-        raise StageError("signoff sim failed at " + ", ".join(failed))
-    return outs
+    try:
+        return tables.run_corners(corners, BENCH, parallel, tail=3)
+    except TableError as err:
+        raise StageError(str(err)) from err
 
 
 def find_csv(corner, out):

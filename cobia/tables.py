@@ -342,22 +342,26 @@ def config_corners(config=CONFIG):
     return names
 
 
-def run_corners(corners, parallel=2):
-    """signoff sim of the bench at each corner, `parallel` at a time; return {corner: out folder}."""
-    outs = {c: os.path.join("build", "signoff", f"cobia.tables.{c}") for c in corners}
+def run_corners(corners, bench=BENCH, parallel=2, tail=None):
+    """signoff sim of a bench at each corner, `parallel` at a time; return {corner: out folder}.
+
+    Prints each run's output (its last `tail` lines where tail is given, all of a
+    failed run's); raises TableError naming every corner whose run failed."""
+    outs = {c: os.path.join("build", "signoff", f"cobia.{bench}.{c}") for c in corners}
     failed = []
     pending = list(corners)
     while pending:
         batch, pending = pending[:parallel], pending[parallel:]
         procs = []
         for c in batch:
-            cmd = ["signoff", "sim", CONFIG, BENCH, "--corner", c, "--out", outs[c]]
+            cmd = ["signoff", "sim", CONFIG, bench, "--corner", c, "--out", outs[c]]
             print("running: " + " ".join(cmd), flush=True)
             procs.append((c, subprocess.Popen(cmd, stdout=subprocess.PIPE,
                                               stderr=subprocess.STDOUT, text=True)))
         for c, p in procs:
             text, _ = p.communicate()
-            print(text, end="", flush=True)
+            shown = text if tail is None or p.returncode != 0 else "\n".join(text.splitlines()[-tail:]) + "\n"
+            print(shown, end="", flush=True)
             if p.returncode != 0:
                 failed.append(c)
     if failed:
