@@ -123,8 +123,10 @@ are in `doc/failures.md`; the crossed corners (outside CI) are `doc/crossed_corn
 - `make` runs COBIA at the typical corner (the sp, power and kick benches through
   `signoff sim ... --corner tt`) and prints their tables.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
-  `signoff run` on every configuration in `signoff/`, then `signoff/pending`. `.ci/run`
-  installs what it uses and calls it.
+  `make layout`, then `signoff run` on every configuration in `signoff/`
+  (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
+  LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
+  installs what it uses and calls it; on 8 cores it took about 6.5 minutes.
 - `make tables` makes `doc/npn13g2_tables.csv` and `.png` (npn13G2 fT, fmax and U at
   245 GHz against collector current density, at the four corners) through
   `signoff sim signoff/cobia.toml tables`.
