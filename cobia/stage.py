@@ -57,7 +57,7 @@ import tomllib
 import numpy as np
 
 from cobia import netlist, rf, tables
-from cobia.tables import TableError, read_columns, run_ngspice, spiceinit, vbe_for_currents
+from cobia.tables import TableError, read_columns, run_ngspice, vbe_for_currents
 
 F_SP = (400, 1e9, 400e9)                 # sp grid: points, start, stop (1 GHz steps)
 F0 = 245e9                               # Hz, COBIA's centre
@@ -347,21 +347,12 @@ def printed(rows):
 
 def bench():
     """One corner, as the sign-off's command bench. Returns the exit status."""
-    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT"]
-    missing = [v for v in need if not os.environ.get(v)]
-    if missing:
-        raise StageError("not run by signoff: " + ", ".join(missing) + " unset")
-    corner = os.environ["SIGNOFF_CORNER"]
-    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-    netlist_path = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    corner, header, netlist_path = tables.signoff_env(StageError)
     lumped = os.path.abspath(os.path.join("spice", "lumped.spice"))
     lengths = line_lengths(os.path.join("spice", "cobia.spice"))
     stated_q, eeff = tline_default(lumped, "q"), tline_default(lumped, "eeff")
     line_qs = sorted({Q_LINE_FIRST, stated_q})
-    init = spiceinit(os.environ["PDK_ROOT"])
-    os.chdir(os.environ["SIGNOFF_DIR"])
-    with open(".spiceinit", "w") as fh:
-        fh.write(init)
+    tables.enter_run_dir()
 
     head = _deck_head("one COBIA CB stage as a two-port", header, netlist_path, lumped)
     nxs = sorted({nx for nx, _ in BIASES.values()})

@@ -245,19 +245,29 @@ def peaks(rows):
     }, i
 
 
-def bench():
-    """One corner, as the sign-off's command bench. Returns the exit status."""
+def signoff_env(error=TableError):
+    """A command bench's corner and the absolute paths of its header and netlist, from
+    the variables signoff sets; raises `error` where one is unset."""
     need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT"]
     missing = [v for v in need if not os.environ.get(v)]
     if missing:
-        raise TableError("not run by signoff: " + ", ".join(missing) + " unset")
-    corner = os.environ["SIGNOFF_CORNER"]
-    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        raise error("not run by signoff: " + ", ".join(missing) + " unset")
+    return (os.environ["SIGNOFF_CORNER"], os.path.abspath(os.environ["SIGNOFF_HEADER"]),
+            os.path.abspath(os.environ["SIGNOFF_NETLIST"]))
+
+
+def enter_run_dir():
+    """Work in the run's own folder, with the kit's OSDI models in its .spiceinit."""
     init = spiceinit(os.environ["PDK_ROOT"])
     os.chdir(os.environ["SIGNOFF_DIR"])
     with open(".spiceinit", "w") as fh:
         fh.write(init)
+
+
+def bench():
+    """One corner, as the sign-off's command bench. Returns the exit status."""
+    corner, header, netlist = signoff_env()
+    enter_run_dir()
 
     run_ngspice("npn13g2_dc.sp", dc_deck(header, netlist), ["dc.txt"])
     dc = read_columns("dc.txt", 3)
