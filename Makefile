@@ -5,6 +5,10 @@
 #   make tables  npn13G2 fT / fmax / U tables at the four corners (doc/)
 #   make bound   one CB stage at every corner and the four-stage bound (doc/stage_bound.md;
 #                not in CI: it runs the stage bench four times, about 5 minutes)
+#   make datasheet  doc/datasheet_*.png and the generated part of doc/datasheet.md from the
+#                run folders of `signoff run`, the schematic run and `make sweep` (runs nothing)
+#   make sweep   LB_total 1 to 5 pH, both ranges, every corner, extracted core (doc/lb_sweep.md;
+#                not in CI: about 25 minutes on 8 cores)
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -74,3 +78,24 @@ crossed:
 	  --command "$(CROSSED_SIM) NAME --out $(CROSSED_RUNS)/NAME" \
 	  && echo "wrote doc/crossed_corners.md" || failed=1; \
 	exit $$failed
+
+# make sweep: once, outside CI, every stage's base inductance LB_total set to
+# one value L, 1.0 to 5.0 pH in 0.5 pH steps (lb_scale 1.0), both ranges, every
+# corner of signoff/cobia.toml, on the extracted core: the sp and model benches
+# for each L (one signoff sim call at a time, six simulations at once), then
+# the kick bench where the least K is under 2; writes doc/lb_sweep.md, .csv and
+# .png.  Each call's output in its .log under build/signoff/sweep/.  A call that
+# can't run, or a log that can't be read, fails the target.
+.PHONY: sweep
+sweep: layout
+	@failed=0; \
+	$(PYTHON) -m cobia.sweep run || failed=1; \
+	$(PYTHON) -m cobia.sweep doc || failed=1; \
+	exit $$failed
+
+# make datasheet: the datasheet's plots and its generated tables, from the run folders
+# (build/signoff/cobia, build/signoff/cobia.schematic, doc/lb_sweep.csv); it simulates
+# nothing, and fails, naming the run, when one is missing.
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m cobia.datasheet

@@ -1,6 +1,7 @@
 * COBIA sp bench: S-parameters with noise, 1 to 400 GHz in 1 GHz steps,
 * 50 ohm ports.  Prints s21_db, nf_db (245 GHz), s11_max_db (240 to 250 GHz);
-* writes cobia.s2p for `python3 -m cobia.measure sp` (k_min, mu_min).
+* writes cobia.s2p for `python3 -m cobia.measure sp` (k_min, mu_min), and nf.txt
+* (wrdata: frequency, real and imaginary NF in dB) for the datasheet's curves.
 .include spice/lumped.spice
 .include spice/cobia_inmatch.spice
 .include spice/cobia_outmatch.spice
@@ -34,5 +35,6 @@ echo "nf_db = $&nf_245"
 echo "s11_max_db = $&s11_max"
 let Rbase = 50
 wrs2p cobia.s2p
+wrdata nf.txt NF
 .endc
 .end

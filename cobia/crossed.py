@@ -61,8 +61,16 @@ def read_config(path):
     return corners, rows
 
 
-def read_values(path, corner, rows):
-    """values.csv of one corner's run: {(row, at): (value, netlist)}, in file order."""
+def _corner_names(corners):
+    return {corners} if isinstance(corners, str) else set(corners)
+
+
+def read_values(path, corners, rows):
+    """values.csv of a run: {(corner, row, at): (value, netlist)}, in file order.
+
+    corners: the corner a line may name (a run of one corner), or a list of them
+    (a run of several)."""
+    names = _corner_names(corners)
     units = {r["name"]: r.get("unit", "") for r in rows}
     out = {}
     with open(path, newline="", encoding="utf-8") as f:
@@ -77,22 +85,26 @@ def read_values(path, corner, rows):
             if row not in units:
                 raise CrossedError(f"{path}:{n}: row {row!r} is not in the configuration")
             head, _, at = where.partition(" ")
-            if head != corner:
-                raise CrossedError(f"{path}:{n}: corner {head!r} in the run of {corner!r}")
+            if head not in names:
+                raise CrossedError(f"{path}:{n}: corner {head!r} in the run of {', '.join(sorted(names))}")
             if unit != units[row]:
                 raise CrossedError(f"{path}:{n}: unit {unit!r} where {row} has {units[row]!r}")
             try:
                 x = float(value)
             except ValueError:
                 raise CrossedError(f"{path}:{n}: value {value!r} is not a number") from None
-            if (row, at) in out:
-                raise CrossedError(f"{path}:{n}: {row} at {at!r} twice")
-            out[(row, at)] = (x, netlist)
+            if (head, row, at) in out:
+                raise CrossedError(f"{path}:{n}: {row} at {head} {at!r} twice")
+            out[(head, row, at)] = (x, netlist)
     return out
 
 
-def read_statuses(path, corner, rows):
-    """table.md of one corner's run: {row: (status, worst, where)} for every row."""
+def read_statuses(path, corners, rows, every_row=True):
+    """table.md of a run: {row: (status, worst, corner of the worst, its at)}.
+
+    corners as for read_values.  every_row: each row of ROWS must have a line (a run
+    of every bench); else a row with no line is left out (a run of some benches)."""
+    names = _corner_names(corners)
     by_text = {}
     for r in rows:
         by_text[r.get("about", r["name"])] = r["name"]
@@ -108,13 +120,16 @@ def read_statuses(path, corner, rows):
         text, _, worst, _, where, _, _, status = c
         if text not in by_text:
             raise CrossedError(f"{path}:{n}: row {text!r} is not in the configuration")
-        if where and where.partition(" ")[0] != corner:
-            raise CrossedError(f"{path}:{n}: corner of {where!r} in the run of {corner!r}")
+        head, _, at = where.partition(" ")
+        if where and head not in names:
+            raise CrossedError(f"{path}:{n}: corner of {where!r} in the run of {', '.join(sorted(names))}")
         if not status:
             raise CrossedError(f"{path}:{n}: no status")
-        out[by_text[text]] = (status, worst, where.partition(" ")[2])
+        if by_text[text] in out:
+            raise CrossedError(f"{path}:{n}: a second line for {by_text[text]}")
+        out[by_text[text]] = (status, worst, head, at)
     missing = [r["name"] for r in rows if r["name"] not in out]
-    if missing:
+    if missing and every_row:
         raise CrossedError(f"{path}: no line for {', '.join(missing)}")
     return out
 
@@ -240,8 +255,9 @@ def collect(config, runs_dir):
         table = os.path.join(spec, "table.md")
         if not (os.path.isfile(values) and os.path.isfile(table)):
             continue
-        runs[c["name"]] = read_values(values, c["name"], rows)
-        statuses[c["name"]] = read_statuses(table, c["name"], rows)
+        runs[c["name"]] = {(row, at): v for (_, row, at), v in read_values(values, c["name"], rows).items()}
+        statuses[c["name"]] = {row: (status, worst, at) for row, (status, worst, _, at)
+                                in read_statuses(table, c["name"], rows).items()}
     return corners, rows, runs, statuses
 
 

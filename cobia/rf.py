@@ -11,7 +11,10 @@ frequencies, indexed [i, j] for parameter (i+1, j+1):
 Frequencies are in Hz. All ports share one real reference impedance z0
 (50 ohm unless told). Every function raises RfError on input it cannot judge
 (a NaN, an empty band, a curve that never reaches the asked level): a figure
-that can't be measured is never returned as a number.
+that can't be measured is never returned as a number. Two functions work point
+by point over arrays and give NaN there instead: rollett_k where K has no limit,
+and mason_u_from_y (and _from_s) where U is 0/0; worst_min and fmax_from_u
+refuse a NaN.
 """
 
 import numpy as np
@@ -46,14 +49,21 @@ def delta(s):
 def rollett_k(s):
     """Rollett K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|).
 
-    A unilateral point (S12 S21 = 0) gives K = +inf.
+    At a unilateral point (S12 S21 = 0) K is its limit there: Delta -> S11 S22, so
+    the numerator -> (1 - |S11|^2) (1 - |S22|^2) and K -> that numerator's sign
+    times infinity: +inf with both |S11| and |S22| below 1 (or both above, where
+    |Delta| > 1 marks the point unstable), -inf with one of them above 1, the
+    worst K there is. With |S11| or |S22| exactly 1 the limit depends on the way
+    S12 S21 goes to zero: K is NaN there, which worst_min refuses.
     """
     s11, s12, s21, s22 = _parts(s)
     d = delta(s)
     num = 1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2
     den = 2 * abs(s12 * s21)
+    sign = np.sign(1 - abs(s11) ** 2) * np.sign(1 - abs(s22) ** 2)
+    limit = np.where(sign > 0, np.inf, np.where(sign < 0, -np.inf, np.nan))
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.where(den > 0, num / np.where(den > 0, den, 1), np.inf)
+        return np.where(den > 0, num / np.where(den > 0, den, 1), limit)
 
 
 def mu(s):
@@ -109,17 +119,35 @@ def y_to_s(y, z0=50.0):
 
 # --- Gain and transit frequencies ---------------------------------------------
 
+U_RTOL = 1e-9  # relative tolerance below which U's numerator or denominator counts as zero
+
+
 def mason_u_from_y(y):
-    """Mason's unilateral gain U = |Y21 - Y12|^2 / (4 (Re Y11 Re Y22 - Re Y12 Re Y21))."""
+    """Mason's unilateral gain U = |Y21 - Y12|^2 / (4 (Re Y11 Re Y22 - Re Y12 Re Y21)).
+
+    U is NaN, point by point, where it is not a figure: where the denominator is
+    zero within U_RTOL of the larger of its two products |Re Y11 Re Y22|,
+    |Re Y12 Re Y21| (the products cancel), and where the two-port is reciprocal,
+    |Y21 - Y12| zero within U_RTOL of max(|Y21|, |Y12|). A lossless or nearly
+    lossless reciprocal two-port (a line, a matching network) is 0/0 there, and the
+    conversion from S leaves rounding noise in both parts that would otherwise come
+    out as a number. NaN, not an error, so that one such point of a sweep spoils
+    only the figures taken from it: fmax_from_u and worst_min refuse it, and so
+    does any dB of it.
+    """
     y11, y12, y21, y22 = _parts(y)
-    den = 4 * (y11.real * y22.real - y12.real * y21.real)
-    if np.any(den == 0):
-        raise RfError("Mason's U: Re Y11 Re Y22 - Re Y12 Re Y21 is zero")
-    return abs(y21 - y12) ** 2 / den
+    p11_22 = y11.real * y22.real
+    p12_21 = y12.real * y21.real
+    den = 4 * (p11_22 - p12_21)
+    num = abs(y21 - y12) ** 2
+    no_den = abs(den) <= 4 * U_RTOL * np.maximum(abs(p11_22), abs(p12_21))
+    reciprocal = abs(y21 - y12) <= U_RTOL * np.maximum(abs(y21), abs(y12))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(no_den | reciprocal, np.nan, num / np.where(no_den, 1, den))
 
 
 def mason_u_from_s(s, z0=50.0):
-    """Mason's U from S, through Y = s_to_y(S) (U is invariant to the reference)."""
+    """Mason's U from S, through Y = s_to_y(S) (U is invariant to the reference); NaN as there."""
     return mason_u_from_y(s_to_y(s, z0))
 
 
@@ -267,7 +295,10 @@ def _band_index(f, fmin, fmax):
 def worst_min(f, values, fmin, fmax):
     """Least value over fmin..fmax inclusive, and the frequency where it occurs.
 
-    Returns (value, frequency). Raises RfError on NaN in the band or an empty band.
+    Returns (value, frequency). -inf is a value, the worst there is (a Rollett K
+    at a unilateral point with |S11| or |S22| above 1), and is returned. Raises
+    RfError on NaN in the band, an empty band, or a least value of +inf (no
+    finite value in the band).
     """
     f = np.asarray(f, dtype=float)
     v = np.asarray(values, dtype=float)
@@ -278,7 +309,7 @@ def worst_min(f, values, fmin, fmax):
     if np.any(np.isnan(vb)):
         raise RfError("worst_min: NaN in the band")
     k = idx[int(np.argmin(vb))]
-    if not np.isfinite(v[k]):
+    if v[k] == np.inf:
         raise RfError("worst_min: no finite value in the band")
     return float(v[k]), float(f[k])
 
@@ -289,6 +320,8 @@ def worst_max(f, values, fmin, fmax):
     Raises RfError on NaN in the band, an empty band, or an infinite greatest value.
     """
     value, freq = worst_min(f, -np.asarray(values, dtype=float), fmin, fmax)
+    if not np.isfinite(value):
+        raise RfError("worst_max: the greatest value in the band is infinite")
     return -value, freq
 
 

@@ -310,17 +310,24 @@ def write_csv(path, rows, comments, columns=COLUMNS, digits=5):
             w.writerow([fmt(r[c]) for c in columns])
 
 
-def read_csv(path):
-    with open(path, newline="") as fh:
+def csv_records(path, columns, error=TableError):
+    """(n, fields) of each data row of a CSV written by write_csv: '#' lines skipped,
+    the header must be COLUMNS and each row as long; raises `error` otherwise."""
+    with open(path, newline="", encoding="utf-8") as fh:
         lines = [ln for ln in fh if not ln.startswith("#")]
     reader = csv.reader(lines)
     head = next(reader, None)
-    if head != COLUMNS:
-        raise TableError(f"{path}: columns {head}, expected {COLUMNS}")
+    if head != columns:
+        raise error(f"{path}: columns {head}, expected {columns}")
+    for n, rec in enumerate(reader, start=1):
+        if len(rec) != len(columns):
+            raise error(f"{path}: data row {n} has {len(rec)} fields, not {len(columns)}")
+        yield n, rec
+
+
+def read_csv(path):
     rows = []
-    for rec in reader:
-        if len(rec) != len(COLUMNS):
-            raise TableError(f"{path}: a row of {len(rec)} fields")
+    for _, rec in csv_records(path, COLUMNS):
         r = {"corner": rec[0]}
         try:
             r.update({c: float(v) for c, v in zip(COLUMNS[1:], rec[1:])})

@@ -6,7 +6,7 @@ specification, the locked limits and the plan; R1 to R9 are their findings,
 with the fix taken into the plan.  C1 to C3 came from a second reading of the
 plan; each was checked here with the shortest run that shows it.  The
 "covered by" column names the test or run of this project that covers each
-finding, and says so where the cover is not built yet.  R1 to R9 and C1 to C3
+finding; every cover is built.  R1 to R9 and C1 to C3
 give the figures of their own round (the first circuit, schematic); D1 to D7 say
 what covers each now, on the drawn core.
 
@@ -46,8 +46,10 @@ not rerun here.
      - kick bench: 1 ps current pulses into each emitter through 1 kohm;
        every collector and rfout must ring down (ring_ratio < 0.1) at
        lb_scale 1.4, both ranges, every corner.
-     - kick bench, rows ring_high and ring_low; the model bench's per-block
-       mu is not built yet (pending: model).
+     - kick bench, rows ring_high and ring_low; the model bench prints each
+       block's least mu over 1 to 400 GHz (blockn_mu_min), and the sweep
+       (doc/lb_sweep.md) runs the kick bench where the model's K falls
+       below 2.
    * - R3
      - high
      - vcc as the only RF ground of all four loads: a shared tap capacitor
@@ -65,7 +67,8 @@ not rerun here.
        plates; LBn = lb_scale x LB_total,n - L_bank,n - L_route,n.
      - k, mu and ring rows at lb_scale 0.6, 1.0, 1.4; comments in
        spice/cobia.spice and spice/cobia_stage.spice; tests/test_netlist.py.
-       Route lengths from a drawn layout: not built yet (pending: layout).
+       The drawn routes' inductance is in spice/cobia_drawn.spice (see D1,
+       D2).
    * - R5
      - high
      - Gain at slow_hot: U of the device is about 1.7 dB at 245 GHz there
@@ -99,9 +102,13 @@ not rerun here.
    * - R9
      - medium
      - wrs2p writes no noise data, so NF had no file to come from.
-     - nf_db = real(NF) is printed by the sp deck; the model deck will write
-       S and Cy with wrdata.
-     - sp bench; the model bench is not built yet (pending: model).
+     - nf_db = real(NF) is printed by the sp deck; the model deck writes
+       the eight-port Y and Cy with wrdata.
+     - sp bench; the model bench (cobia/model.py, tests/test_model.py):
+       nf_model_db against the joined chain's NF, held by the project's row
+       model_nf_agreement (at most 0.5 dB; met, 0.03 to 0.30 dB on the
+       extracted core); each block's Touchstone file with its noise block,
+       read back by cobia.touchstone.
    * - C1
      - high
      - The slow_hot budget took 3 to 4 dB off the whole chain, but U falls
@@ -129,8 +136,8 @@ not rerun here.
        negative at any lb_scale the rows use (0.6, 1.0, 1.4); the bank is 16
        plates (0.64 pH) and the base pin sits beside the bank pin next to
        the transistor (route estimate 0.4 pH), so LB_total may go down to
-       1.8 pH.  The layout must keep each base pin beside its bypass pin
-       (rule stated for the layout, not built yet).
+       1.8 pH.  The layout keeps each base pin beside its bypass pin; the
+       drawn fixed part is 1.70 to 1.84 pH (D1).
      - tests/test_netlist.py (product netlist and planted negative cases).
    * - C3
      - high
@@ -140,8 +147,8 @@ not rerun here.
      - each in-core route is a series 60 ohm line section at its core pin
        (estimated length until drawn), and the lumped line that continues it
        is shortened by the same length; a negative remainder fails.
-     - tests/test_netlist.py; route lengths from the drawn layout are not
-       built yet (pending: layout).
+     - tests/test_netlist.py; the drawn routes replace the estimates (D2:
+       spice/cobia_drawn.spice, tests/test_layout.py).
    * - D1
      - high
      - The drawn base path holds more inductance than stage 1's whole
@@ -184,7 +191,8 @@ not rerun here.
        (cb_lco); every in-core run (emitter, collector, coupling-cap plates,
        tap) is a lumped inductor at its core pin (XLE, XLC, XLI, XLK, XLT in
        spice/cobia.spice), in place of C3's 60 ohm line sections; the circuit
-       is retuned with them on the sp deck before drawing (under way).
+       is retuned with them on the sp deck before drawing (done: the
+       netlist now).
      - The sp rows on the extracted core (``signoff run signoff/cobia.toml``);
        each run's inductance and its Q from the drawing in
        spice/cobia_drawn.spice, held by tests/test_layout.py; the lines at

@@ -134,3 +134,125 @@ def test_ports_swapped_boundary():
     rf.check_amplifier(f, np.array([two_port(0.1, 0.99, 1.0, 0.1)] * 2), 245e9)
     with pytest.raises(rf.RfError, match="ports swapped"):
         rf.check_amplifier(f, np.array([two_port(0.1, 1.01, 1.0, 0.1)] * 2), 245e9)
+
+
+# --- Mason's U where it is no figure: NaN ----------------------------------------
+
+def line_abcd(z, theta_deg, alpha_l=0.0):
+    """ABCD of a line of impedance z, electrical length theta, loss alpha_l (neper):
+    A = D = cosh(gl), B = z sinh(gl), C = sinh(gl) / z, gl = alpha_l + j theta;
+    lossless: A = cos(bl), B = j z sin(bl), C = j sin(bl) / z."""
+    gl = alpha_l + 1j * np.deg2rad(theta_deg)
+    return np.cosh(gl), z * np.sinh(gl), np.sinh(gl) / z, np.cosh(gl)
+
+
+def abcd_to_s(a, b, c, d, z0=50.0):
+    den = a + b / z0 + c * z0 + d
+    return two_port((a + b / z0 - c * z0 - d) / den, 2 * (a * d - b * c) / den,
+                    2 / den, (-a + b / z0 - c * z0 + d) / den)
+
+
+def abcd_to_y(a, b, c, d):
+    return two_port(d / b, -(a * d - b * c) / b, -1 / b, a / b)
+
+
+@pytest.mark.parametrize("z, theta", [(75.0, 60.0), (30.0, 137.0)])
+def test_mason_u_of_a_lossless_line_refused(z, theta):
+    a, b, c, d = line_abcd(z, theta)
+    assert a == pytest.approx(np.cos(np.deg2rad(theta)))          # the closed form above
+    assert b == pytest.approx(1j * z * np.sin(np.deg2rad(theta)))
+    s = abcd_to_s(a, b, c, d)
+    assert abs(s[0, 0]) ** 2 + abs(s[1, 0]) ** 2 == pytest.approx(1.0, abs=1e-12)   # lossless
+    assert np.isnan(rf.mason_u_from_s(s))
+    assert np.isnan(rf.mason_u_from_y(rf.s_to_y(s)))
+    assert np.isnan(rf.mason_u_from_y(abcd_to_y(a, b, c, d)))
+    with pytest.raises(rf.RfError, match="finite"):
+        rf.fmax_from_u(245e9, rf.mason_u_from_s(s))
+    # over a sweep the line's point is NaN, and an amplifier's point beside it keeps its
+    # U = |0.102|^2 / (4 x (1e-4 + 2e-4)) = 8.67, in both orders
+    amp = rf.y_to_s(two_port(0.02, -0.002, 0.1, 0.005))
+    u = rf.mason_u_from_s(np.array([amp, s]))
+    assert u[0] == pytest.approx(0.010404 / 0.0012, rel=1e-9) and np.isnan(u[1])
+    u = rf.mason_u_from_s(np.array([s, amp]))
+    assert np.isnan(u[0]) and u[1] == pytest.approx(0.010404 / 0.0012, rel=1e-9)
+    with pytest.raises(rf.RfError, match="NaN"):
+        rf.worst_min([1e9, 2e9], u, 1e9, 2e9)
+
+
+def test_mason_u_of_a_nearly_lossless_line_refused():
+    s = abcd_to_s(*line_abcd(75.0, 60.0, alpha_l=1e-6))
+    assert 1 - abs(s[0, 0]) ** 2 - abs(s[1, 0]) ** 2 > 1e-7      # it does lose power
+    assert np.isnan(rf.mason_u_from_s(s))
+
+
+def test_mason_u_cancelling_denominator_refused():
+    # Re Y11 Re Y22 = 0.03 x 0.007 = 2.1e-4 = Re Y12 Re Y21 = 0.003 x 0.07: the products
+    # cancel to a rounding remainder of -2.7e-20, which a test for an exact zero lets
+    # through as U = -6.5e16
+    y = two_port(0.03, 0.003, 0.07 - 0.05j, 0.007 + 0.002j)
+    assert y[0, 0].real * y[1, 1].real - y[0, 1].real * y[1, 0].real != 0
+    assert np.isnan(rf.mason_u_from_y(y))
+    # a millionth off: a figure, |0.067 - 0.05j|^2 / (4 x 2.1e-10) = 0.006989 / 8.4e-10
+    y[1, 1] = 0.007 * (1 + 1e-6) + 0.002j
+    assert rf.mason_u_from_y(y) == pytest.approx(0.006989 / 8.4e-10, rel=1e-6)
+
+
+def test_mason_u_of_an_amplifier_unchanged():
+    # the known case above, and the same amplifier with its ports exchanged
+    # (Y11 <-> Y22, Y12 <-> Y21): U = 0.012805 / 0.0012 in both orders
+    y = two_port(0.02, -0.002 - 0.001j, 0.1 - 0.05j, 0.005 + 0.002j)
+    ys = two_port(0.005 + 0.002j, 0.1 - 0.05j, -0.002 - 0.001j, 0.02)
+    assert rf.mason_u_from_y(np.array([y, ys])) == pytest.approx([10.670833] * 2, rel=1e-6)
+    # nearly reciprocal but not within 1e-9: still a figure, 1e-12 / (4 x 1e-4) = 2.5e-9
+    yr = two_port(0.02, -0.01j, 1e-6 - 0.01j, 0.005)
+    assert rf.mason_u_from_y(yr) == pytest.approx(2.5e-9, rel=1e-9)
+
+
+# --- Rollett K at a unilateral point ---------------------------------------------
+
+@pytest.mark.parametrize("s11, s22, k", [
+    (1.2, 0.5, -np.inf),      # (1 - 1.44)(1 - 0.25) < 0
+    (0.5, 1.2, -np.inf),      # the same, ports exchanged
+    (0.5, 0.3, np.inf),       # (0.75)(0.91) > 0
+    (0.3, 0.5, np.inf),
+])
+def test_rollett_k_unilateral_limit_has_the_numerators_sign(s11, s22, k):
+    for s12, s21 in ((0, 2), (2, 0)):
+        assert rf.rollett_k(two_port(s11, s12, s21, s22)) == k
+        # the limit: K at S12 S21 = 2e-9 has the same sign and is large
+        near = rf.rollett_k(two_port(s11, s12 + 1e-9, s21 + 1e-9, s22))
+        assert np.sign(near) == np.sign(k) and abs(near) > 1e7
+
+
+def test_rollett_k_unilateral_both_ports_above_one():
+    # (1 - 1.44)(1 - 1.69) > 0: K -> +inf, but |Delta| = 1.56 > 1 marks it unstable
+    s = two_port(1.2, 0, 2, 1.3)
+    assert rf.rollett_k(s) == np.inf and abs(rf.delta(s)) == pytest.approx(1.56)
+    assert not rf.unconditionally_stable(s)
+
+
+@pytest.mark.parametrize("s11, s22", [(1.0, 0.5), (0.5, 1.0), (1.0, 1.2)])
+def test_rollett_k_unilateral_zero_numerator_is_nan(s11, s22):
+    assert np.isnan(rf.rollett_k(two_port(s11, 0, 2, s22)))
+    with pytest.raises(rf.RfError, match="NaN"):
+        rf.worst_min([1e9, 2e9], rf.rollett_k(np.array([ATT, two_port(s11, 0, 2, s22)])), 1e9, 2e9)
+
+
+def test_minus_inf_k_picked_as_the_worst_in_both_orders():
+    f = [1e9, 2e9, 3e9]
+    bad = two_port(1.2, 0, 2, 0.5)                      # K = -inf
+    k = rf.rollett_k(np.array([bad, UNEQUAL, ATT]))
+    assert rf.worst_min(f, k, 1e9, 3e9) == (-np.inf, 1e9)
+    k = rf.rollett_k(np.array([ATT, UNEQUAL, bad]))
+    assert rf.worst_min(f, k, 1e9, 3e9) == (-np.inf, 3e9)
+    assert rf.worst_min(f, k, 1e9, 2e9) == (pytest.approx(0.806, abs=5e-4), 2e9)   # out of band
+
+
+def test_worst_min_and_max_refuse_infinity_on_the_wrong_side():
+    f = [1e9, 2e9]
+    with pytest.raises(rf.RfError, match="no finite value"):
+        rf.worst_min(f, [np.inf, np.inf], 1e9, 2e9)
+    with pytest.raises(rf.RfError, match="infinite"):
+        rf.worst_max(f, [1.0, np.inf], 1e9, 2e9)
+    with pytest.raises(rf.RfError, match="infinite"):
+        rf.worst_max(f, [np.inf, 1.0], 1e9, 2e9)

@@ -106,3 +106,164 @@ def test_bad_files_refused(tmp_path, text, says):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         touchstone.read(tmp_path / "none.s2p")
+
+
+# --- noise-parameter blocks (amp_noise*.s2p, typed by hand in tests/make_cases.py) ---
+
+def test_noise_block_known_figures():
+    net = touchstone.read(case("amp_noise.s2p"), **BAND)
+    assert len(net.f) == 6 and net.f[3] == 245e9
+    assert abs(net.s21[3]) == pytest.approx(1.85) and np.angle(net.s21[3], deg=True) == pytest.approx(120)
+    nz = net.noise
+    assert np.array_equal(nz.f, [200e9, 245e9, 300e9])
+    assert np.array_equal(nz.nfmin_db, [5.5, 6.5, 7.8])
+    # Gamma_opt 0.45 at +120 deg = -0.225 + 0.389711j (a sign slip puts it at -120)
+    assert nz.gopt[1] == pytest.approx(-0.225 + 0.3897114j, abs=1e-6)
+    # Rn = (Rn/z0) x 50: 0.35, 0.4, 0.48 -> 17.5, 20, 24 ohm
+    assert nz.rn == pytest.approx([17.5, 20.0, 24.0], rel=1e-12)
+
+
+def test_noise_rn_denormalised_by_the_files_z0():
+    net = touchstone.read(case("amp_noise_r75.s2p"), z0=75.0, **BAND)
+    assert net.z0 == 75 and net.noise.rn[1] == pytest.approx(30.0, rel=1e-12)   # 0.4 x 75
+
+
+def test_no_noise_block_gives_none():
+    assert touchstone.read(case("amp.s2p"), **BAND).noise is None
+
+
+def test_noise_block_may_start_at_the_last_s_frequency(tmp_path):
+    path = tmp_path / "at.s2p"
+    path.write_text("# GHz S MA R 50\n" + ROW_MA + ROW2_MA + "2 3.0 0.3 -45 0.2\n")
+    nz = touchstone.read(path).noise
+    assert nz.f[0] == 2e9 and nz.gopt[0] == pytest.approx(0.3 * np.exp(-1j * np.pi / 4))
+    assert nz.rn[0] == pytest.approx(10.0)
+
+
+def test_noise_write_then_read(tmp_path):
+    f = np.array([1e9, 100e9, 400e9])
+    s = np.array([[[0.1, 0.01], [2, 0.2]]] * 3)
+    noise = touchstone.NoiseParams([50e9, 245e9], [4.123456, 6.54321],
+                                   [0.45 * np.exp(2.0944j), 0.123457 * np.exp(-0.5j)], [20.0, 33.3333])
+    for z0 in (50.0, 75.0):
+        path = tmp_path / f"rt{z0:g}.s2p"
+        touchstone.write(path, f, s, z0=z0, noise=noise)
+        text = path.read_text()
+        assert "NFmin" in text and "Rn/z0" in text
+        back = touchstone.read(path, z0=z0).noise
+        assert np.array_equal(back.f, noise.f)
+        assert back.nfmin_db == pytest.approx(noise.nfmin_db, rel=1e-6)
+        assert abs(back.gopt) == pytest.approx(abs(noise.gopt), rel=1e-6)
+        assert np.angle(back.gopt) == pytest.approx(np.angle(noise.gopt), rel=1e-6)
+        assert back.rn == pytest.approx(noise.rn, rel=1e-6)
+    assert f"{20 / 75: .6e}" in text               # Rn written normalised to the z0 written
+
+
+def test_write_refuses_a_noise_block_a_reader_would_not_find(tmp_path):
+    f = np.array([1e9, 100e9])
+    s = np.array([[[0.1, 0.01], [2, 0.2]]] * 2)
+    late = touchstone.NoiseParams([200e9], [5.0], [0.3], [20.0])   # above the last S frequency
+    with pytest.raises(TouchstoneError, match="at or below the last S frequency"):
+        touchstone.write(tmp_path / "late.s2p", f, s, noise=late)
+
+
+@pytest.mark.parametrize("args, says", [
+    (([1e9, 2e9], [5.0], [0.3, 0.3], [20.0, 20.0]), "one length"),
+    (([2e9, 1e9], [5.0, 5.0], [0.3, 0.3], [20.0, 20.0]), "strictly increase"),
+    (([1e9], [-0.1], [0.3], [20.0]), "below 0 dB"),
+    (([1e9], [5.0], [1.0], [20.0]), "1 or more"),
+    (([1e9], [5.0], [0.3], [-1.0]), "below 0 ohm"),
+    (([1e9], [np.nan], [0.3], [20.0]), "NaN"),
+])
+def test_noise_params_refuse_unphysical_figures(args, says):
+    with pytest.raises(TouchstoneError, match=says):
+        touchstone.NoiseParams(*args)
+
+
+def test_garbled_noise_block_refused():
+    with pytest.raises(TouchstoneError, match=r"amp_noise_garbled.s2p:12: 'O.40' is not a number"):
+        touchstone.read(case("amp_noise_garbled.s2p"), **BAND)
+
+
+def test_noise_block_cut_mid_row_refused():
+    with pytest.raises(TouchstoneError, match=r"amp_noise_cut.s2p:13: 3 numbers .* cut mid-row"):
+        touchstone.read(case("amp_noise_cut.s2p"), **BAND)
+
+
+ROW_MA = "1 0.2 0 2 0 0.05 0 0.3 0\n"
+ROW2_MA = "2 0.2 0 2 0 0.05 0 0.3 0\n"
+NOISE1 = "1 3.0 0.3 45 0.2\n"
+NOISE2 = "2 3.5 0.35 50 0.25\n"
+
+
+@pytest.mark.parametrize("noise, says", [
+    ("1 3.0 0.3 45\n", "4 numbers in a row"),                        # first noise row short
+    (NOISE1 + "2 3.5 0.35 50\n", "4 numbers in a noise row, a noise row has 5"),
+    (NOISE1 + "2 3.5 0.35 50 0.25 0\n", "6 numbers in a noise row"),
+    (NOISE1 + NOISE1, "noise frequency 1 does not increase over 1"),
+    (NOISE2 + NOISE1, "noise frequency 1 does not increase over 2"),
+    ("1 -0.5 0.3 45 0.2\n", "NFmin -0.5 dB is below 0 dB"),
+    ("1 3.0 1.0 45 0.2\n", r"\|Gamma_opt\| 1 is 1 or more"),
+    (NOISE1 + "2 3.5 1.2 50 0.25\n", r"\|Gamma_opt\| 1.2 is 1 or more"),
+    ("1 3.0 -0.3 45 0.2\n", "negative, not a magnitude"),
+    ("1 3.0 0.3 45 -0.2\n", "Rn/z0 -0.2 is below 0"),
+    (NOISE1 + ROW2_MA, "an S row .* after the noise block"),
+    (NOISE1 + "2 3.5 0.35 nan 0.25\n", "NaN"),
+    (NOISE1 + "2 3.5 0.35 fifty 0.25\n", "'fifty' is not a number"),
+    (NOISE1 + "2 3.5 0.35 50 0.2", "5 numbers in a row with no line end; the file was cut mid-row"),
+])
+def test_bad_noise_blocks_refused(tmp_path, noise, says):
+    path = tmp_path / "bad.s2p"
+    path.write_text("# GHz S MA R 50\n" + ROW_MA + ROW2_MA + noise)
+    with pytest.raises(TouchstoneError, match=says):
+        touchstone.read(path)
+
+
+def test_five_numbers_above_the_last_s_frequency_are_no_noise_block(tmp_path):
+    path = tmp_path / "bad.s2p"
+    path.write_text("# GHz S MA R 50\n" + ROW_MA + ROW2_MA + "3 3.0 0.3 45 0.2\n")
+    with pytest.raises(TouchstoneError, match="5 numbers in a row, a two-port row has 9"):
+        touchstone.read(path)
+    path.write_text("# GHz S MA R 50\n" + NOISE1 + ROW_MA)
+    with pytest.raises(TouchstoneError, match="before any S row"):
+        touchstone.read(path)
+
+
+# --- byte-order mark, non-ASCII text, Touchstone 2.0 ---
+
+def test_byte_order_mark_skipped():
+    net = touchstone.read(case("amp_bom.s2p"), **BAND)
+    ref = touchstone.read(case("amp.s2p"), **BAND)
+    assert np.array_equal(net.f, ref.f) and np.array_equal(net.s, ref.s)
+
+
+@pytest.mark.parametrize("data, says", [
+    (b"\xef\xbb\xbf# GHz S MA R 50\n! 50 \xce\xa9\n" + ROW_MA.encode(), r":2: not ASCII \(byte 0xce in column 6\)"),
+    (b"# GHz S MA R 50\n" + ROW_MA.encode() + b"! \xb5m\n", r":3: not ASCII \(byte 0xb5 in column 3\)"),
+    (b"# GHz S MA R 50\n\xef\xbb\xbf" + ROW_MA.encode(), r":2: not ASCII \(byte 0xef in column 1\)"),
+    (b"\x00\x01\xff\xfe", r":1: not ASCII \(byte 0xff in column 3\)"),
+])
+def test_non_ascii_refused_with_its_line(tmp_path, data, says):
+    path = tmp_path / "bad.s2p"
+    path.write_bytes(data)
+    with pytest.raises(TouchstoneError, match=says):
+        touchstone.read(path)
+
+
+def test_touchstone_2_refused_as_such():
+    with pytest.raises(TouchstoneError, match=r"amp_v2.s2p:2: a Touchstone 2.0 file .* only version 1 is read"):
+        touchstone.read(case("amp_v2.s2p"), **BAND)
+
+
+def test_touchstone_2_keyword_in_a_version_1_file_refused(tmp_path):
+    path = tmp_path / "bad.s2p"
+    path.write_text("# GHz S MA R 50\n[Number of Ports] 2\n" + ROW_MA + ROW2_MA)
+    with pytest.raises(TouchstoneError, match=r":2: the Touchstone 2.0 keyword \[Number of Ports\]"):
+        touchstone.read(path)
+
+
+def test_crlf_line_ends_read_as_before(tmp_path):
+    path = tmp_path / "crlf.s2p"
+    path.write_bytes(open(case("amp_noise.s2p"), "rb").read().replace(b"\n", b"\r\n"))
+    net = touchstone.read(path, **BAND)
+    assert net.f[-1] == 400e9 and net.noise.rn[1] == pytest.approx(20.0)

@@ -42,12 +42,12 @@ the table says and `signoff/pending` records.
 | spice/cobia.spice | `cobia_chain` (three cut pairs) and `cobia`; the base inductances, drawn runs, lines and vcc rail, with every design value |
 | layout/cobia_core.py, layout/pcell.py | the drawn core (gdstk, the kit's KLayout PCells), its inductances and their loss |
 | benches/sp.sp, power.sp, kick.sp, drive.inc | the sign-off benches and their common pin drive |
-| cobia/ | Touchstone, K, mu, U, MAG, fT, fmax, bandwidth (`rf`, `touchstone`, `measure`), device tables (`tables`), the stage bench (`stage`), microstrip Z0 and Q on the kit's stack (`lines`), netlist rules (`netlist`), crossed-corner page (`crossed`), line-loss fit (`lossfit`) |
+| cobia/ | Touchstone with noise blocks, K, mu, U, MAG, fT, fmax, bandwidth (`rf`, `touchstone`, `measure`), the cascade model (`model`), device tables (`tables`), the stage bench (`stage`), microstrip Z0 and Q on the kit's stack (`lines`), netlist rules (`netlist`), crossed-corner page (`crossed`), base-inductance sweep (`sweep`), datasheet tables and plots (`datasheet`), line-loss fit (`lossfit`) |
+| doc/datasheet.md | the datasheet: pins, conditions, every row at every corner (extracted, schematic, model), the main curves |
 
 ## Results
 
-Two netlists: **extracted** is `signoff run signoff/cobia.toml` (20 Dec 2026, the run that
-wrote signoff/pending), every row on the core extracted from `make layout`'s GDS; **schematic**
+Two netlists: **extracted** is `signoff run signoff/cobia.toml` (20 Dec 2026), every row on the core extracted from `make layout`'s GDS; **schematic**
 is `signoff sim signoff/cobia.toml sp --corner C --schematic` for each corner C (and
 `power --corner tt --schematic`), the same netlist with the core's schematic in place of
 the extraction. The circuit is tuned on the extracted core: the schematic lacks the 5 to
@@ -76,9 +76,10 @@ says 0.6/1.0/1.4.
 | vce_peak (V, project row) | <= 1.6 | 1.491 / 1.416 / 1.416 / 1.565 | 1.491 (tt) | yes |
 | s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 6.30 to 11.31 | -21.37 to -7.27 | yes |
 | mu_high_mismatch, 16 seeds | > 1 at tt | 1.0438 to 1.0439 | 1.038 to 1.052 | yes |
-| model_s21_agreement (dB) | <= 1 | not built | | no |
+| model_s21_agreement (dB) | <= 1 | 0.24 / 0.53 / 0.44 / 0.71 | | yes |
+| model_nf_agreement (dB, project row) | <= 0.5 | 0.08 / 0.30 / 0.18 / 0.03 | | yes |
 | s21_high_stretch (dB) | >= 10 (stretch) | 8.82 / -6.26 / 0.67 / 19.48 | | stretch, not met |
-| bw3db_high_stretch (GHz) | >= 20 (stretch) | not built | | stretch |
+| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 31.6 / 35.0 / 32.7 / 22.7 | | stretch, met at the four locked corners |
 
 A fifth corner, the project's own, runs every row that has no corners of its own:
 fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
@@ -88,7 +89,9 @@ the circuit was once unstable while the locked corners were not. There (extracte
 s21_high 20.01 dB, s21_low 16.03 dB, K 7.81 (high) and 27.3 (low) at lb_scale 1.4, mu
 1.0412, nf_high 10.39 dB, s11_high -10.65 dB, s11_low -17.78 dB, ring_ratio 0.00095 and
 0.00058, vce_peak 1.565 V; its supply power, 61.3 mW high and 31.6 mW low, is not a row
-(the power rows hold at tt).
+(the power rows hold at tt). The model there (extracted run): model_s21_agreement 0.57 dB,
+model_nf_agreement 0.03 dB, and bw3db_high_stretch 15.75 GHz, short of the stretch's 20 GHz:
+the fast devices' gain peaks narrow the band.
 
 K and mu are the least over 1 to 400 GHz and over the three base inductances (the
 extracted K column gives the least at each corner; its least of all is 7.40, fast_cold,
@@ -104,19 +107,80 @@ core (at least 6).
 
 | aim | figure | met |
 |---|---|---|
-| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0372 (slow_hot) to 1.0516 (fast_cold), at 74 to 87 GHz (extracted run above); it was 1.0022 at 1 GHz before the output termination | no: attempt recorded in signoff/pending |
+| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0372 (slow_hot) to 1.0516 (fast_cold), at 74 to 87 GHz (extracted run above); it was 1.0022 at 1 GHz before the output termination. Ct cut to 2 plates meets the aim (1.053 to 1.060) for 0.35 dB of S21 at tt and half the mismatch row's margin, and was not taken | no: two attempts recorded in signoff/pending |
 | fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 1.72 (high), 11.7 (low); lb_scale 2.0: K -1.13 (high), 0.55 (low); kick ring_ratio at 1.6 and 2.0 at most 0.00082 (`signoff sim signoff/cobia.toml sp` and `kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | yes to 1.6; not to 2.0 |
 | S11 at fast_cold with more than 1.2 dB of margin | -7.62 dB, 1.62 dB under -6 (extracted run above) | yes |
 | the output termination's cost at 245 GHz | S21 -0.08 dB (high) and -0.09 dB (low), NF and S11 unchanged to 0.01 dB, tt and fast_cold (search runs on the schematic with the extracted wiring capacitance added, with and without Rt) | |
 
-What is not met, and every part not built yet (the cascade model, the circuit faults, the
-base-inductance sweep, the datasheet), stands in `signoff/pending`, which `make check`
-prints. The slow corners are short of the device: the stage bench's bound
+### The cascade model
+
+`python3 -m cobia.model bench` (the model bench of `signoff/cobia.toml`) runs
+`cobia_chain` with a 50 ohm port on each side of its three cuts, eight ports in one
+`.sp` run with noise, and takes each block's two-port Y and noise correlation Cy from it:
+block 1 is the input match with stage 1, blocks 2 and 3 are stages 2 and 3 with their
+series lines, block 4 is stage 4 with the output match. It chains them in Hillbrand and
+Russer's chain matrices and compares S21 and NF at 245 GHz with the same run's joined
+amplifier. Each block's S with its noise parameters is written as a Touchstone file
+(`cobia_block<n>_<range>_<corner>.s2p` in the run folder). From the extracted run above
+(tt / slow_hot / slow_cold / fast_cold / fastdev_slowpas, high range):
+
+| figure | value |
+|---|---|
+| model S21 (dB) | 8.58 / -6.79 / 0.23 / 20.19 / 20.58 |
+| transistors' S21 (dB) | 8.82 / -6.26 / 0.67 / 19.48 / 20.01 |
+| model NF (dB) | 13.35 / 20.56 / 16.84 / 10.22 / 10.42 |
+| model 3-dB band (GHz) | 31.6 / 35.0 / 32.7 / 22.7 / 15.8 |
+| largest coupling between blocks outside the cuts, \|S\| (dB) | -29.1 / -30.5 / -30.0 / -28.0 / -27.4 |
+| each block's least mu, 1 to 400 GHz | above 1 at tt and the slow corners; 0.85 to 0.92 at fast_cold and fastdev_slowpas |
+
+The model's S21 error comes from what ties the blocks together outside the cuts, chiefly
+stage 1's and stage 2's outputs through the vcc rail (-29 dB at tt). The row judges 245 GHz
+alone; over the band the error is larger at the fast corners, where those paths load the
+chain near its gain peak: 0.40 dB at most from 240 to 250 GHz at tt, but 2.0 dB at
+fast_cold (2.8 dB at 236 GHz) and 1.9 dB at fastdev_slowpas (3.1 dB at 235 GHz), the
+cascade reading high (the extracted run's model folders, worked out from its files). So
+the model's 3-dB band, which the stretch row takes, is pessimistic there: the transistors'
+own S21 (the sp runs' cobia.s2p, `rf.bandwidth_3db`) has a 3-dB band of 35.5 / 36.7 /
+35.2 / 38.6 / 34.0 GHz, against the model's 31.6 / 35.0 / 32.7 / 22.7 / 15.8 GHz. For the
+same reason the model's K is no stability figure (doc/lb_sweep.md): stability is judged
+on the transistors. At fast_cold every
+block alone is potentially unstable (mu below 1), and the chain is stable (K 7.4) through
+its neighbours' loading, as doc/stability.md says.
+
+### Planted faults
+
+Each is a patch that `signoff run` applies to a copy; its first lines say it is a
+deliberate test bug. All three were caught in the extracted run above:
+
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_nf_agreement: 0.80 to 1.32 dB at every corner (at most 0.5); the model's S21 moves from 8.58 to 4.26 dB at tt |
+| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.23 to -0.12 dB at every corner (at most -6) |
+| tests/faults/bank_pwell_block_datatype.patch (signoff/cobia_core.toml) | the banks' PWell block drawn on the wrong datatype | LVS |
+
+Other slips tried while choosing the first fault (`signoff sim` of the model bench on a
+patched copy, at tt and fast_cold, extracted; none committed), with the model's S21 and
+NF errors: stage 2's tap run landing on stage 3's bank, 1.06 dB at fast_cold (just over
+the 1 dB row) and 0.39 dB at tt, NF 0.10 dB at most; the series line's return on the tap
+junction, 0.81 dB; stage 2's base inductance grounded on stage 3's bank, 0.76 dB; the tap
+banks cut to 2 plates in every stage, 0.73 dB, or to 1 plate in stage 2, 0.75 dB; NF within
+0.16 dB in each. The model tolerates couplings between blocks of about -25 dB, so such
+slips show in the transistors' own rows or not at all. The committed fault's figures at tt
+in the same kind of run: the model's S21 8.58 to 4.26 dB, the transistors' 8.82 to 3.97 dB.
+
+What is not met, and every part not built yet, stands in `signoff/pending`, which `make
+check` prints. The slow corners are short of the device: the stage bench's bound
 (`doc/stage_bound.md`, `make bound`) puts s21_high at slow_hot out of reach of four
 npn13G2 CB stages within the typical power rows even with lossless lines. How the
 base inductance is held in bounds at fast_cold is `doc/stability.md`. The review of the
 plan and what covers each finding is `doc/design_review.rst`; design failures met so far
 are in `doc/failures.md`; the crossed corners (outside CI) are `doc/crossed_corners.md`.
+The datasheet, with every row at every corner and the main curves, is `doc/datasheet.md`;
+the base-inductance sweep (outside CI) is `doc/lb_sweep.md`: at tt each picohenry of
+LB_total in every stage buys about 0.56 dB (high range) and at fast_cold 1.46 dB, the
+slow corners gain almost nothing from it, and the transistors' K falls below 1 only at
+5 pH at fast_cold and fastdev_slowpas, high range (the kick runs at every point whose
+model K fell under 2 all settle, ring_ratio 0.001 at most).
 
 ## Commands
 
@@ -139,6 +203,14 @@ are in `doc/failures.md`; the crossed corners (outside CI) are `doc/crossed_corn
   four-stage bound in `doc/stage_bound.md` (not in CI).
 - `make crossed` runs the sp and power benches once at the crossed corners of
   `signoff/crossed/cobia_crossed.toml` and writes `doc/crossed_corners.md` (not in CI).
+- `make sweep` sweeps every stage's LB_total from 1 to 5 pH in both ranges at every corner
+  (sp and model benches, and the kick bench where the model's K falls under 2) and writes
+  `doc/lb_sweep.md`, `.csv` and `.png` (not in CI; about 25 minutes on 8 cores).
+- `make datasheet` reads the run folders of `signoff run signoff/cobia.toml`, of
+  `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
+  build/signoff/cobia.schematic` and the sweep's CSV, and writes the datasheet's plots
+  (`doc/datasheet_*.png`) and its generated tables in `doc/datasheet.md`; it simulates
+  nothing.
 
 ## Tools
 

@@ -121,3 +121,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: the first `make crossed` (schematic, while the circuit was being retuned) found K 0.763 and mu 0.918 at 227 GHz at the chosen base inductance, high range, with fast transistors (ff, hbt bcs) and slow passives (res and cap wcs) at 0 C and 1.575 V, and K below 0 at lb_scale 1.4 in both ranges, while the four locked corners were stable.
 - Cause: the locked fast corner pairs fast transistors with fast passives; slow (larger) capacitors lower every interstage's resonance towards the fast device's highest gain.
 - Fix: the search held K and mu at that crossing too, and signoff/cobia.toml runs it as a fifth corner (fastdev_slowpas): K 7.81 at lb_scale 1.4 on the extracted core (README).
+
+## The model bench's first run: a noise figure written as two columns
+- What failed: the first `signoff sim signoff/cobia.toml model --corner tt` exited 1: "joined.txt:1: 14 columns, expected 15".
+- Cause: the joined deck wrote `real(NF)` as a real vector, which wrdata writes as two columns (frequency, value), while the reader takes every vector as three (frequency, real, imaginary).
+- Fix: the deck writes NF as ngspice makes it (complex-typed) and the model takes its real part; the reader still refuses any file whose columns are not three a vector.
+
+## The first circuit faults tried were not caught by the model's S21 row
+- What failed: the planted slips first tried for the fault that the model must catch (a tap bank cut to a few plates, a tap run or a base inductance landing on the next stage's bank, a series line's return on the tap junction) moved the model's S21 error to 0.73 to 1.06 dB at worst (fast_cold; `signoff sim` of the model bench on patched copies), at or under the 1 dB row.
+- Cause: each couples two blocks outside the cuts at about -25 dB, and the chain of two-ports is within a dB of the transistors even so; S21's agreement is a coarse probe of such paths.
+- Fix: the model's noise figure against the transistors' became a row of its own (model_nf_agreement, at most 0.5 dB; 0.03 to 0.30 dB on the design), and the committed fault is a slip that such a row catches at every corner (README, planted faults). No limit was eased and the design was not changed.
