@@ -13,7 +13,9 @@ on its capacitance-extracted netlist, with the inductance and loss of every draw
 extraction leaves out worked out from the drawing and carried in the netlist. It meets its
 gain at the typical corner, both power rows, S11, stability with the base inductance at
 plus and minus 40 % and the mismatch rows; the slow corners' gain and noise are short, as
-the table says and `signoff/pending` records.
+the table says and `signoff/pending` records. A cascade model of its four blocks agrees
+with the transistors at 245 GHz within 0.71 dB (S21) and 0.30 dB (NF) at every corner;
+the datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -168,8 +170,8 @@ banks cut to 2 plates in every stage, 0.73 dB, or to 1 plate in stage 2, 0.75 dB
 slips show in the transistors' own rows or not at all. The committed fault's figures at tt
 in the same kind of run: the model's S21 8.58 to 4.26 dB, the transistors' 8.82 to 3.97 dB.
 
-What is not met, and every part not built yet, stands in `signoff/pending`, which `make
-check` prints. The slow corners are short of the device: the stage bench's bound
+What is not met stands in `signoff/pending`, with its best figure, its analysis and its
+recorded attempts, which `make check` prints; every part of the specification is built. The slow corners are short of the device: the stage bench's bound
 (`doc/stage_bound.md`, `make bound`) puts s21_high at slow_hot out of reach of four
 npn13G2 CB stages within the typical power rows even with lossless lines. How the
 base inductance is held in bounds at fast_cold is `doc/stability.md`. The review of the
