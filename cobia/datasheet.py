@@ -36,9 +36,7 @@ with several points (base inductances, mismatch samples) shows its worst at each
 corner: the least for a min row, the greatest for a max row, as signoff judges it.
 The status is signoff's (the extracted run's table.md); nothing is judged here.
 
-The sign-off run's files hold every corner, and cobia.crossed's readers take one
-corner's run: each corner's lines are handed to them in turn (line numbers in their
-errors are mapped back to the file's).
+The sign-off run's files hold every corner; cobia.crossed's readers take them whole.
 
 Every input that is missing, unfinished or garbled is an error: the reason on stderr
 and exit status 1.  Each plot is made only from whole inputs; doc/datasheet.md is

@@ -1,6 +1,6 @@
 # COBIA: gain, noise and stability against the base inductance
 
-Made by `make sweep` (not in CI): `python3 -m cobia.sweep run` (simulations run 2026-12-20, source git 09f8b87-dirty, 23 minutes wall time, 6 simulations at once), then `python3 -m cobia.sweep doc` (written 2026-12-20).  Every figure is from `signoff sim signoff/cobia.toml` on the **extracted core**: signoff/cobia.toml's layout key, cobia_core extracted from build/layout/cobia_core.gds (`make layout`); `doc` checks that every run's netlist is the extracted one.  The data: [lb_sweep.csv](lb_sweep.csv), one row for each corner, range and L.
+Made by `make sweep` (not in CI): `python3 -m cobia.sweep run` (simulations run 2026-12-20, source git 4a19c0e-dirty, 35 minutes wall time, 6 simulations at once), then `python3 -m cobia.sweep doc` (written 2026-12-20).  Every figure is from `signoff sim signoff/cobia.toml` on the **extracted core**: signoff/cobia.toml's layout key, cobia_core extracted from build/layout/cobia_core.gds (`make layout`); `doc` checks that every run's netlist is the extracted one.  The data: [lb_sweep.csv](lb_sweep.csv), one row for each corner, range and L.
 
 ## Summary
 
