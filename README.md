@@ -192,7 +192,7 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
-  installs what it uses and calls it; on 8 cores it took about 6.5 minutes.
+  installs what it uses and calls it; on 8 cores it took about 7.5 minutes (240 tests, both configurations with their faults).
 - `make tables` makes `doc/npn13g2_tables.csv` and `.png` (npn13G2 fT, fmax and U at
   245 GHz against collector current density, at the four corners) through
   `signoff sim signoff/cobia.toml tables`.
