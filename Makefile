@@ -1,5 +1,7 @@
 # COBIA: 245 GHz common-base LNA on IHP SG13G2.
-#   make         run COBIA at the typical corner (sp, power, kick) and print its table
+#   make setup   install the Python packages of requirements.txt
+#   make         draw the core, run COBIA at the typical corner (sp, power, kick) and print
+#                its table
 #   make check   the tests, then `signoff run` on every configuration in signoff/,
 #                then the pending list
 #   make tables  npn13G2 fT / fmax / U tables at the four corners (doc/)
@@ -14,11 +16,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := sp power kick
 
-.PHONY: all typical check test signoff tables bound netlist
+.PHONY: all setup typical check test signoff tables bound netlist
 
 all: typical
 
-typical:
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+typical: layout
 	@set -e; for b in $(TT_BENCHES); do \
 	  signoff sim signoff/cobia.toml $$b --corner tt; \
 	done
@@ -53,16 +58,18 @@ netlist:
 layout:
 	$(PYTHON) layout/cobia_core.py
 
-# make crossed: once, outside CI, the sp and power benches at each crossed
-# corner of signoff/crossed/cobia_crossed.toml (fast and hot at low supply,
-# slow transistors with fast passives, fast transistors with slow passives,
-# slow and cold at high supply); writes doc/crossed_corners.md.  One corner at
+# make crossed: once, outside CI, the sp, power and thermal benches at each
+# crossed corner of signoff/crossed/cobia_crossed.toml (fast and hot at low
+# supply, slow transistors with fast passives, fast transistors with slow
+# passives, slow and cold at high supply, hot and high with typical and with
+# fast transistors; thermal: each CB device's T_j and I_C against the npn13G2
+# card); writes doc/crossed_corners.md.  One corner at
 # a time, two simulations at once; each corner's output in its .log beside
 # its run folder.  signoff sim exits 1 when a row is not met (a miss, listed on
 # the page); exit 2 or a page that can't be made fails the target.
 CROSSED := signoff/crossed/cobia_crossed.toml
 CROSSED_RUNS := build/signoff/crossed
-CROSSED_SIM := signoff sim $(CROSSED) sp power -j 2 --corner
+CROSSED_SIM := signoff sim $(CROSSED) sp power thermal -j 2 --corner
 .PHONY: crossed
 crossed:
 	@rm -rf $(CROSSED_RUNS); mkdir -p $(CROSSED_RUNS); failed=0; \

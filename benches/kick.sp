@@ -11,6 +11,11 @@
 * ring_ratio is printed only if the transient reached its end, every ratio
 * was measured and the bias was still before the first pulse
 * (settle_share < 1); else a line "kick: ..." says why.
+* ring_ratio sits at the floor (1e-3) at every corner, however well damped:
+* the responses are also written to kick.txt (wrdata), and the post step
+* `python3 -m cobia.decay kick` fits their modes (matrix pencil) and prints
+* the least damping ratio zeta_min, its frequency zeta_min_ghz, zeta_min_tau_ps,
+* the next two modes and the least after each kick (zeta_e1..e4).
 *
 * Trapezoidal integration (the default), not gear: it keeps a growing mode
 * growing and a decaying one decaying at any step, a coarse step only pulls
@@ -43,6 +48,7 @@ XDUT rfin rfout vcc iref range 0 cobia
 * kick sources: 1 ps pulse (0.2 ps edges) behind 1 kohm and 100 fF into the
 * emitter junction ejN; 100 fF is -j6.5 ohm at 245 GHz, and its 0.1 ns
 * recharge is over long before the last window
+* no DC flows in them: 100 fF blocks it (0 A at the op; ejN sits at 0.1 V, R_E unloaded)
 Vk1 k1s 0 pulse(0 {vkick} 0.25n 0.2p 0.2p 0.8p 20n 1)
 Rk1 k1s k1r 1k
 Ck1 k1r xdut.xch.ej1 100f
@@ -63,6 +69,11 @@ echo "ivdd_ma = $&ivdd_ma"
 save v(xdut.xch.c1) v(xdut.xch.c2) v(xdut.xch.c3) v(xdut.xch.c4) v(rfout)
 save v(xdut.xch.ej1) v(xdut.xch.ej2) v(xdut.xch.ej3) v(xdut.xch.ej4) vdd#branch
 tran 0.5p 10.25n 0 0.5p
+* the kicked responses for the decay fit (python3 -m cobia.decay kick): time,
+* then c1 c2 c3 c4 rfout, one column each
+set wr_singlescale
+set wr_vecnames
+wrdata kick.txt v(xdut.xch.c1) v(xdut.xch.c2) v(xdut.xch.c3) v(xdut.xch.c4) v(rfout)
 * a transient cut short reads pp = 0 past its end, not a failure: check it
 let tend = time[length(time) - 1]
 * ---- ratios: pulse m's five (c1 c2 c3 c4 rfout) at 5(m-1) .. 5(m-1)+4;

@@ -1,5 +1,8 @@
 * COBIA sp bench: S-parameters with noise, 1 to 400 GHz in 1 GHz steps,
-* 50 ohm ports.  Prints s21_db, nf_db (245 GHz), s11_max_db (240 to 250 GHz);
+* 50 ohm ports.  Prints ivdd_ma and p_mw_op (supply current and power at the
+* operating point, mA and mW, reference current included), ic1_ma..ic4_ma
+* (each stage's collector current there), s21_db, nf_db
+* (245 GHz), s11_max_db (240 to 250 GHz);
 * writes cobia.s2p for `python3 -m cobia.measure sp` (k_min, mu_min), and nf.txt
 * (wrdata: frequency, real and imaginary NF in dB) for the datasheet's curves.
 .include spice/lumped.spice
@@ -19,8 +22,20 @@ XDUT rfin rfout vcc iref range 0 cobia
 .control
 set num_threads=1
 op
-let ivdd = -i(vdd)
-print ivdd
+let ivdd_ma = -i(vdd)*1e3
+let p_mw_op = v(vsup)*ivdd_ma
+echo "ivdd_ma = $&ivdd_ma"
+echo "p_mw_op = $&p_mw_op"
+* each stage's collector current there: the current of XLCn, the collector's
+* only DC path (Cc blocks the next stage), flowing from cN towards vcc
+let ic1_ma = -1e3*l.xdut.xch.xlc1.l1#branch
+let ic2_ma = -1e3*l.xdut.xch.xlc2.l1#branch
+let ic3_ma = -1e3*l.xdut.xch.xlc3.l1#branch
+let ic4_ma = -1e3*l.xdut.xch.xlc4.l1#branch
+echo "ic1_ma = $&ic1_ma"
+echo "ic2_ma = $&ic2_ma"
+echo "ic3_ma = $&ic3_ma"
+echo "ic4_ma = $&ic4_ma"
 sp lin 400 1e9 400e9 1
 * index k is (k+1) GHz
 let s21 = db(S_2_1)

@@ -2,8 +2,27 @@
 
     python3 -m cobia.crossed corners CONFIG
     python3 -m cobia.crossed doc CONFIG RUNS OUT [--command TEXT]
+    python3 -m cobia.crossed thermal
 
 corners: prints the names of CONFIG's [[corner]] entries, one a line.
+
+thermal: the crossed configuration's command bench (run by `signoff sim`, which
+sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and
+SIGNOFF_TEMP): each CB device's junction temperature and current at the
+operating point of the amplifier, pins driven as in the sp bench, RF ports
+in 50 ohm.  The kit's npn13G2 is VBIC with self-heating: the voltage of its
+thermal node t is the device's rise over ambient (K).  ngspice's wrnodev writes
+every node, so the node is found by its name whether the core is the schematic
+(xdut.xch.xcore.x1.xq.t) or extracted (xdut.xch.xcore.x1_xq.t: signoff names
+an extracted device by its schematic path).  Prints, for each stage n,
+    tjn_c    junction temperature, C (ambient plus the rise)
+    icn_ma   collector current, mA (XLCn's: the collector's only DC path)
+    vcen_v   V_CE at the device's pins, V
+The rise is checked against the device's dissipation: I_C V_CE + I_B V_BE at
+its pins times the card's rth = 3260 K/W x (4/Nx)^0.9 must give the same rise
+within 1 % (at hot_high_tt it does to 1e-5), or the node read is not that
+device's.  Exits 1, with the reason, when the simulation fails or a figure
+can't be read.
 
 doc: for each corner NAME of CONFIG, reads what
 `signoff sim CONFIG ... --corner NAME --out RUNS/NAME` left in RUNS/NAME/spec/:
@@ -22,9 +41,16 @@ such, and the exit status is 1.
 import csv
 import datetime
 import os
+import re
 import subprocess
 import sys
 import tomllib
+
+# the CB stages' emitter counts (spice/cobia_core.spice) and the card's thermal
+# resistance, K/W, of an Nx = 4 device (sg13g2_hbt_mod.lib: 3260 x (4/Nx)^0.9)
+NX = [3, 4, 4, 4]
+RTH4 = 3260.0
+RISE_TOL = 0.01                 # the thermal node against dissipation x rth
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -217,7 +243,8 @@ def render(config, corners, rows, runs, statuses, command, source):
         f"Every figure below is from those `signoff sim` runs, on the "
         f"{', '.join(netlists) if netlists else '(no)'} netlist of cobia_core, one run "
         "folder a corner.  The rows are the project's own in "
-        f"{config}, written with the specification's limits; supply power is bound "
+        f"{config}, written with the specification's limits and, for T_j and I_C "
+        "of each CB device, the npn13G2 model card's (125 C, 3 mA x Nx); supply power is bound "
         "by the specification at the typical corner only and is shown here beside "
         "that limit.  The status of each row is signoff's (its table.md); this page "
         "judges nothing itself.",
@@ -270,8 +297,109 @@ def git_source():
         return "not a git checkout"
 
 
+# --- The thermal bench -----------------------------------------------------------
+
+def thermal_deck(head):
+    """The amplifier at its operating point: each stage's pins and currents echoed,
+    every node written by wrnodev to nodes.txt."""
+    lines = [head + "* RF ports terminated in 50 ohm, as in the power bench",
+             "Rin rfin 0 50", "Rout rfout 0 50", "XDUT rfin rfout vcc iref range 0 cobia",
+             ".control", "set num_threads=1", "op"]
+    for n in range(1, len(NX) + 1):
+        # XLCn's current flows from the collector towards vcc, XLSn's from the base
+        # to its bank: I_C and I_B are their negatives
+        lines += [f"let ic{n}_ma = -l.xdut.xch.xlc{n}.l1#branch*1e3",
+                  f"let ib{n}_ma = -l.xdut.xch.xls{n}.l1#branch*1e3",
+                  f"let vce{n}_v = v(xdut.xch.c{n}) - v(xdut.xch.e{n})",
+                  f"let vbe{n}_v = v(xdut.xch.b{n}) - v(xdut.xch.e{n})"]
+        lines += [f'echo "{name}{n}_{unit} = $&{name}{n}_{unit}"' for name, unit in PINS]
+    lines += ["wrnodev nodes.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# wrnodev's line for a CB device's thermal node, schematic or extracted
+RISE_LINE = re.compile(r"\.ic v\(xdut\.xch\.xcore\.x(\d+)[._]xq\.t\) = (\S+)", re.I)
+PINS = [("ic", "ma"), ("ib", "ma"), ("vce", "v"), ("vbe", "v")]
+
+
+def read_rises(path, stages=len(NX)):
+    """Each CB device's temperature rise (K) from ngspice's wrnodev file: the voltage
+    of the thermal node t of xdut.xch.xcore's instance xN.xq (schematic) or xN_xq
+    (extracted), N = 1 .. stages.  Raises CrossedError for a stage with no such node,
+    or two, or a value that is not a number."""
+    found = {}
+    with open(path, encoding="utf-8") as f:
+        for n, line in enumerate(f, start=1):
+            m = RISE_LINE.fullmatch(line.strip())
+            if not m:
+                continue
+            stage = int(m[1])
+            if stage in found:
+                raise CrossedError(f"{path}:{n}: a second thermal node for stage {stage}")
+            try:
+                found[stage] = float(m[2])
+            except ValueError:
+                raise CrossedError(f"{path}:{n}: {m[2]!r} is not a number") from None
+    missing = [k for k in range(1, stages + 1) if k not in found]
+    if missing:
+        raise CrossedError(f"{path}: no thermal node for stage " + ", ".join(map(str, missing)))
+    extra = sorted(k for k in found if k > stages)
+    if extra:
+        raise CrossedError(f"{path}: thermal nodes for stages {extra}, past {stages}")
+    return [found[k] for k in range(1, stages + 1)]
+
+
+def rth(nx):
+    """The card's thermal resistance (K/W) of an npn13G2 of nx emitters."""
+    return RTH4 * (4 / nx) ** 0.9
+
+
+def junction_figures(t_amb, rises, pins):
+    """[(name, value)] for each stage from the ambient (C), the thermal nodes' rises (K)
+    and pins: per stage a dict of ic_ma, ib_ma, vce_v, vbe_v.  Raises CrossedError
+    where a rise is not the stage's dissipation times rth within RISE_TOL."""
+    out = []
+    for n, (rise, p, nx) in enumerate(zip(rises, pins, NX), start=1):
+        watts = (p["ic_ma"] * p["vce_v"] + p["ib_ma"] * p["vbe_v"]) * 1e-3
+        expected = watts * rth(nx)
+        if not abs(rise - expected) <= RISE_TOL * abs(expected):
+            raise CrossedError(f"stage {n}: the thermal node rises {rise:.4g} K, its "
+                               f"dissipation {watts * 1e3:.4g} mW x rth {rth(nx):.0f} K/W gives "
+                               f"{expected:.4g} K: not this device's node")
+        out += [(f"tj{n}_c", t_amb + rise), (f"ic{n}_ma", p["ic_ma"]), (f"vce{n}_v", p["vce_v"])]
+    return out
+
+
+def thermal_bench():
+    """One corner, as the crossed configuration's command bench. Returns the exit status."""
+    from cobia import model, tables
+    corner, header, netlist = tables.signoff_env(CrossedError)
+    try:
+        t_amb = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise CrossedError("SIGNOFF_TEMP is unset or not a number") from None
+    root = os.path.abspath(".")
+    tables.enter_run_dir()
+    head = model._head(f"COBIA junction temperatures, corner {corner}", header, netlist, root)
+    try:
+        tables.run_ngspice("thermal.sp", thermal_deck(head), ["nodes.txt"])
+    except tables.TableError as e:
+        raise CrossedError(str(e)) from None
+    pins = []
+    for n in range(1, len(NX) + 1):
+        try:
+            pins.append({f"{name}_{unit}": model._printed("thermal.log", f"{name}{n}_{unit}")
+                         for name, unit in PINS})
+        except model.ModelError as e:
+            raise CrossedError(str(e)) from None
+    for name, value in junction_figures(t_amb, read_rises("nodes.txt"), pins):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 USAGE = ("usage: python3 -m cobia.crossed corners CONFIG\n"
-         "       python3 -m cobia.crossed doc CONFIG RUNS OUT [--command TEXT]")
+         "       python3 -m cobia.crossed doc CONFIG RUNS OUT [--command TEXT]\n"
+         "       python3 -m cobia.crossed thermal")
 
 
 def main(argv=None):
@@ -285,6 +413,8 @@ def main(argv=None):
         command = argv[i + 1]
         del argv[i:i + 2]
     try:
+        if argv == ["thermal"]:
+            return thermal_bench()
         if len(argv) == 2 and argv[0] == "corners":
             corners, _ = read_config(argv[1])
             for c in corners:

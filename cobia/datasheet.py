@@ -374,6 +374,27 @@ def row_corners(row, names):
     return ["tt"] if row.get("samples") else list(names)
 
 
+def judged_text(rows, names):
+    """Where signoff judges the rows, for the Rows paragraph: 'every corner', and each
+    group of rows judged at fewer (their own corners, or the typical corner alone for a
+    row of mismatch samples) named with its corners and samples."""
+    groups = {}
+    for r in rows:
+        judged = row_corners(r, names)
+        if judged != list(names):
+            groups.setdefault((", ".join(judged), r.get("samples") or 0), []).append(r["name"])
+    if not groups:
+        return "every corner"
+    parts = []
+    for (where, samples), group in groups.items():
+        listed = group[0] if len(group) == 1 else ", ".join(group[:-1]) + " and " + group[-1]
+        text = f"{listed} at {where} alone"
+        if samples:
+            text += f", each over its {samples} mismatch samples (fixed seeds)"
+        parts.append(text)
+    return "every corner but " + "; ".join(parts)
+
+
 def model_row(row, values):
     """True for a row whose figure the cascade model gives too: sp.s21_db or sp.nf_db at
     range_high = 1, lb_scale = 1.0 alone, no mismatch samples."""
@@ -488,9 +509,9 @@ def render(corners, rows, data, plots, sources, git):
         "signoff judges the row: the least for an \"at least\" row, the greatest for an \"at "
         "most\" row.  An empty cell: the row is not judged at that corner.  \"not run\": the "
         "schematic run did not run the row (its bench, or its mismatch samples); \"not measured\": signoff's word, the bench "
-        "printed no figure.  The status is signoff's, over every corner and point of the "
-        "extracted run (its spec/table.md), with the worst and its corner where a row is not "
-        "met.",
+        "printed no figure.  The status is signoff's (the extracted run's spec/table.md), "
+        f"over every point of a row at the corners it is judged at: {judged_text(rows, names)}.  "
+        "Where a row is not met, the worst and its corner follow its status.",
         "",
     ]
     lines += row_table(corners, rows, data["ext"], data["sch"], data["statuses"], data["sch_statuses"],

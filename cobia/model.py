@@ -17,6 +17,18 @@ SIGNOFF_RANGE_HIGH and SIGNOFF_LB_SCALE):
      noise correlation Cy, which wrdata writes one port row to a file;
   2. model_joined.sp: cobia, the same chain with every cut joined, between two
      ports on the same grid: the transistors' S21 and NF;
+  The ports are DC-neutral.  A port whose node has a DC path in the circuit
+  (rfin through the input stub, e2i..e4i through the series line to the
+  emitter's R_E, rfout through the output stub) reaches it through an ideal
+  1 uF series capacitor of the fixture (-j0.16 mohm at 1 GHz): without it the
+  port's 50 ohm to 0 V lies across R_E (an emitter sits at about 0.1 V) and
+  stages 2 to 4 ran 10 % high in the eight-port run (tt: 9.69 mA against
+  8.79 mA).  A block needs no operating point of its own and holds at every
+  corner and sample; a port taking the node's DC voltage would need the
+  joined run's first.  k1o..k3o lie behind the coupling caps and carry no DC;
+  a series capacitor there would leave the node floating.  Each run prints
+  its four collector currents (the current of XLCn, the collector's only DC
+  path) and the bench fails unless each stage's agrees within 1 %.
   3. each block n is the two-port of its own ports in that run: Y_n and Cy_n,
      the 2 x 2 parts of the eight-port's Y and Cy (what ties one block to
      another other than its cut, the vcc rail and the bias ladder, is the
@@ -41,7 +53,9 @@ T (A^2/Hz), and ngspice's NF takes the circuit's own temperature as T0; the mode
 does the same (T0 = SIGNOFF_TEMP), so nf_model_db compares with the sp bench's
 nf_db. The Touchstone files' noise parameters are at the standard T0 = 290 K.
 
-Prints, at 245 GHz, high or low range as the run sets:
+Prints ic1_chain_ma..ic4_chain_ma and ic1_joined_ma..ic4_joined_ma (each stage's
+collector current in the eight-port run and in the joined one, mA), then, at
+245 GHz, high or low range as the run sets:
     s21_model_db, s21_chain_db, s21_error_db (|model - chain|, dB),
     nf_model_db, nf_chain_db, nf_error_db (|model - chain|, dB),
     bw3db_ghz (the model's 3-dB band round 245 GHz),
@@ -50,7 +64,9 @@ Prints, at 245 GHz, high or low range as the run sets:
     blockn_mu_min (1 to 400 GHz).
 Writes cobia_block<n>_<range>_<corner>.s2p in SIGNOFF_DIR: each block's S with its
 noise block (Touchstone version 1), which any RF tool reads.
-Exits 1, with the reason, when a simulation fails or a result can't be read.
+Exits 1, with the reason, when a simulation fails, a result can't be read, or the
+eight-port run's bias is not the joined one's (a collector current off by more
+than 1 %, or the supply current by more than 0.1 %).
 """
 
 import os
@@ -70,6 +86,12 @@ SWEEP = (400, 1e9, 400e9)       # points, start, stop: the sp bench's grid
 PORTS = ["rfin", "k1o", "e2i", "k2o", "e3i", "k3o", "e4i", "rfout"]
 BLOCKS = [(0, 1), (2, 3), (4, 5), (6, 7)]   # each block's (input, output) port index
 BLOCK_NAMES = ["input match and stage 1", "stage 2", "stage 3", "stage 4 and output match"]
+# the ports whose node has a DC path in the circuit: each reaches it through DC_BLOCK
+DC_PATH_PORTS = ["rfin", "e2i", "e3i", "e4i", "rfout"]
+DC_BLOCK = "1u"                 # F, the fixture's series capacitor (-j0.16 mohm at 1 GHz)
+STAGES = 4
+BIAS_TOL = 0.01                 # each stage's I_C, eight-port run against the joined one
+IVDD_TOL = 1e-3                 # the supply current, the same
 
 
 class ModelError(ValueError):
@@ -197,24 +219,37 @@ def _head(title, header, netlist_path, root):
             "XDRV vsup vcc iref rdrv range cobia_drive\n")
 
 
-def _control(body):
+def _control(body, chain_path):
+    """The decks' control part: the operating point (supply current, each stage's
+    collector current: XLCn's, in cobia_chain instance CHAIN_PATH), then sp and BODY."""
     points, start, stop = SWEEP
+    ic = ""
+    for n in range(1, STAGES + 1):
+        # XLCn's inductor current flows from the collector pin cN towards vcc
+        ic += (f"let ic{n}_ma = -l.{chain_path}.xlc{n}.l1#branch*1e3\n"
+               f"echo \"ic{n}_ma = $&ic{n}_ma\"\n")
     return (".control\nset num_threads=1\nop\nlet ivdd = -i(vdd)\necho \"ivdd = $&ivdd\"\n"
-            f"sp lin {points} {start:g} {stop:g} 1\n" + body + ".endc\n.end\n")
+            + ic + f"sp lin {points} {start:g} {stop:g} 1\n" + body + ".endc\n.end\n")
 
 
 def chain_deck(head):
-    """cobia_chain with a port on each side of every cut; Y and Cy one port row a file."""
-    ports = "".join(f"V{k + 1} {p} 0 dc 0 ac 1 portnum {k + 1} z0 {Z0:g}\n"
-                    for k, p in enumerate(PORTS))
+    """cobia_chain with a port on each side of every cut; Y and Cy one port row a file.
+    A port on a node with a DC path reaches it through the fixture's DC block CBk."""
+    ports = ""
+    for k, p in enumerate(PORTS, start=1):
+        if p in DC_PATH_PORTS:
+            ports += (f"V{k} p{k} 0 dc 0 ac 1 portnum {k} z0 {Z0:g}\n"
+                      f"CB{k} p{k} {p} {DC_BLOCK}\n")
+        else:
+            ports += f"V{k} {p} 0 dc 0 ac 1 portnum {k} z0 {Z0:g}\n"
     n = len(PORTS)
     body = ""
     for i in range(1, n + 1):
         body += f"wrdata y_row{i}.txt " + " ".join(f"Y_{i}_{j}" for j in range(1, n + 1)) + "\n"
         body += f"wrdata cy_row{i}.txt " + " ".join(f"Cy_{i}_{j}" for j in range(1, n + 1)) + "\n"
-    return (head + "* the chain, each cut opened onto two 50 ohm ports\n" + ports
+    return (head + "* the chain, each cut opened onto two 50 ohm ports, each DC-neutral\n" + ports
             + "XCH rfin rfout vcc iref range 0 " + " ".join(PORTS[1:-1]) + " cobia_chain\n"
-            + _control(body))
+            + _control(body, "xch"))
 
 
 def joined_deck(head):
@@ -223,7 +258,7 @@ def joined_deck(head):
             f"V1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0:g}\n"
             f"V2 rfout 0 dc 0 ac 1 portnum 2 z0 {Z0:g}\n"
             "XDUT rfin rfout vcc iref range 0 cobia\n"
-            + _control("wrdata joined.txt S_1_1 S_2_1 S_1_2 S_2_2 NF\n"))
+            + _control("wrdata joined.txt S_1_1 S_2_1 S_1_2 S_2_2 NF\n", "xdut.xch"))
 
 
 # --- Reading the runs -------------------------------------------------------------
@@ -352,6 +387,38 @@ def figures(f, y, cy, fj, sj, nfj, t0):
     return out, block_ys
 
 
+# --- The bias of the two runs ------------------------------------------------------
+
+def bias_mismatch(chain, joined, tol=BIAS_TOL):
+    """Why the eight-port run's bias is not the joined chain's, as a list of lines
+    (empty when it is): chain and joined hold each stage's collector current
+    (mA, stage 1 first).  A stage's currents agree when they differ by at most
+    tol of the joined run's; a missing, non-numeric, non-finite or non-positive
+    current is a reason too."""
+    why = []
+    for n in range(STAGES):
+        got = []
+        for run, values in (("eight-port", chain), ("joined", joined)):
+            try:
+                x = float(values[n])
+            except (IndexError, KeyError, TypeError, ValueError):
+                why.append(f"stage {n + 1}: no collector current from the {run} run")
+                continue
+            if not np.isfinite(x) or x <= 0:
+                why.append(f"stage {n + 1}: the {run} run's collector current is {x:g} mA")
+                continue
+            got.append(x)
+        if len(got) == 2:
+            a, b = got
+            if abs(a - b) > tol * b:
+                why.append(f"stage {n + 1}: I_C {a:.4g} mA in the eight-port run against "
+                           f"{b:.4g} mA joined ({100 * (a - b) / b:+.2f} %, more than "
+                           f"{100 * tol:g} %)")
+    if len(chain) > STAGES or len(joined) > STAGES:
+        why.append(f"more than {STAGES} collector currents")
+    return why
+
+
 # --- The command bench -------------------------------------------------------------
 
 def _env_number(name):
@@ -371,7 +438,7 @@ def bench():
     tables.enter_run_dir()
 
     head = _head("COBIA cascade model", header, netlist_path, root)
-    ivdd = {}
+    ivdd, ic = {}, {}
     for name, deck, outs in (
             ("model_chain.sp", chain_deck(head),
              [f"{k}_row{i}.txt" for k in ("y", "cy") for i in range(1, len(PORTS) + 1)]),
@@ -380,9 +447,20 @@ def bench():
             tables.run_ngspice(name, deck, outs)
         except TableError as e:
             raise ModelError(str(e))
-        ivdd[name] = _printed(name[:-3] + ".log", "ivdd")
+        log = name[:-3] + ".log"
+        ivdd[name] = _printed(log, "ivdd")
+        ic[name] = [_printed(log, f"ic{n}_ma") for n in range(1, STAGES + 1)]
+    ic_chain, ic_joined = ic["model_chain.sp"], ic["model_joined.sp"]
+    for run, values in (("chain", ic_chain), ("joined", ic_joined)):
+        for n, x in enumerate(values, start=1):
+            print(f"ic{n}_{run}_ma = {x:.6g}")
+    sys.stdout.flush()
+    why = bias_mismatch(ic_chain, ic_joined)
+    if why:
+        raise ModelError("the ports moved the bias, so the blocks are not the amplifier's: "
+                         + "; ".join(why))
     a, b = ivdd.values()
-    if abs(a - b) > 1e-3 * abs(b):
+    if abs(a - b) > IVDD_TOL * abs(b):
         raise ModelError(f"the cut chain draws {a:.6g} A and the joined one {b:.6g} A: "
                          "the ports moved the bias, so the blocks are not the amplifier's")
 

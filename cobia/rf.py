@@ -119,31 +119,44 @@ def y_to_s(y, z0=50.0):
 
 # --- Gain and transit frequencies ---------------------------------------------
 
-U_RTOL = 1e-9  # relative tolerance below which U's numerator or denominator counts as zero
+U_RTOL = 1e-9  # relative tolerance below which a part of U counts as zero
 
 
 def mason_u_from_y(y):
-    """Mason's unilateral gain U = |Y21 - Y12|^2 / (4 (Re Y11 Re Y22 - Re Y12 Re Y21)).
+    """Mason's unilateral gain U = |y21 - y12|^2 / (4 (g11 g22 - g12 g21)), g = Re y.
 
-    U is NaN, point by point, where it is not a figure: where the denominator is
-    zero within U_RTOL of the larger of its two products |Re Y11 Re Y22|,
-    |Re Y12 Re Y21| (the products cancel), and where the two-port is reciprocal,
-    |Y21 - Y12| zero within U_RTOL of max(|Y21|, |Y12|). A lossless or nearly
-    lossless reciprocal two-port (a line, a matching network) is 0/0 there, and the
-    conversion from S leaves rounding noise in both parts that would otherwise come
-    out as a number. NaN, not an error, so that one such point of a sweep spoils
-    only the figures taken from it: fmax_from_u and worst_min refuse it, and so
-    does any dB of it.
+    Point by point over arrays. Where the quotient is no number, U is its limit
+    or NaN:
+
+    - a reciprocal two-port, |y21 - y12| zero within U_RTOL of max(|y21|, |y12|),
+      that is not lossless (some g not zero within U_RTOL of the largest |y|):
+      U = 0 exactly. No lossless reciprocal embedding makes it unilateral with
+      gain; a matched attenuator is one, and a series resistor, whose
+      denominator is 0 as well (g11 g22 = g12 g21 = g^2), is another.
+    - a lossless reciprocal two-port (a line, a series reactance: every g zero
+      within U_RTOL): U is 0/0, NaN. The conversion from S leaves rounding noise
+      in both parts that would otherwise come out as a number.
+    - a non-reciprocal two-port whose denominator is zero within U_RTOL of the
+      larger of its two products |g11 g22|, |g12 g21| (the products cancel):
+      NaN.
+
+    NaN, not an error, so that one such point of a sweep spoils only the figures
+    taken from it: fmax_from_u and worst_min refuse it, and so does any dB of it.
+    A negative U (negative denominator) marks a two-port that can be unstable.
     """
+    y = _as_2port(y)
     y11, y12, y21, y22 = _parts(y)
-    p11_22 = y11.real * y22.real
-    p12_21 = y12.real * y21.real
-    den = 4 * (p11_22 - p12_21)
+    g11, g12, g21, g22 = y11.real, y12.real, y21.real, y22.real
     num = abs(y21 - y12) ** 2
-    no_den = abs(den) <= 4 * U_RTOL * np.maximum(abs(p11_22), abs(p12_21))
+    den = 4 * (g11 * g22 - g12 * g21)
+    y_max = np.max(abs(y), axis=(-2, -1))
+    g_max = np.max(abs(y.real), axis=(-2, -1))
     reciprocal = abs(y21 - y12) <= U_RTOL * np.maximum(abs(y21), abs(y12))
+    lossless = g_max <= U_RTOL * y_max
+    no_den = abs(den) <= 4 * U_RTOL * np.maximum(abs(g11 * g22), abs(g12 * g21))
     with np.errstate(divide="ignore", invalid="ignore"):
-        return np.where(no_den | reciprocal, np.nan, num / np.where(no_den, 1, den))
+        u = num / np.where(no_den, 1, den)
+    return np.where(reciprocal, np.where(lossless, np.nan, 0.0), np.where(no_den, np.nan, u))
 
 
 def mason_u_from_s(s, z0=50.0):

@@ -26,14 +26,17 @@ impedance other than the one expected, a row of the wrong length or with a
 non-number, NaN or infinity, a last row with no line end (a file cut mid-row),
 frequencies that do not strictly increase, and a sweep that does not cover the
 band the caller asks for (a file cut mid-sweep). In a noise block it refuses
-besides: NFmin below 0 dB, |Gamma_opt| of 1 or more (or negative), Rn below 0,
-and S rows after the block.
+besides: NFmin below 0 dB, |Gamma_opt| above 1 (or negative), Rn below 0, and
+S rows after the block. |Gamma_opt| of 1 is legal: a series resistor's Gamma_opt
+is an open (NFmin 0 dB, Rn = R); up to GOPT_TOL over 1 counts as 1, the rounding
+of the printed digits.
 """
 
 import numpy as np
 
 UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 FORMATS = ("ri", "ma", "db")
+GOPT_TOL = 1e-6   # |Gamma_opt| up to 1 + GOPT_TOL is 1: the writer's 7 digits round at 5e-7
 
 
 class TouchstoneError(ValueError):
@@ -68,10 +71,24 @@ class NoiseParams:
                                   "strictly increase")
         if np.any(self.nfmin_db < 0):
             raise TouchstoneError("noise parameters: NFmin below 0 dB")
-        if np.any(abs(self.gopt) >= 1):
-            raise TouchstoneError("noise parameters: |Gamma_opt| of 1 or more")
+        if np.any(abs(self.gopt) > 1 + GOPT_TOL):
+            raise TouchstoneError("noise parameters: |Gamma_opt| above 1")
         if np.any(self.rn < 0):
             raise TouchstoneError("noise parameters: Rn below 0 ohm")
+
+    def factor(self, gs, z0):
+        """Noise factor F (a ratio, not dB) at each point, from a source of reflection gs in z0:
+        F = Fmin + (4 Rn / z0) |Gs - Gopt|^2 / ((1 - |Gs|^2) |1 + Gopt|^2).
+        Refuses |Gs| of 1 or more (a source with no available power) and a Gamma_opt
+        that is a short (|1 + Gopt| = 0: the formula has no value there)."""
+        gs = np.asarray(gs, dtype=complex)
+        if np.any(abs(gs) >= 1):
+            raise TouchstoneError("noise factor: |Gamma_s| of 1 or more")
+        if np.any(abs(1 + self.gopt) < GOPT_TOL):
+            raise TouchstoneError("noise factor: Gamma_opt is a short (-1)")
+        fmin = 10 ** (self.nfmin_db / 10)
+        return fmin + (4 * self.rn / z0) * abs(gs - self.gopt) ** 2 / (
+            (1 - abs(gs) ** 2) * abs(1 + self.gopt) ** 2)
 
 
 class Network:
@@ -184,8 +201,8 @@ def _check_noise_row(numbers, previous, where):
         raise TouchstoneError(f"{where}: NFmin {nfmin:g} dB is below 0 dB")
     if mag < 0:
         raise TouchstoneError(f"{where}: |Gamma_opt| {mag:g} is negative, not a magnitude")
-    if mag >= 1:
-        raise TouchstoneError(f"{where}: |Gamma_opt| {mag:g} is 1 or more")
+    if mag > 1 + GOPT_TOL:
+        raise TouchstoneError(f"{where}: |Gamma_opt| {mag:g} is above 1")
     if rn < 0:
         raise TouchstoneError(f"{where}: Rn/z0 {rn:g} is below 0")
 

@@ -31,15 +31,22 @@
 .param cb_inser = 12.3u cb_instub = 140.0u cb_outser = 56.1u cb_outstub = 30.2u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
-.param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 31.6u
+.param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 66.4u
 
 .subckt cobia_chain rfin rfout vcc iref range gnd k1o e2i k2o e3i k3o e4i
-XCORE e1 b1 bp1 c1 ci1 k1 tap1 e2 b2 bp2 c2 ci2 k2 tap2
-+ e3 b3 bp3 c3 ci3 k3 tap3 e4 b4 bp4 c4 ci4 k4 tap4 ot vcc iref range gnd cobia_core
-XIN rfin ej1 gnd cobia_inmatch lser={cb_inser} lstub={cb_instub}
+XCORE ib ob e1 b1 bp1 c1 ci1 k1 tap1 sg1 e2 b2 bp2 c2 ci2 k2 tap2 sg2
++ e3 b3 bp3 c3 ci3 k3 tap3 sg3 e4 b4 bp4 c4 ci4 k4 tap4 sg4 ot vcc iref range gnd cobia_core
+XIN rfin ibj gnd cobia_inmatch lser={cb_inser} lstub={cb_instub}
+* the input DC block's runs: the match's line to its input plate, its
+* output plate to stage 1's emitter junction with Cin's plate inductance
+* (cap_cmim carries none; its own fixed resistance is in the kit's model)
+XLIB ibj ib lq l={cb_lib} q={cb_qlib}
+XLOB ob ej1 lq l={cb_lob+cb_lcin} q={cb_qlob*(cb_lob+cb_lcin)/cb_lob}
 * ---- stage 1 ----
 XLE1 e1 ej1 lq l={cb_le1} q={cb_qle1}
-XSH1 ej1 gnd gnd tline z0=50 len={cb_sh1}
+XSH1 ej1 sgj1 gnd tline z0=50 len={cb_sh1}
+* the stub ends on pin sg1: R_E1 and its RF-short bank
+XLSG1 sgj1 sg1 lq l={cb_lsg1} q={cb_qlsg1}
 XLS1 b1 bs1 lq l={cb_lstk1} q={cb_qlstk1}
 XLB1 bs1 bg1 lq l={lb_scale*cb_lbt1-cb_lstk1-cb_lgrid1-cb_lbank1} q=10
 XLG1 bg1 bp1 lq l={cb_lgrid1} q={cb_qlgrid1}
@@ -51,7 +58,9 @@ XLK1 k1 k1o lq l={cb_lk1} q={cb_qlk1}
 * ---- stage 2 ----
 XSER2 e2i ej2 gnd tline z0=50 len={cb_ser2}
 XLE2 e2 ej2 lq l={cb_le2} q={cb_qle2}
-XSH2 ej2 gnd gnd tline z0=50 len={cb_sh2}
+XSH2 ej2 sgj2 gnd tline z0=50 len={cb_sh2}
+* the stub ends on pin sg2: R_E2 and its RF-short bank
+XLSG2 sgj2 sg2 lq l={cb_lsg2} q={cb_qlsg2}
 XLS2 b2 bs2 lq l={cb_lstk2} q={cb_qlstk2}
 XLB2 bs2 bg2 lq l={lb_scale*cb_lbt2-cb_lstk2-cb_lgrid2-cb_lbank2} q=10
 XLG2 bg2 bp2 lq l={cb_lgrid2} q={cb_qlgrid2}
@@ -63,7 +72,9 @@ XLK2 k2 k2o lq l={cb_lk2} q={cb_qlk2}
 * ---- stage 3 ----
 XSER3 e3i ej3 gnd tline z0=50 len={cb_ser3}
 XLE3 e3 ej3 lq l={cb_le3} q={cb_qle3}
-XSH3 ej3 gnd gnd tline z0=50 len={cb_sh3}
+XSH3 ej3 sgj3 gnd tline z0=50 len={cb_sh3}
+* the stub ends on pin sg3: R_E3 and its RF-short bank
+XLSG3 sgj3 sg3 lq l={cb_lsg3} q={cb_qlsg3}
 XLS3 b3 bs3 lq l={cb_lstk3} q={cb_qlstk3}
 XLB3 bs3 bg3 lq l={lb_scale*cb_lbt3-cb_lstk3-cb_lgrid3-cb_lbank3} q=10
 XLG3 bg3 bp3 lq l={cb_lgrid3} q={cb_qlgrid3}
@@ -75,7 +86,9 @@ XLK3 k3 k3o lq l={cb_lk3} q={cb_qlk3}
 * ---- stage 4 ----
 XSER4 e4i ej4 gnd tline z0=50 len={cb_ser4}
 XLE4 e4 ej4 lq l={cb_le4} q={cb_qle4}
-XSH4 ej4 gnd gnd tline z0=50 len={cb_sh4}
+XSH4 ej4 sgj4 gnd tline z0=50 len={cb_sh4}
+* the stub ends on pin sg4: R_E4 and its RF-short bank
+XLSG4 sgj4 sg4 lq l={cb_lsg4} q={cb_qlsg4}
 XLS4 b4 bs4 lq l={cb_lstk4} q={cb_qlstk4}
 XLB4 bs4 bg4 lq l={lb_scale*cb_lbt4-cb_lstk4-cb_lgrid4-cb_lbank4} q=10
 XLG4 bg4 bp4 lq l={cb_lgrid4} q={cb_qlgrid4}

@@ -13,14 +13,22 @@
 .subckt cobia_bias iref range gnd
 * QD: Nx = 1 at I_REF 1.85 mA, near a CB device's current density (Nx = 4,
 * 8.3 mA), so ikf and RE scale alike; ratio at tt 4.6, not 4 (self-heating)
-XQD iref bd gnd gnd npn13G2 Nx=1
+XQD iref bd ed gnd npn13G2 Nx=1
+* RED: QD's emitter degeneration, rsil like a stage's R_E (cobia_stage.spice):
+* 3 um wide for its one emitter; 43 um long (104 ohm), so that its drop at
+* QD's current equals a stage's (the mirror ratio is 4.6, not 4: 22.5 ohm x
+* 8.7 mA against 104 ohm x 1.9 mA, both about 0.2 V).  It does not cut QD's
+* own draw (QD's current is forced), which moves all four stages at once
+XRED ed gnd gnd rsil w=3u l=43u b=0
 * RD: 1.77 kohm = 5.2 x Rn (not 4 x: CB beta 410 hot, QD 500, ratio 4.6),
 * so QD's base drop matches a stage's Rn drop: 6.3 vs 6.9 mV high range,
 * 2.5 vs 2.4 mV low (tt; the match wants 1.94 kohm high, 1.64 kohm low)
 XRD iref bd gnd rsil w=0.5u l=130u b=0
 * QD2: equal to QD, so the two share I_REF evenly in the low range; its own
 * instance, for its own mismatch draw
-XQD2 iref bd2 gnd gnd npn13G2 Nx=1
+XQD2 iref bd2 ed2 gnd npn13G2 Nx=1
+* RED2: equal to RED; its own instance, for its own draw
+XRED2 ed2 gnd gnd rsil w=3u l=43u b=0
 * RD2: equal to RD (MP adds under 1 mV)
 XRD2 iref sw gnd rsil w=0.5u l=130u b=0
 * MP: series switch in QD2's base leg, on with |V_GS| = V_BE (0.84 V at

@@ -5,23 +5,33 @@
 * core (spice/cobia.spice); each device terminal that a run joins is its own
 * pin, so that what joins them is simulated with its inductance.
 *
-* pins per stage n = 1..4: en bn bpn cn cin kn tapn (cin, kn: the coupling
-* cap's input and output; stage 4's is Co); ot (the output stub's end);
-* then vcc, iref, range, gnd.
+* pins: ib ob (the input DC block's two plates); per stage n = 1..4: en bn
+* bpn cn cin kn tapn sgn (cin, kn: the coupling cap's input and output;
+* stage 4's is Co; sgn: the emitter stub's end, on R_E and its RF short);
+* ot (the output stub's end); then vcc, iref, range, gnd.
 .include cobia_stage.spice
 .include cobia_bias.spice
 
-.subckt cobia_core e1 b1 bp1 c1 ci1 k1 tap1 e2 b2 bp2 c2 ci2 k2 tap2
-+ e3 b3 bp3 c3 ci3 k3 tap3 e4 b4 bp4 c4 ci4 k4 tap4 ot vcc iref range gnd
+.subckt cobia_core ib ob e1 b1 bp1 c1 ci1 k1 tap1 sg1 e2 b2 bp2 c2 ci2 k2 tap2 sg2
++ e3 b3 bp3 c3 ci3 k3 tap3 sg3 e4 b4 bp4 c4 ci4 k4 tap4 sg4 ot vcc iref range gnd
 * stages: Nx 3 at the input (a smaller device sees its base inductance as a
 * smaller share of its impedance: S11 at fast_cold -7.6 dB where Nx 4 gave
 * -5.2 dB; 6.75 mA at tt), Nx 4 after it (8.9 mA); nb = 24 base plates (the
 * drawn fixed part 1.70 to 1.84 pH), nd = 8 tap plates (0.6 pF beside a
-* 50 ohm load line); Rn 340 ohm isolates each bank from the ladder node
-X1 e1 b1 bp1 c1 tap1 iref gnd cobia_stage nx=3 nb=24 nd=8 rnl=24u
-X2 e2 b2 bp2 c2 tap2 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
-X3 e3 b3 bp3 c3 tap3 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
-X4 e4 b4 bp4 c4 tap4 iref gnd cobia_stage nx=4 nb=24 nd=8 rnl=24u
+* 50 ohm load line); Rn 340 ohm isolates each bank from the ladder node;
+* R_E 3 um wide an emitter at one length, so R_E x Nx is one figure
+X1 e1 b1 bp1 c1 tap1 sg1 iref gnd cobia_stage nx=3 nb=24 nd=8 ne=4 rnl=24u rew=9u rel=37.3u
+X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+X3 e3 b3 bp3 c3 tap3 sg3 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+X4 e4 b4 bp4 c4 tap4 sg4 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+* Cin: the input's DC block ahead of stage 1's emitter: an antenna or port
+* that holds rfin at 0 V DC would otherwise lie across R_E1 (through the
+* input match's stub) and let stage 1 run away.  cap_cmim, like Co, with its
+* plate inductance outside the core (cobia.spice): 7 um (about 80 fF with
+* 2.9 pH of plate) sits near series resonance at 245 GHz, where the kit's
+* smallest cap_rfcmim (7 um) reads +j9.6 ohm and cost 0.7 dB of S21 at tt
+* and S11 at slow_cold (-5.0 against -7.0 dB) before the match was searched
+XCin ib ob cap_cmim w=7u l=7u
 * coupling caps Cc1..Cc3: cap_rfcmim, whose kit model carries the plate and
 * feed inductance (above its self-resonance at 245 GHz: a DC block that
 * acts as an inductor); each side searched with the lines of cobia.spice

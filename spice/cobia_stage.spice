@@ -4,8 +4,9 @@
 * file (cobia_core.spice, cobia.spice).
 *
 * pins: e emitter, b base, bp top of the base bypass bank, c collector,
-*       tap top of the load line's RF-short bank, vb ladder node, gnd
-.subckt cobia_stage e b bp c tap vb gnd nx=4 nb=16 nd=8 rnl=24u
+*       tap top of the load line's RF-short bank, sg the emitter stub's end
+*       (R_E and its RF-short bank), vb ladder node, gnd
+.subckt cobia_stage e b bp c tap sg vb gnd nx=4 nb=16 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
 * Q: Nx = 4.  8.3 mA (high range) is J_C = 33 mA/um^2, within 0.1 dB of
 * peak U at 245 GHz at tt and slow_hot (doc/npn13g2_tables.csv) for 25 %
 * less current than the peak; ic < 3 mA x Nx holds.
@@ -22,4 +23,19 @@ XCb gnd bp gnd cap_rfcmim w=7u l=7u m={nb}
 * Cd: this stage's own RF short at the end of its load line (no two stages
 * share an RF node), small plates for the same reason
 XCd tap gnd gnd cap_rfcmim w=7u l=7u m={nd}
+* RE: DC emitter degeneration, rsil at the grounded end of the emitter stub
+* TLsh.  An area draw moves the device's I_C(V_BE) curve whole (the kit
+* scales IS, every resistance and rth with it): at 8.7 mA its own slope is
+* about 73 mV a neper, so I_E x R_E cuts a draw's effect on I_C by
+* 73 / (73 + I_E R_E).  0.2 V (22.5 ohm at Nx 4): 0.1 V held the mirror's
+* outlier seed to 64 mW, over the 60 mW row; 0.2 V costs 0.25 dB of S21 at
+* slow_cold.  Width 3 um an emitter (12 um at Nx 4): at 8.9 mA that is
+* 0.74 mA/um of its Metal1 (1 mA/um allowed) and about 34 contacts an end
+* at 0.3 mA each, within the kit's limits for rsil; l 37.3 um for 22.5 ohm
+* at Nx 4 (30 ohm at Nx 3)
+XRE sg gnd gnd rsil w={rew} l={rel} b=0
+* Ce: the stub's RF short across R_E, ne plates of 7 x 7 um; past their
+* 168 GHz resonance each reads +j9.7 ohm at 245 GHz, so 4 plates +j2.4 ohm
+* (the stub is searched with it); below the band R_E terminates the emitter
+XCe sg gnd gnd cap_rfcmim w=7u l=7u m={ne}
 .ends cobia_stage

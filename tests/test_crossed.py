@@ -121,3 +121,100 @@ def test_table_md_missing_a_row_fails(tmp_path):
 def test_missing_file_fails():
     with pytest.raises(OSError):
         crossed.read_values(os.path.join(RUNS, "none.csv"), "hot", [])
+
+
+# --- The thermal bench ----------------------------------------------------------------
+
+CROSSED = os.path.join(os.path.dirname(CASES), "..", "signoff", "crossed", "cobia_crossed.toml")
+
+# what wrnodev wrote at hot_high_tt (schematic): each device's rise, and nodes round it
+NODES = """* Intermediate Transient Solution
+* Circuit: * cobia junction temperatures
+.ic v(vsup) = 1.575
+.ic v(xdut.xch.xcore.x1.xq.s1) = 1.10443e-09
+.ic v(xdut.xch.xcore.x1{sep}xq.t) = 40.1562
+.ic v(xdut.xch.xcore.x2{sep}xq.t) = 40.8939
+.ic v(xdut.xch.xcore.x3{sep}xq.t) = 40.8783
+.ic v(xdut.xch.xcore.x4{sep}xq.t) = 40.9123
+.ic v(xdut.xch.xcore.xb.xqd.t) = 19.9428
+"""
+RISES = [40.1562, 40.8939, 40.8783, 40.9123]
+# the same run's pins: I_C, I_B (mA), V_CE, V_BE (V)
+PINS = [dict(ic_ma=6.593, ib_ma=0.0228986, vce_v=1.4391, vbe_v=0.875914),
+        dict(ic_ma=8.69065, ib_ma=0.0301506, vce_v=1.44038, vbe_v=0.874136),
+        dict(ic_ma=8.68611, ib_ma=0.0301255, vce_v=1.44058, vbe_v=0.874091),
+        dict(ic_ma=8.69072, ib_ma=0.0301531, vce_v=1.44102, vbe_v=0.874123)]
+
+
+@pytest.mark.parametrize("sep", [".", "_"])
+def test_rises_read_on_the_schematic_and_the_extracted_core(tmp_path, sep):
+    path = tmp_path / "nodes.txt"
+    path.write_text(NODES.format(sep=sep))
+    assert crossed.read_rises(str(path)) == RISES
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda t: t.replace("x3.xq.t) = 40.8783\n", ""), "no thermal node for stage 3"),
+    (lambda t: t + ".ic v(xdut.xch.xcore.x2_xq.t) = 41\n", "a second thermal node for stage 2"),
+    (lambda t: t.replace("40.9123", "4O.9123"), "not a number"),
+    (lambda t: t + ".ic v(xdut.xch.xcore.x5.xq.t) = 41\n", "past 4"),
+])
+def test_a_missing_or_garbled_rise_fails(tmp_path, change, says):
+    path = tmp_path / "nodes.txt"
+    path.write_text(change(NODES.format(sep=".")))
+    with pytest.raises(CrossedError, match=says):
+        crossed.read_rises(str(path))
+    with pytest.raises(OSError):
+        crossed.read_rises(str(tmp_path / "none.txt"))
+
+
+def test_junction_temperature_is_ambient_plus_rise():
+    got = dict(crossed.junction_figures(85.0, RISES, PINS))
+    assert got["tj1_c"] == pytest.approx(125.1562)
+    assert got["tj4_c"] == pytest.approx(125.9123)
+    assert got["ic2_ma"] == 8.69065 and got["vce3_v"] == 1.44058
+    # the card's rth: Nx 3 runs hotter a watt than Nx 4, by (4/3)^0.9
+    assert crossed.rth(3) / crossed.rth(4) == pytest.approx((4 / 3) ** 0.9)
+    assert crossed.rth(4) == 3260.0
+
+
+@pytest.mark.parametrize("stage, scale", [(0, 1.1), (3, 0.9), (1, 2.0)])
+def test_a_rise_that_is_not_the_devices_fails(stage, scale):
+    rises = list(RISES)
+    rises[stage] *= scale
+    with pytest.raises(CrossedError, match=f"stage {stage + 1}: the thermal node"):
+        crossed.junction_figures(85.0, rises, PINS)
+    # stages 1 and 2 swapped: Nx 3's rise read against Nx 4's dissipation
+    with pytest.raises(CrossedError, match="stage 1"):
+        crossed.junction_figures(85.0, [RISES[1], RISES[0]] + RISES[2:],
+                                 [PINS[1], PINS[0]] + PINS[2:])
+
+
+def test_thermal_deck_probes_each_stage():
+    deck = crossed.thermal_deck("* head\n")
+    for n in range(1, 5):
+        assert f"let ic{n}_ma = -l.xdut.xch.xlc{n}.l1#branch*1e3\n" in deck
+        assert f"let ib{n}_ma = -l.xdut.xch.xls{n}.l1#branch*1e3\n" in deck
+        assert f'echo "vbe{n}_v = $&vbe{n}_v"\n' in deck
+    assert "XDUT rfin rfout vcc iref range 0 cobia\n" in deck
+    assert deck.index("op\n") < deck.index("wrnodev nodes.txt\n") < deck.index(".endc")
+
+
+def test_thermal_bench_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert crossed.main(["thermal"]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_hot_and_high_corners_and_the_cards_rows():
+    corners, rows = crossed.read_config(CROSSED)
+    by_name = {c["name"]: c for c in corners}
+    tt, ff = by_name["hot_high_tt"], by_name["hot_high_ff"]
+    assert (tt["process"], tt["temp"], tt["vdd"], tt["params"]["vlogic"]) == ("tt", 85, 1.575, 1.32)
+    assert "res" not in tt and "cap" not in tt and "hbt" not in tt
+    assert (ff["process"], ff["temp"], ff["vdd"], ff["params"]["vlogic"]) == ("ff", 85, 1.575, 1.32)
+    assert (ff["res"], ff["cap"], ff["hbt"]) == ("bcs", "bcs", "bcs")
+    limits = {r["name"]: (r["figure"], r.get("max")) for r in rows}
+    for n, nx in enumerate(crossed.NX, start=1):
+        assert limits[f"tj{n}_card"] == (f"thermal.tj{n}_c", 125)
+        assert limits[f"ic{n}_card"] == (f"thermal.ic{n}_ma", 3 * nx)

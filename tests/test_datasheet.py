@@ -101,6 +101,20 @@ def test_row_table_cells():
                                                     "1.4375 / not run", "met"]
 
 
+def test_judged_text_says_what_runs_where():
+    corners, rows = config()
+    names = [c["name"] for c in corners]
+    assert datasheet.judged_text(rows, names) == "every corner but power_high at hot alone"
+    # mismatch rows without corners of their own are judged at tt alone, never "every corner"
+    rows = [{"name": "s21"}, {"name": "p_high", "corners": ["tt"]}, {"name": "s21_mm", "samples": 16},
+            {"name": "p_low", "corners": ["tt"]}, {"name": "mu_mm", "samples": 16},
+            {"name": "hc", "corners": ["hot", "cold"]}]
+    assert datasheet.judged_text(rows, ["tt", "hot", "cold"]) == (
+        "every corner but p_high and p_low at tt alone; s21_mm and mu_mm at tt alone, each over "
+        "its 16 mismatch samples (fixed seeds); hc at hot, cold alone")
+    assert datasheet.judged_text(rows[:1], ["tt", "hot"]) == "every corner"
+
+
 def test_marker_replacement_keeps_the_rest_byte_for_byte(tmp_path):
     text = f"# Title\r\nhand-written, caf\u00e9 \t \r\n{BEGIN}\r\nold\r\nlines\r\n{END}\r\nafter  \r\n\r\n"
     got = datasheet.replace_generated(text, "new\ntable\n")

@@ -220,9 +220,17 @@ def test_missing_or_garbled_block_file_fails(tmp_path):
 
 def test_chain_deck_has_a_port_on_each_side_of_every_cut():
     deck = model.chain_deck("* head\n")
+    # a port whose node has a DC path (rfin, e2i..e4i, rfout) reaches it through a DC
+    # block; k1o..k3o (behind the coupling caps) directly
     for k, p in enumerate(model.PORTS, start=1):
-        assert f"V{k} {p} 0 dc 0 ac 1 portnum {k} z0 50" in deck
+        if p.startswith("k"):
+            assert f"V{k} {p} 0 dc 0 ac 1 portnum {k} z0 50\n" in deck
+        else:
+            assert f"V{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50\nCB{k} p{k} {p} 1u\n" in deck
     assert "XCH rfin rfout vcc iref range 0 k1o e2i k2o e3i k3o e4i cobia_chain" in deck
+    for n in range(1, 5):
+        assert f"let ic{n}_ma = -l.xch.xlc{n}.l1#branch*1e3\n" in deck
+        assert f"let ic{n}_ma = -l.xdut.xch.xlc{n}.l1#branch*1e3\n" in model.joined_deck("* head\n")
     for i in range(1, 9):
         assert f"wrdata cy_row{i}.txt Cy_{i}_1 " in deck and f"Y_{i}_8\n" in deck
     assert "sp lin 400 1e+09 4e+11 1" in deck
@@ -244,3 +252,40 @@ def test_block_touchstone_reads_back_with_its_noise(tmp_path):
     fac = fmin + 4 * n.rn / 50 * abs(gs - n.gopt) ** 2 / ((1 - abs(gs) ** 2) * abs(1 + n.gopt) ** 2)
     expected = (1 - abs(rf.y_to_s(y)[:, 1, 1]) ** 2) / abs(rf.y_to_s(y)[:, 1, 0]) ** 2
     assert fac == pytest.approx(expected, rel=1e-5)
+
+
+IC = [6.63, 8.79, 8.78, 8.79]      # mA, stage 1 first: the tt bias
+
+
+def test_equal_collector_currents_agree():
+    assert model.bias_mismatch(IC, list(IC)) == []
+    # within 1 %, either way
+    assert model.bias_mismatch([IC[0], IC[1] * 1.009, IC[2], IC[3]], IC) == []
+    assert model.bias_mismatch(IC, [IC[0], IC[1], IC[2] * 1.009, IC[3]]) == []
+
+
+@pytest.mark.parametrize("stage", [0, 3])
+def test_one_current_off_by_1p5_percent_fails_in_either_order(stage):
+    off = list(IC)
+    off[stage] *= 1.015
+    for chain, joined in ((off, IC), (IC, off)):
+        why = model.bias_mismatch(chain, joined)
+        assert len(why) == 1 and why[0].startswith(f"stage {stage + 1}: ")
+    assert "+1.50 %" in model.bias_mismatch(off, IC)[0]
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), "8.7x", 0.0, -8.79])
+def test_a_missing_or_garbled_current_fails(bad):
+    for chain, joined in (([IC[0], bad, IC[2], IC[3]], IC), (IC, [IC[0], bad, IC[2], IC[3]])):
+        why = model.bias_mismatch(chain, joined)
+        assert len(why) == 1 and why[0].startswith("stage 2: ")
+    assert model.bias_mismatch(IC[:3], IC) == ["stage 4: no collector current from the eight-port run"]
+    assert model.bias_mismatch(IC, IC + [8.8]) == ["more than 4 collector currents"]
+
+
+def test_bench_reads_each_currents_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis\nic1_ma = 6.63344\nic2_ma = 8.78463\n")
+    assert model._printed(str(log), "ic2_ma") == pytest.approx(8.78463)
+    with pytest.raises(ModelError, match="no 'ic3_ma = number' line"):
+        model._printed(str(log), "ic3_ma")

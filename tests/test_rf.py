@@ -179,10 +179,13 @@ def test_mason_u_of_a_lossless_line_refused(z, theta):
         rf.worst_min([1e9, 2e9], u, 1e9, 2e9)
 
 
-def test_mason_u_of_a_nearly_lossless_line_refused():
+def test_mason_u_of_a_nearly_lossless_line_is_zero():
+    # it does lose power, so it is a reciprocal lossy two-port: U = 0, not 0/0
     s = abcd_to_s(*line_abcd(75.0, 60.0, alpha_l=1e-6))
-    assert 1 - abs(s[0, 0]) ** 2 - abs(s[1, 0]) ** 2 > 1e-7      # it does lose power
-    assert np.isnan(rf.mason_u_from_s(s))
+    assert 1 - abs(s[0, 0]) ** 2 - abs(s[1, 0]) ** 2 > 1e-7
+    assert rf.mason_u_from_s(s) == 0.0
+    # a loss of 1e-12 neper leaves Re Y at 1e-12 of |Y|, under U_RTOL: counted lossless
+    assert np.isnan(rf.mason_u_from_s(abcd_to_s(*line_abcd(75.0, 60.0, alpha_l=1e-12))))
 
 
 def test_mason_u_cancelling_denominator_refused():
@@ -206,6 +209,56 @@ def test_mason_u_of_an_amplifier_unchanged():
     # nearly reciprocal but not within 1e-9: still a figure, 1e-12 / (4 x 1e-4) = 2.5e-9
     yr = two_port(0.02, -0.01j, 1e-6 - 0.01j, 0.005)
     assert rf.mason_u_from_y(yr) == pytest.approx(2.5e-9, rel=1e-9)
+
+
+# --- Mason's U of reciprocal two-ports: 0 when lossy, NaN when lossless ----------
+
+ATT_PI_Y = two_port(1 / 150 + 1 / 37.5, -1 / 37.5, -1 / 37.5, 1 / 150 + 1 / 37.5)  # 150 || 37.5 || 150 ohm pi
+SERIES_R_Y = two_port(0.01, -0.01, -0.01, 0.01)                                   # 100 ohm in series
+SERIES_X_S = two_port(1j / (1j + 2), 2 / (1j + 2), 2 / (1j + 2), 1j / (1j + 2))    # j50 ohm in series
+
+
+def test_mason_u_of_a_matched_attenuator_is_zero():
+    # the 6 dB pi (shunt 150 ohm, series 37.5 ohm) is ATT: S11 = 0, S21 = 0.5
+    assert np.allclose(rf.y_to_s(ATT_PI_Y), ATT, rtol=0, atol=1e-15)
+    # U = |y21 - y12|^2 / (4 (g11 g22 - g12 g21)) = 0 / (4 (0.0333^2 - 0.0267^2)) = 0
+    assert rf.mason_u_from_y(ATT_PI_Y) == 0.0
+    assert rf.mason_u_from_s(ATT) == 0.0
+    # a series resistor: 0 / 0 as typed (g11 g22 = g12 g21 = 1e-4), reciprocal and lossy: 0
+    assert rf.mason_u_from_y(SERIES_R_Y) == 0.0
+    assert rf.mason_u_from_s(rf.y_to_s(SERIES_R_Y)) == 0.0
+
+
+def test_mason_u_of_a_series_reactance_is_nan():
+    # S11 = jX / (jX + 2 z0), S21 = 2 z0 / (jX + 2 z0), X = 50 ohm: Y = (1 / jX) [[1, -1], [-1, 1]]
+    y = rf.s_to_y(SERIES_X_S)
+    assert y == pytest.approx(two_port(-0.02j, 0.02j, 0.02j, -0.02j), abs=1e-15)
+    assert np.isnan(rf.mason_u_from_s(SERIES_X_S))
+    assert np.isnan(rf.mason_u_from_y(two_port(-0.02j, 0.02j, 0.02j, -0.02j)))
+    # beside the lossy attenuator in a sweep, in both orders: each point keeps its own U
+    u = rf.mason_u_from_s(np.array([ATT, SERIES_X_S]))
+    assert u[0] == 0.0 and np.isnan(u[1])
+    u = rf.mason_u_from_s(np.array([SERIES_X_S, ATT]))
+    assert np.isnan(u[0]) and u[1] == 0.0
+
+
+def test_mason_u_known_nonzero_cases():
+    # a unilateral transconductor: U = gm^2 / (4 g1 g2) = 0.01 / (4 x 0.02 x 0.005) = 25
+    y = two_port(0.02, 0, 0.1, 0.005)
+    assert rf.mason_u_from_y(y) == pytest.approx(25.0, rel=1e-12)
+    assert rf.mason_u_from_s(rf.y_to_s(y)) == pytest.approx(25.0, rel=1e-9)
+    # an ideal gyrator, lossless but not reciprocal: |-g - g|^2 / (4 (0 + g^2)) = 1
+    # (|y21 + y12|^2 would give 0, a swapped denominator sign -1)
+    assert rf.mason_u_from_y(two_port(0, 0.02, -0.02, 0)) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_mason_u_negative_denominator():
+    # g11 g22 - g12 g21 = 0.01 x 0.005 - 0.001 x 0.1 = -5e-5: potentially unstable, U < 0:
+    # U = |0.1 - 0.001|^2 / (4 x -5e-5) = 0.009801 / -2e-4 = -49.005 (a swapped sign: +49.005)
+    y = two_port(0.01 + 0.003j, 0.001, 0.1, 0.005 - 0.002j)
+    ys = two_port(0.005 - 0.002j, 0.1, 0.001, 0.01 + 0.003j)            # ports exchanged
+    assert rf.mason_u_from_y(np.array([y, ys])) == pytest.approx([-49.005] * 2, rel=1e-12)
+    assert rf.mason_u_from_s(rf.y_to_s(np.array([ys, y]))) == pytest.approx([-49.005] * 2, rel=1e-9)
 
 
 # --- Rollett K at a unilateral point ---------------------------------------------

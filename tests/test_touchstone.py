@@ -171,13 +171,50 @@ def test_write_refuses_a_noise_block_a_reader_would_not_find(tmp_path):
     (([1e9, 2e9], [5.0], [0.3, 0.3], [20.0, 20.0]), "one length"),
     (([2e9, 1e9], [5.0, 5.0], [0.3, 0.3], [20.0, 20.0]), "strictly increase"),
     (([1e9], [-0.1], [0.3], [20.0]), "below 0 dB"),
-    (([1e9], [5.0], [1.0], [20.0]), "1 or more"),
+    (([1e9], [5.0], [1.01], [20.0]), "above 1"),
     (([1e9], [5.0], [0.3], [-1.0]), "below 0 ohm"),
     (([1e9], [np.nan], [0.3], [20.0]), "NaN"),
 ])
 def test_noise_params_refuse_unphysical_figures(args, says):
     with pytest.raises(TouchstoneError, match=says):
         touchstone.NoiseParams(*args)
+
+
+# --- Gamma_opt on the unit circle: a series resistor (series_r50_noise.s2p, typed by hand) ---
+
+def test_series_resistor_noise_block():
+    net = touchstone.read(case("series_r50_noise.s2p"), **BAND)
+    assert np.array_equal(net.f, [1e9, 100e9, 245e9, 400e9])
+    assert net.s11 == pytest.approx([1 / 3] * 4, abs=1e-7) and net.s21 == pytest.approx([2 / 3] * 4, abs=1e-7)
+    nz = net.noise
+    assert np.array_equal(nz.f, net.f) and np.array_equal(nz.nfmin_db, [0.0] * 4)
+    assert np.array_equal(nz.gopt, [1.0] * 4)                 # an open: |Gamma_opt| = 1, legal
+    assert nz.rn == pytest.approx([50.0] * 4, rel=1e-12)      # Rn = R
+    # from a 50 ohm source (Gs = 0): F = 0 dB + 4 x 1 x |0 - 1|^2 / (1 x |1 + 1|^2) = 2,
+    # the resistor's own F = 1 + R / z0, and 1 / G_A = (1 - |S22|^2) / |S21|^2 = (8/9) / (4/9)
+    assert nz.factor(0, net.z0) == pytest.approx([2.0] * 4, rel=1e-12)
+    assert nz.factor(0, net.z0) == pytest.approx((1 - abs(net.s22) ** 2) / abs(net.s21) ** 2, rel=1e-6)
+    # from a 100 ohm source (Gs = 1/3): 1 + R / Rs = 1.5
+    assert nz.factor(1 / 3, net.z0) == pytest.approx([1.5] * 4, rel=1e-12)
+
+
+def test_noise_factor_known_answers():
+    nz = touchstone.read(case("amp_noise.s2p"), **BAND).noise
+    # at 245 GHz from 50 ohm: 10^0.65 + 4 x 0.4 x 0.45^2 / |0.775 + 0.389711j|^2
+    #   = 4.466836 + 0.324 / 0.7525 = 4.897402
+    assert nz.factor(0, 50.0)[1] == pytest.approx(4.897402, rel=1e-6)
+    assert nz.factor(nz.gopt, 50.0) == pytest.approx(10 ** (nz.nfmin_db / 10), rel=1e-12)
+    with pytest.raises(TouchstoneError, match="Gamma_s"):
+        nz.factor(1.0, 50.0)
+    with pytest.raises(TouchstoneError, match="short"):
+        touchstone.NoiseParams([1e9], [1.0], [-1.0], [10.0]).factor(0, 50.0)
+
+
+def test_noise_params_take_gamma_opt_of_one():
+    for gopt in (1.0, 1j, -1.0, 1 + 0.9e-6):                 # on the circle, or within the rounding
+        assert abs(touchstone.NoiseParams([1e9], [0.0], [gopt], [50.0]).gopt[0]) <= 1 + 1e-6
+    with pytest.raises(TouchstoneError, match="above 1"):
+        touchstone.NoiseParams([1e9], [0.0], [1.01], [50.0])
 
 
 def test_garbled_noise_block_refused():
@@ -203,8 +240,9 @@ NOISE2 = "2 3.5 0.35 50 0.25\n"
     (NOISE1 + NOISE1, "noise frequency 1 does not increase over 1"),
     (NOISE2 + NOISE1, "noise frequency 1 does not increase over 2"),
     ("1 -0.5 0.3 45 0.2\n", "NFmin -0.5 dB is below 0 dB"),
-    ("1 3.0 1.0 45 0.2\n", r"\|Gamma_opt\| 1 is 1 or more"),
-    (NOISE1 + "2 3.5 1.2 50 0.25\n", r"\|Gamma_opt\| 1.2 is 1 or more"),
+    ("1 3.0 1.01 45 0.2\n", r"\|Gamma_opt\| 1.01 is above 1"),
+    ("1 3.0 1.00001 45 0.2\n", r"\|Gamma_opt\| 1.00001 is above 1"),       # past the rounding
+    (NOISE1 + "2 3.5 1.2 50 0.25\n", r"\|Gamma_opt\| 1.2 is above 1"),
     ("1 3.0 -0.3 45 0.2\n", "negative, not a magnitude"),
     ("1 3.0 0.3 45 -0.2\n", "Rn/z0 -0.2 is below 0"),
     (NOISE1 + ROW2_MA, "an S row .* after the noise block"),

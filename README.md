@@ -186,8 +186,9 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
 
 ## Commands
 
-- `make` runs COBIA at the typical corner (the sp, power and kick benches through
-  `signoff sim ... --corner tt`) and prints their tables.
+- `make setup` installs the Python packages of `requirements.txt` (once, on a fresh clone).
+- `make` draws the core (`make layout`), runs COBIA at the typical corner (the sp, power
+  and kick benches through `signoff sim ... --corner tt`) and prints their tables.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
@@ -222,7 +223,8 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
 - ngspice 45 and the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (signoff loads its models).
 - KLayout (the kit's PCells, run by `layout/pcell.py`) and Magic and netgen (through
   signoff) for the drawn core.
-- Python 3 with numpy, pytest and gdstk; matplotlib for `make tables` and `make bound` only.
+- Python 3.11 or later with the packages of `requirements.txt` (`make setup`): numpy,
+  pytest, gdstk, matplotlib and scikit-rf (the tests' independent Touchstone reader).
 
 ## References
 

@@ -42,8 +42,9 @@ run folders it names; the text around them is written by hand from the same runs
 At the typical corner COBIA meets every row: 8.82 dB of gain in the high range and
 4.70 dB in the low one, 13.3 dB noise figure, S11 below -14 dB in the band, 52.9 mW and
 28.3 mW. Stability (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and
-1.4 times its value, and the kick bench's ring-down inside the chain), S11, the power rows,
-the mismatch rows and the model's agreement are met at every corner.
+1.4 times its value, and the kick bench's ring-down inside the chain), S11 and the model's
+agreement are met at every corner; the power rows and the mismatch rows (s21_high_mismatch
+and mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at tt alone, are met there.
 
 **Not met, at the slow corners** (extracted, the run named under Runs):
 - s21_high: -6.26 dB at slow_hot and 0.67 dB at slow_cold (at least 6 dB);
