@@ -9,13 +9,15 @@ a negative line length without a word):
   and it would cancel inductance that the silicon keeps.  So LB_total,n is
   at least the drawn fixed part / 0.6.
 * Drawn inductances (spice/cobia_drawn.spice, from the layout script) are
-  not negative.
+  not negative: each stage's runs, Co's and Cin's plates and runs, the output
+  termination's.
 * Lines.  No line length is negative, and no single tline instance exceeds
   the 140 um that its twelve sections resolve at 400 GHz.
 * Floorplan.  A line that joins two pins of the drawn core is at least as
   long as the distance between them (cb_d*, from the layout script): TLser n
-  from k(n-1) to e(n), TLload n from c(n) to tap(n), each vcc rail segment
-  between its taps (the last one from tap 4 to the vcc pin).
+  from k(n-1) to e(n), TLload n from c(n) to tap(n), the emitter stub TLsh n
+  from e(n) to sg(n) (its short, Ce with R_E), each vcc rail segment between
+  its taps (the last one from tap 4 to the vcc pin).
 
 `python3 -m cobia.netlist [spice/cobia.spice]` reads the file and the files
 it .includes beside it, prints each value and exits 1 on a broken rule.
@@ -86,14 +88,14 @@ def check(params, stages=4):
             raise NetlistError(f"missing .param {name}")
         return params[name]
 
-    drawn = ("lstk", "lgrid", "lbank", "le", "lc", "lci", "lk", "ltap")
+    drawn = ("lstk", "lgrid", "lbank", "le", "lc", "lci", "lk", "ltap", "lsg")
     for n in range(1, stages + 1):
         for name in drawn:
             value = get(f"cb_{name}{n}")
             rows.append((f"{name}{n} (drawn)", value))
             if value < 0:
                 faults.append(f"cb_{name}{n} = {value*1e12:.3f} pH: a drawn inductance is negative")
-    for name in ("cb_lco", "cb_lot"):
+    for name in ("cb_lco", "cb_lot", "cb_lib", "cb_lob", "cb_lcin"):
         if get(name) < 0:
             faults.append(f"{name} = {get(name)*1e12:.3f} pH: a drawn inductance is negative")
     for n in range(1, stages + 1):
@@ -118,6 +120,7 @@ def check(params, stages=4):
         lines.append((name[3:], get(name)))
     spans = [(f"TLser{n}", f"cb_ser{n}", f"cb_dser{n}") for n in range(2, stages + 1)]
     spans += [(f"TLload{n}", f"cb_ld{n}", f"cb_dld{n}") for n in range(1, stages + 1)]
+    spans += [(f"TLsh{n}", f"cb_sh{n}", f"cb_dsh{n}") for n in range(1, stages + 1)]
     spans += [(f"rail{n}", f"cb_rail{n}", f"cb_drail{n}") for n in range(1, stages + 1)]
     for name, line, dist in spans:
         rows.append((f"{name} shortest (floorplan)", get(dist)))

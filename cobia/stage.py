@@ -7,8 +7,12 @@
 The stage, in the connection the circuit uses: npn13G2 with the emitter as port 1 and
 the collector as port 2; the base to its RF ground through LB_total, an lq of
 spice/lumped.spice (Q = 10 at 245 GHz); the substrate on that RF ground (ground). It
-sits at the circuit's DC: emitter at 0 V, collector at {vdd} of the corner, base at the
-V_B that gives the stage current (a DC sweep of V_B finds it, self-heating on).
+sits at the circuit's DC: the emitter's DC return through the stage's own R_E (the kit's
+rsil, its width a emitter and its length read from the schematic's X2 of
+spice/cobia_core.spice, so R_E x Nx is the circuit's), so that V_CE is the circuit's
+(about 0.2 V under {vdd} in the high range), the collector at {vdd} of the corner (the
+bond wire's 17 mV drop is left out), base at the V_B that gives the stage current (a DC
+sweep of V_B finds it, self-heating on).
 
 Fixture parts of the bench, not of the IP: an ideal DC source holds the base's bias
 (so it is an ideal RF ground), 1 H ideal chokes feed the emitter (to ground) and the
@@ -62,7 +66,7 @@ from cobia.tables import TableError, read_columns, run_ngspice, vbe_for_currents
 F_SP = (400, 1e9, 400e9)                 # sp grid: points, start, stop (1 GHz steps)
 F0 = 245e9                               # Hz, COBIA's centre
 BAND = (1e9, 400e9)                      # where the least K is sought
-VB_SWEEP = (0.70, 1.05, 0.002)           # V: start, stop, step of the DC search
+VB_SWEEP = (0.70, 1.35, 0.002)           # V: start, stop, step of the DC search (R_E lifts V_B)
 IC_TOLERANCE = 0.02                      # each run's I_C within 2 % of its target
 LB_STABLE_SCALE = 1.4                    # fast_cold is held stable at LB_total x 1.4
 Q_LB, Q_LB_IDEAL = 10, 1e6               # base inductance Q at 245 GHz: stated, lossless
@@ -102,12 +106,37 @@ class StageError(RuntimeError):
 
 # --- Decks ----------------------------------------------------------------------
 
+ROOT_SPICE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice")
+
+
+def emitter_resistor(path):
+    """(width a emitter, length) of R_E in um, from stage 2's instance X2 in
+    spice/cobia_core.spice (rew / nx and rel): the stage bench's R_E is the circuit's."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as e:
+        raise StageError(f"{path}: {e}")
+    m = re.search(r"^X2\s.*\bcobia_stage\b(.*)$", text, re.M | re.I)
+    if not m:
+        raise StageError(f"{path}: no stage instance X2 of cobia_stage")
+    params = dict((k.lower(), v) for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", m.group(1)))
+    try:
+        nx, rew, rel = (netlist.number(params[k]) for k in ("nx", "rew", "rel"))
+    except (KeyError, netlist.NetlistError) as e:
+        raise StageError(f"{path}: X2 lacks a readable nx, rew or rel ({e})")
+    if nx <= 0 or rew <= 0 or rel <= 0:
+        raise StageError(f"{path}: X2's nx, rew and rel must be positive")
+    return rew / nx * 1e6, rel * 1e6
+
+
 def lb_tag(lb_ph):
     """Name part of an LB_total: 2.8 pH -> 'lb2p8', 0 -> 'lb0p0'."""
     return "lb" + f"{lb_ph:.1f}".replace(".", "p")
 
 
 def _deck_head(title, header, netlist_path, lumped):
+    RE_W_PER_NX_UM, RE_L_UM = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
     return f"""\
 * {title}
 .include {header}
@@ -117,9 +146,12 @@ def _deck_head(title, header, netlist_path, lumped):
 * fixture, of the bench only: the base's bias from an ideal source (its RF
 * ground), 1 H chokes to the emitter and the collector (open from 1 GHz up)
 vbb g 0 dc {{vbset}}
-lfe e 0 1
+lfe e ere 1
 lfc c vc 1
 vcc vc 0 dc {{vdd}}
+* the stage's DC emitter degeneration R_E, as the circuit has it (rsil, 3 um an
+* emitter wide); its RF short is the choke's far end, so only its DC counts
+xre ere 0 0 rsil w={{{RE_W_PER_NX_UM}e-6*nx}} l={RE_L_UM}e-6 b=0
 * the stage: base to its RF ground through LB_total, substrate on ground
 xlb b g lq l={{lbt}} q={{qb}}
 xq c b e 0 npn13G2 Nx={{nx}}
@@ -133,7 +165,9 @@ v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
 def ce_deck_head(title, header, netlist_path, lumped):
     """The same device in common emitter with the substrate on the emitter's ground
-    (base port 1, collector port 2), at the same DC; the tables' first connection."""
+    (base port 1, collector port 2), at the same DC (the same R_E in the emitter's DC
+    return, shorted for RF by a fixture capacitor); the tables' first connection."""
+    RE_W_PER_NX_UM, RE_L_UM = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
     return f"""\
 * {title}
 .include {header}
@@ -145,8 +179,10 @@ vbb g 0 dc {{vbset}}
 lfb b g 1
 lfc c vc 1
 vcc vc 0 dc {{vdd}}
-* emitter and substrate on ground (a 0 V source names the emitter's node)
-vse e 0 dc 0
+* the emitter's DC return through R_E as in the CB connection, an RF ground
+* through a 1 uF fixture capacitor; the substrate on ground
+xre e 0 0 rsil w={{{RE_W_PER_NX_UM}e-6*nx}} l={RE_L_UM}e-6 b=0
+cse e 0 1u
 xq c b e 0 npn13G2 Nx={{nx}}
 * ports at the base and the collector through 1 uF DC blocks
 cb1 b p1 1u

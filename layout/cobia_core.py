@@ -14,8 +14,9 @@ pin-to-pin distances that the lines outside the core must span.
 
 The devices and their sizes are read from the schematic (spice/cobia_core.spice,
 cobia_stage.spice, cobia_bias.spice), so the layout follows a changed size:
-Nx of each Q, the plate counts of the banks, the coupling caps, and which plate
-of the base bank (cap_rfcmim's PLUS, its TopMetal1 top) the base takes.
+Nx of each Q, the plate counts of the banks, the coupling caps, the input DC
+block, R_E and the mirror's emitter resistors, and which plate of the base bank
+(cap_rfcmim's PLUS, its TopMetal1 top) the base takes.
 Transistors, resistors and MOS come from the kit's KLayout PCells, made one at a
 time by layout/pcell.py into build/layout/pcells/; everything else (MIM plates,
 via stacks, sheets, rings, pins) is drawn here with gdstk.
@@ -34,11 +35,33 @@ plates spread west and east of that feed, under Cc too where the cap leaves room
 distance from the feed).  A bank has one PWell block and a ptap ring wherever it
 fits, shared with the bank beside it; Cc has a block of its own (the substrate
 is one node, gnd).  Each Rn is under its bank; the ladder (Metal2, pin iref on
-the west edge) and a ground bar (Metal1, pin gnd on the west edge) under them,
+the west edge) and a ground bar (Metal1, a pin gnd on the west edge) under them,
 each bank's ring strapped to the bar; under the bar the bias: the mirror (QD,
-QD2) between stages 2 and 3, RD, RD2, the range switch, CB2, CG, RDEF (pin range
-on the south edge).  The output termination (Ct, Rt, pin ot) and Cdec with Rd
-(pin vcc on the north edge, for the vcc rail to tap 4) close the east end.
+QD2, each with its emitter resistor RED, RED2 beside it, the far end up to the
+bar) between stages 2 and 3, RD, RD2, the range switch, CB2, CG, RDEF (pin range
+on the south edge).
+
+Each gap from pin k(n-1) to pin e(n) holds a tap bank and no more (TLser is cut
+to it), and no stage has room for another bank by its pins, so each stage's
+emitter-stub short, Ce with R_E, is drawn at an end of the core, a bank like
+the tap bank (ring shared with its neighbours, pin sgN on its pad on the north
+edge) with R_E under it: its top end climbs into the bank's sheet, its bottom end
+is ground, every strap and stack at both ends as wide as R_E (the kit's rsil
+cell contacts each end with one bar across its width; the stage's emitter
+current).  Stages 1 and 2 at the west end, beyond the input DC block Cin (a
+cap_cmim drawn as Co is: pin ib on a pad across its top plate, pin ob on a stack
+from its bottom plate next to pin e1); stages 3 and 4 east of tap 4, before the
+output termination (Ct, Rt, pin ot) and Cdec with Rd (pin vcc on the north edge,
+for the vcc rail to tap 4), which close the east end.
+
+Ground.  The four emitter currents (about 33 mA) return through R_E, more than
+the Metal1 ground bar can carry to its pin.  So each R_E's ground end stands on a
+foot that climbs Metal1 to TopMetal2, and at each end of the core a TopMetal2
+comb joins the feet: a bar across them and a strap from it up to the north edge
+on the middle of each ring beside a Ce bank (between the pads; the east group's
+last one beside Ct), each strap's end a pin gnd for the chip's ground plane.  A
+strap from each foot rises into its bank's ring and Metal5 ground, and a riser
+as wide as the foot goes down to the ground bar: one gnd net.
 
 The base bank is drawn one of two ways, as the schematic's XCb says:
 * XCb bp gnd gnd: the base takes the plates' top (TopMetal1, PLUS).  The stack
@@ -85,13 +108,20 @@ Inductances (H), printed as .param lines for spice/cobia.spice:
   zero cell (Richardson), its mean height from the finer grid.  Tests hold the
   squares to a strip fed at one end (a third of L/W), a uniform strip (L/W) and
   a half annulus ((1/pi) ln(R2/R1)).
+* A Ce bank (cb_lsgN) is drawn and counted as a tap bank is: its pad's climb and
+  its sheet.  R_E taps that sheet from under the bank through a stack, whose
+  inductance (cb_lreN, about 1.5 pH) sits in series with R_E's 10 ohm, not in
+  the stub's short: --report prints it, the netlist leaves it out.
+* The input DC block Cin is counted as Co is: cb_lib its top plate's pad climb
+  (as cb_lciN), cb_lob its bottom plate's tab and climb (as cb_lkN), cb_lcin the
+  plate (as cb_lco).
 * A bank's own inductance is the kit's cap_rfcmim model (capacitors_mod.lib):
   per plate, L_skin || R_skin + (L_plate + L_feed - L_skin) + L_feed, at
   245 GHz and at the wfeed that extraction writes (2 um); nb plates in
-  parallel.  Co (cap_cmim) gets the kit's RF-MIM plate fit, 0.353 pH/um x l +
-  0.49 pH.
-Not counted: the ground's own paths (the rings, posts and the Metal1 that ties
-them), as the netlist's ground is ideal.
+  parallel.  Co and Cin (cap_cmim) get the kit's RF-MIM plate fit, 0.353 pH/um
+  x l + 0.49 pH (cb_lco, cb_lcin).
+Not counted: the ground's own paths (the rings, posts, the TopMetal2 combs and
+the Metal1 that ties them), as the netlist's ground is ideal.
 
 Series resistance (ohm) at 245 GHz of each run above, and its Q = 2 pi 245 GHz
 L / R, printed as .param lines beside the inductances (cb_lbankN has none: the
@@ -129,7 +159,8 @@ its inductance:
   each a sheet of the same flow with its current on both faces (no ground
   sheet is drawn at Co).  The kit's cap_cmim has a fixed series R1 (55 mohm)
   of its own, about as much as this: with both, Co's plate loss is counted
-  about twice (--report prints both).
+  about twice (--report prints both).  Cin's (cb_lcin) the same way, from the
+  TopVia2 cuts of pin ib.
 Q is an upper figure: roughness, the dielectric's loss and the current's
 crowding to the edges of strips and via arrays are not counted.
 
@@ -486,11 +517,15 @@ def schematic(folder=None):
             "cb": (um(dev["XCb"][2], "w", env), um(dev["XCb"][2], "l", env)),
             "cd": (um(dev["XCd"][2], "w", env), um(dev["XCd"][2], "l", env)),
             "rn": (um(dev["XRn"][2], "w", env), um(dev["XRn"][2], "l", env)),
+            "ne": int(size(dev["XCe"][2], "m", env)),
+            "ce": (um(dev["XCe"][2], "w", env), um(dev["XCe"][2], "l", env)),
+            "re": (um(dev["XRE"][2], "w", env), um(dev["XRE"][2], "l", env)),
         })
     d = core["devices"]
     for n in (1, 2, 3):
         out["stages"][n - 1]["cc"] = (um(d[f"XCc{n}"][2], "w"), um(d[f"XCc{n}"][2], "l"))
     out["co"] = (um(d["XCo"][2], "w"), um(d["XCo"][2], "l"))
+    out["cin"] = (um(d["XCin"][2], "w"), um(d["XCin"][2], "l"))
     out["rt"] = (um(d["XRt"][2], "w"), um(d["XRt"][2], "l"))
     out["ct"] = (um(d["XCt"][2], "w"), um(d["XCt"][2], "l"), int(size(d["XCt"][2], "m")))
     out["cdec"] = [(um(d[k][2], "w"), um(d[k][2], "l")) for k in ("XCdec1", "XCdec2")]
@@ -500,6 +535,8 @@ def schematic(folder=None):
         "qd": int(size(b["XQD"][2], "Nx")), "qd2": int(size(b["XQD2"][2], "Nx")),
         "rd": (um(b["XRD"][2], "w"), um(b["XRD"][2], "l")),
         "rd2": (um(b["XRD2"][2], "w"), um(b["XRD2"][2], "l")),
+        "red": (um(b["XRED"][2], "w"), um(b["XRED"][2], "l")),
+        "red2": (um(b["XRED2"][2], "w"), um(b["XRED2"][2], "l")),
         "mp": (um(b["XMP"][2], "w"), um(b["XMP"][2], "l"), int(size(b["XMP"][2], "ng"))),
         "mn": (um(b["XMN"][2], "w"), um(b["XMN"][2], "l"), int(size(b["XMN"][2], "ng"))),
         "cb2": (um(b["XCB2"][2], "w"), um(b["XCB2"][2], "l")),
@@ -658,6 +695,7 @@ class Layout:
         self.cuts = {}      # a stack's (lo, hi, footprint) -> [(via, cuts drawn)]
         self.pcells = {}
         self.pins = {}      # pin name -> Box
+        self.gnd_pins = []  # the TopMetal2 gnd pins on the north edge (gnd_comb)
 
     # -- shapes
     def rect(self, layer, box, datatype=None):
@@ -1184,6 +1222,118 @@ def tap_bank(L, name, pin, x_ring, nplates, plate, keep):
     L.climb(name, pad, "TopMetal1", "TopMetal2")
     bank.name, bank.feed, bank.what = name, pad.grow(-0.5), f"{nplates} plates from the pad"
     return bank
+
+
+def re_feed(L, n, st, bank):
+    """R_E under its bank Ce.  Its top end climbs Metal1 to TopMetal1 (the bank's signal)
+    on a stack as wide as R_E, and a tab as wide crosses the ring into the sheet, like
+    rn_feed.  Its bottom end is ground: under its pad a foot as wide as R_E and the strap
+    beside it climbs Metal1 to TopMetal2 (the TopMetal2 ground comb, gnd_comb, takes it
+    to the north edge); from the foot a Metal1 to Metal5 strap beside R_E rises into the
+    bank's ring and Metal5 ground, and a Metal1 riser as wide as the foot goes down to
+    the ground bar.  The kit's rsil cell contacts each end with one bar across its
+    width, so a strap as wide as R_E draws on all of it.  Each carries the stage's
+    emitter current (7 to 9 mA) within the kit's process specification (11 years at
+    105 C: Cont 0.3 mA, Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, Via1 to Via4 0.4 mA a
+    cut, TopVia1 1.4 mA, TopVia2 10 mA, TopMetal2 16 mA/um): at w 9 to 12 um, 95 to
+    160 cuts a level in the top stack and the foot, 20 to 34 TopVia1, 6 or 7 TopVia2,
+    the strap 2.5 um on five metals (22 mA).  Returns the foot and what the ground
+    sheets must keep clear of."""
+    w, l = st["re"]
+    low = min(bank.plates, key=lambda m: (m.y0, m.x0))
+    ring_bottom = low.y0 - BLOCK_MARGIN - RING_GAP - RING_W
+    x = snap(low.x0 + TM1_INSET + 0.5)
+    stk = Box(x, ring_bottom - 0.6 - 2.5, x + w, ring_bottom - 0.6)
+    a, b = resistor(L, "rsil", w, l, x, stk.y0 - 0.07 - l)
+    L.rect("Metal1", Box(b.x0, b.y0, b.x1, stk.y0 + 0.3))
+    L.stack(stk, "Metal1", "TopMetal1")
+    L.rect("TopMetal1", Box(stk.x0, stk.y0, stk.x1, low.y0 + TM1_INSET + 1.0))
+    L.climb(f"cb_lre{n}", stk, "Metal1", "TopMetal1")
+    # ground: the strap beside R_E, 0.8 um off the top stack; the foot under the pad
+    # and the strap, Metal1 to TopMetal2
+    gs_x0, gs_x1 = stk.x1 + 0.8, stk.x1 + 0.8 + 2.5
+    foot = Box(x, a.y0 - 2.5, gs_x1, a.y0)
+    L.rect("Metal1", Box(a.x0, foot.y1 - 0.1, a.x1, a.y1))
+    L.stack(foot, "Metal1", "TopMetal2")
+    gs = Box(gs_x0, foot.y1 + 0.3, gs_x1, ring_bottom - 0.3)   # its cuts clear of the foot's
+    L.stack(gs, "Metal1", "Metal5")
+    for metal in METALS[:5]:
+        L.rect(metal, Box(gs_x0, foot.y1 - 0.1, gs_x1, gs.y0 + 0.1))          # from the foot
+        L.rect(metal, Box(gs_x0, gs.y1 - 0.1, gs_x1, ring_bottom + 0.5))      # into the ring
+    extra = {"Metal5": [stk.grow(0.6)], "Metal4": [stk.grow(0.6)]}
+    return foot, extra
+
+
+GND_W = 3.0     # a TopMetal2 ground pin on the north edge, east-west; 2.2 um off the pads beside
+
+
+def gnd_comb(L, feet, xs):
+    """The core's TopMetal2 ground for a group of R_E feet: a bar across the feet (each
+    a stack Metal1 to TopMetal2 under its R_E's ground end) and a strap from the bar up
+    to the north edge at each x of xs (the seams beside the banks, between their pads),
+    its end a gnd pin for the chip's ground.  Returns the straps."""
+    x0 = min(xs) - GND_W / 2
+    x1 = max(xs) + GND_W / 2
+    y0, y1 = min(f.y0 for f in feet), max(f.y1 for f in feet)
+    if not all(x0 <= f.x0 and f.x1 <= x1 for f in feet):
+        raise RuntimeError("an R_E foot lies outside its ground comb")
+    L.rect("TopMetal2", Box(x0, y0, x1, y1))
+    straps = []
+    for x in xs:
+        strap = Box(x - GND_W / 2, y0, x + GND_W / 2, EDGE)
+        L.rect("TopMetal2", strap)
+        pin = Box(strap.x0, EDGE - 2.4, strap.x1, EDGE)
+        L.rect("TopMetal2", pin, datatype=2)
+        L.cell.add(gdstk.Label("gnd", (pin.cx, pin.cy), layer=LAYER["TopMetal2"][0], texttype=2))
+        L.gnd_pins.append(pin)
+        straps.append(strap)
+    return straps
+
+
+def cin_block(L, sch, fpe, west):
+    """The input DC block Cin at the west end: a cap_cmim plate drawn as Co is (no PWell
+    block, no ring of its own; PLUS its TopMetal1, MINUS its Metal5) at the north edge,
+    west of pin ob beside pin e1 (fpe: stage 1's emitter climb; pin ob its TopMetal2
+    space off it).  Pin ib on a pad across the top plate (TopMetal1 to TopMetal2), pin
+    ob on a stack (Metal5 to TopMetal2) at the end of a Metal5 tab from the bottom plate.
+    The other way round (pin ob on a pad at the end of a TopMetal1 tab from the top
+    plate, pin ib on a stack west of the plate on a Metal5 tab) was drawn and counted:
+    cb_lib 2.78 pH and cb_lob 3.64 pH, against 1.15 and 3.36 pH this way.  `west`: the
+    x that its TopMetal1 must stay west of (stage 1's base bank's TopMetal1 ground).
+    cb_lib and cb_lob count each pin's climb and tab up to the plate's edge, cb_lcin the
+    plate: the kit's RF-MIM fit, its loss from the plate's two sheets (as cb_lco).
+    Returns Cin's Metal5, pin ib's pad (what the bank west of it keeps its space off)
+    and pin ob's stack (which the base bank's TopMetal1 ground must keep clear of)."""
+    s, _ = sch["cin"]
+    space = SPACE["TopMetal2"]
+    ostk = Box(fpe.x0 - space - 4.0, EMIT_Y0, fpe.x0 - space, EDGE)
+    mx1 = min(ostk.x0 - space + TM1_INSET, west + TM1_INSET)   # pad ib (TopMetal1, TopMetal2) its space off
+    mim = Box(mx1 - s, EDGE - M5_ENC - s, mx1, EDGE - M5_ENC)
+    L.rect("MIM", mim)
+    vmim(L, mim)
+    top = mim.grow(-TM1_INSET)
+    L.rect("TopMetal1", top)
+    m5 = mim.grow(M5_ENC)
+    L.rect("Metal5", m5)
+    plates = [mim.grow(-0.49).poly()]     # each sheet's current into the Vmim cuts
+    pad = Box(top.x0, EDGE - 2.4, top.x1, EDGE)
+    L.stack(pad, "TopMetal1", "TopMetal2")
+    L.pin("TopMetal2", pad, "ib")
+    L.climb("cb_lib", pad, "TopMetal1", "TopMetal2")
+    tab = Box(mim.x1, max(m5.y0, ostk.y0), ostk.x1, m5.y1)
+    L.rect("Metal5", tab)
+    L.stack(ostk, "Metal5", "TopMetal2")
+    L.pin("TopMetal2", Box(ostk.x0, EDGE - 2.4, ostk.x1, EDGE), "ob")
+    L.strip("cb_lob", "Metal5", "Activ", tab.h, ostk.cx - mim.x1, "tab from the plate")
+    L.climb("cb_lob", ostk, "Metal5", "TopMetal2")
+    # the plate: its TopMetal1 from pin ib's TopVia2 cuts, its Metal5 to the tab's start
+    tm1 = ("TopMetal1", union([top, pad]), [pad.grow(-0.5).poly()], plates)
+    m5s = ("Metal5", [Box(m5.x0, m5.y0, mim.x1, m5.y1).poly()],
+           [Box(mim.x1 - 0.4, tab.y0, mim.x1, tab.y1).poly()], plates)
+    L.plate("cb_lcin", f"Cin's plate, l = {s} um: 0.353 pH/um x l + 0.49 pH", rfmim_plate_l(s * UM), [tm1, m5s])
+    return m5, pad, ostk
+
+
 # ---------------------------------------------------------------- resistors, MOS, plain caps
 
 def resistor(L, kind, w, l, x, y, horizontal=False):
@@ -1267,6 +1417,13 @@ def mos(L, kind, w, l, ng, x, y):
 # ---------------------------------------------------------------- the core
 
 WEST_ROOM = 2.0       # base bank columns west of the feed that the floorplan leaves room for
+# Each stage's emitter-stub short Ce (with R_E under it) sits at an end of the core,
+# so that no stage and no distance between stages changes: the gaps k(n-1) to e(n)
+# hold one tap bank each and TLser is cut to them.  Stage 1's and 2's west of Cin
+# (stage 2's next to it: its stub reaches farther), stage 3's and 4's east of tap 4
+# (stage 3's next to it); each pin sgN is then 45 to 110 um from pin eN.
+CE_WEST = (2, 1)
+CE_EAST = (3, 4)
 SIDE = 0.4          # ring to ring, block to block: Activ, pSD and PWell block spaces
 
 
@@ -1335,7 +1492,14 @@ def draw_core(sch):
         bank.name, bank.feed, bank.what = f"cb_lgrid{n}", feed, f"{st['nb']} plates from the feed"
         L.add(f"cb_lbank{n}", f"kit model, {st['nb']} plates in parallel",
               rfcmim_plate_l(st["cb"][0] * UM, st["cb"][1] * UM) / st["nb"], None)
-    # the output termination east of tap 4 (pin ot) with Rt under it, then Cdec
+    # the emitter stubs' shorts east of tap 4 (CE_EAST, pins sgN on their pads), then
+    # the output termination (pin ot) with Rt under it, then Cdec
+    ces = {}
+    for n in CE_EAST:
+        st = stages[n - 1]
+        ces[n] = tap_bank(L, f"cb_lsg{n}", f"sg{n}", x_west, st["ne"], st["ce"][0], {})
+        ces[n].what = f"{st['ne']} plates from the pad"
+        x_west = bbox(ces[n].outer).x1 - RING_W
     ctw, _, ctm = sch["ct"]
     ct = tap_bank(L, "cb_lot", "ot", x_west, ctm, ctw, {})
     ct_o = bbox(ct.outer)
@@ -1348,11 +1512,34 @@ def draw_core(sch):
     L.rect("TopMetal1", Box(rt_stk.x0, rt_stk.y0, rt_stk.x1, low.y0 + TM1_INSET + 1.0))
     x_cdec = ct_o.x1 + SIDE + 0.6
     vcc = cdec(L, sch, x_cdec)
+    # the input DC block west of stage 1, its TopMetal1 clear of the base bank's ground;
+    # west of it the other stubs' shorts (CE_WEST, from Cin out), the ring of the first
+    # its Metal5 space off Cin's Metal5 and the ground pin on that ring its TopMetal2
+    # space off Cin's TopMetal2
+    cin_m5, cin_tm2, ob_keep = cin_block(L, sch, geo[0]["fpe"],
+                                         bbox(banks[0][0].outer).x0 - 0.35 - SPACE["TopMetal1"])
+    reach = BLOCK_MARGIN + RING_GAP + RING_W
+    x_east = min(cin_m5.x0 - SPACE["Metal5"], cin_tm2.x0 - SPACE["TopMetal2"] - GND_W / 2 - RING_W / 2)
+    for n in CE_WEST:
+        st = stages[n - 1]
+        width = TAP_COLS * PLATE_PITCH - MIM_GAP + 2 * reach
+        ces[n] = tap_bank(L, f"cb_lsg{n}", f"sg{n}", x_east - width, st["ne"], st["ce"][0], {})
+        ces[n].what = f"{st['ne']} plates from the pad"
+        x_east = bbox(ces[n].outer).x0 + RING_W
+    # R_E under each Ce, each group's feet on a TopMetal2 ground comb with a pin on
+    # the middle of each ring beside its banks (between their pads)
+    re_gnd = {n: re_feed(L, n, stages[n - 1], ces[n]) for n in sorted(ces)}
+    for group in (CE_WEST, CE_EAST):
+        xs = sorted({x for n in group for x in (bbox(ces[n].outer).x0 + RING_W / 2,
+                                                  bbox(ces[n].outer).x1 - RING_W / 2)})
+        gnd_comb(L, [re_gnd[n][0] for n in group], xs)
+    ces = [ces[n] for n in sorted(ces)]
+    re_gnd = [re_gnd[n] for n in sorted(re_gnd)]
     # everything below the banks: Rn, the ladder, the ground bar
     feeds = [rn_feed(L, st, bank) for (bank, _), st in zip(banks, stages)]
-    every = [b for b, _ in banks] + taps + [ct]
-    extra_all = {"Metal5": [rt_stk.grow(0.6)], "Metal4": []}
-    for _, extra in feeds:
+    every = [b for b, _ in banks] + taps + [ct] + ces
+    extra_all = {"Metal5": [rt_stk.grow(0.6)], "Metal4": [], "TopMetal1": [ob_keep.grow(SPACE["TopMetal1"])]}
+    for _, extra in feeds + re_gnd:
         for k, v in extra.items():
             extra_all.setdefault(k, []).extend(v)
     for bank in every:
@@ -1366,9 +1553,9 @@ def draw_core(sch):
     for bank in every:
         L.sheet(bank.name, bank.signal, [(layer, shapes) for layer, shapes in bank.gnd.items()], bank.sheet,
                 [bank.feed.poly()], [m.grow(-0.49).poly() for m in bank.plates], bank.what)
-    y_lad = min([a.y0 for a, _ in feeds] + [ra.y0, vcc["rd_bottom"]]) - 1.5
+    y_lad = min([a.y0 for a, _ in feeds] + [foot.y0 for foot, _ in re_gnd] + [ra.y0, vcc["rd_bottom"]]) - 1.5
     y_g = y_lad - 2.5
-    x_min = min(bbox(b.outer).x0 for b, _ in banks) - 3.0
+    x_min = min([bbox(b.outer).x0 for b in every] + [cin_m5.x0]) - 3.0
     x_max = vcc["x1"] + 1.0
     for a, _ in feeds:
         via1_pad(L, a.cx, a.cy)
@@ -1381,6 +1568,8 @@ def draw_core(sch):
         riser(L, bank, [a.cx], y_g)
     for tap in taps:
         riser(L, tap, [], y_g)
+    for foot, _ in re_gnd:      # R_E's ground end: its riser, as wide as its foot
+        L.rect("Metal1", Box(foot.x0, y_g, foot.x1, foot.y1))
     riser(L, ct, [rt_stk.cx], y_g)
     L.rect("Metal1", Box(ra.x0, y_g, ra.x1, ra.y1))
     L.rect("Metal1", Box(vcc["rd_gnd"].x0, y_g, vcc["rd_gnd"].x1, vcc["rd_gnd"].y1))
@@ -1388,7 +1577,7 @@ def draw_core(sch):
     rd_reach = sch["bias"]["rd"][1] - 20.6 + 3.0      # RD runs west from X + 20.6
     X = snap(max((geo[1]["t"]["outline"].x1 + geo[2]["t"]["outline"].x0) / 2 - 15.0, x_min + rd_reach))
     bias(L, sch, X, y_lad, y_g, x_max)
-    return L, geo, [b for b, _ in banks], taps, ct
+    return L, geo, [b for b, _ in banks], taps, ct, ces
 
 
 def cdec(L, sch, x0):
@@ -1436,12 +1625,24 @@ def bias(L, sch, X, y_lad, y_g, x_max):
     L.rect("Metal1", tie)
     L.array("Cont", tie.grow(-0.12), 0.16, 0.2)
     L.rect("Metal1", Box(tie.x1 - 1.0, tie.y0, tie.x1, y_g))
-    # emitters to the tie
-    for name, xv in (("qd", X + 1.2), ("qd2", X + 9.0)):
+    # emitters: each on its RED (ed, ed2), its far end up to the ground bar: QD's runs
+    # west of the mirror, QD2's east (its Metal2 bar passes under the collector bar and
+    # the iref line, over the tie's riser); straps 2.5 um wide (Metal1 1 mA/um)
+    for name, xv, key in (("qd", X + 1.2, "red"), ("qd2", X + 31.5, "red2")):
         E = q[name]["e"]
-        L.rect("Metal2", Box(xv - 0.3, E.y0, E.x0 + 0.1, E.y1))
-        L.rect("Metal1", Box(xv - 0.3, tie.y0, xv + 0.3, E.y1))
-        L.array("Via1", Box(xv - 0.3, E.y0, xv + 0.3, E.y1).grow(-0.06), 0.19, 0.29)
+        rw, rl = bz[key]
+        L.rect("Metal2", Box(min(xv - 0.3, E.x1 - 0.1), E.y0, max(xv + 0.3, E.x0 + 0.1), E.y1))
+        land = Box(xv - 0.3, E.y0, xv + 0.3, E.y1)
+        L.rect("Metal1", land)
+        L.array("Via1", land.grow(-0.06), 0.19, 0.29)
+        if name == "qd":     # body west of X, its east end on the landing
+            e_end, g_end = resistor(L, "rsil", rw, rl, snap(xv - 0.3 - 0.6 - 0.33), snap(E.cy - rw / 2), horizontal=True)
+            L.rect("Metal1", Box(e_end.x0, min(e_end.y0, E.y0), land.x1, max(e_end.y1, E.y1)))
+            L.rect("Metal1", Box(g_end.x0 - 2.24, g_end.y0, g_end.x1, y_g))
+        else:                # body east of the landing, its west end on it
+            g_end, e_end = resistor(L, "rsil", rw, rl, snap(xv + 0.3 + 0.6 + 0.33 + rl), snap(E.cy - rw / 2), horizontal=True)
+            L.rect("Metal1", Box(land.x0, min(e_end.y0, E.y0), e_end.x1, max(e_end.y1, E.y1)))
+            L.rect("Metal1", Box(g_end.x0, g_end.y0, g_end.x0 + 2.5, y_g))
     # collectors: iref, a Metal2 bar to the iref line, which climbs to the ladder
     for name in ("qd", "qd2"):
         C = q[name]["c"]
@@ -1583,24 +1784,38 @@ PARAM_ROWS = [("cb_lstk", "base: the via stack from the base strip (Metal1) to p
               ("cb_lc", "collector: its climb from Metal1 to TopMetal2 at pin cN"),
               ("cb_lci", "coupling cap's input plate to pin ciN"),
               ("cb_lk", "coupling cap's output plate to pin kN"),
-              ("cb_ltap", "tap bank: from pin tapN to its plates")]
+              ("cb_ltap", "tap bank: from pin tapN to its plates"),
+              ("cb_lsg", "emitter stub's short Ce: from pin sgN to its plates (R_E taps the same sheet)")]
+# single runs: (name, what)
+PARAM_ONE = [("cb_lco", "Co's plate (cap_cmim: the kit's RF-MIM fit, 0.353 pH/um x l + 0.49 pH)"),
+             ("cb_lot", "the output termination's pin to its plates"),
+             ("cb_lib", "the input DC block Cin: pin ib to its top plate"),
+             ("cb_lob", "Cin's bottom plate to pin ob"),
+             ("cb_lcin", "Cin's plate (cap_cmim: the kit's RF-MIM fit, 0.353 pH/um x l + 0.49 pH)")]
 
 DISTANCES = [("cb_dser", "pin k(N-1) to pin eN: the line TLser", [(f"k{n - 1}", f"e{n}") for n in (2, 3, 4)], 2),
              ("cb_drail", "pin tapN to pin tap(N+1), and tap4 to pin vcc: the vcc rail's segments",
               [("tap1", "tap2"), ("tap2", "tap3"), ("tap3", "tap4"), ("tap4", "vcc")], 1),
              ("cb_dld", "pin cN to pin tapN: the load line", [(f"c{n}", f"tap{n}") for n in range(1, 5)], 1),
              ("cb_dci", "pin cN to pin ciN: the junction that XLI stands for",
-              [(f"c{n}", f"ci{n}") for n in range(1, 5)], 1)]
+              [(f"c{n}", f"ci{n}") for n in range(1, 5)], 1),
+             ("cb_dsh", "pin eN to pin sgN: the emitter stub TLsh", [(f"e{n}", f"sg{n}") for n in range(1, 5)], 1),
+             ("cb_dinb", "pin ob to pin e1: the junction that XLOB stands for", [("ob", "e1")], None)]
+
+
+def distance_names(stem, pairs, first):
+    """The .param names of a DISTANCES row: stem + index, or the stem alone (first None)."""
+    return [stem] if first is None else [f"{stem}{first + k}" for k in range(len(pairs))]
 
 
 def distances(L):
     """{name: (metres, pin a, pin b)}: Manhattan distance between pin centres."""
     out = {}
     for stem, _, pairs, first in DISTANCES:
-        for k, (a, b) in enumerate(pairs):
+        for name, (a, b) in zip(distance_names(stem, pairs, first), pairs):
             pa, pb = L.pins[a], L.pins[b]
             d = abs(pa.cx - pb.cx) + abs(pa.cy - pb.cy)
-            out[f"{stem}{first + k}"] = (d * UM, a, b)
+            out[name] = (d * UM, a, b)
     return out
 
 
@@ -1622,11 +1837,10 @@ def drawn_params(L, sch):
            f"* The base takes the base bank's {sch['base_on']} plate (XCb in cobia_stage.spice).",
            "* n = 1..4:"]
     out += [f"*   {name}N  {what}" for name, what in PARAM_ROWS]
-    out += ["* cb_lco: Co's plate (cap_cmim: the kit's RF-MIM fit, 0.353 pH/um x l + 0.49 pH);",
-            "* cb_lot: the output termination's pin to its plates."]
+    out += [f"* {name}: {what}" for name, what in PARAM_ONE]
     for name, _ in PARAM_ROWS:
         out.append(".param " + " ".join(f"{name}{n} = {L.total(f'{name}{n}') * 1e12:.3f}p" for n in range(1, 5)))
-    out.append(f".param cb_lco = {L.total('cb_lco') * 1e12:.3f}p cb_lot = {L.total('cb_lot') * 1e12:.3f}p")
+    out.append(".param " + " ".join(f"{name} = {L.total(name) * 1e12:.3f}p" for name, _ in PARAM_ONE))
     out += ["* Q at 245 GHz of each run above, for the q of its lq: 2 pi 245 GHz L / R,",
             "* R from the drawing (each via level's cuts at the ITF's RPV in parallel; each",
             "* metal's squares at its sheet resistance, raised for skin effect).  None for",
@@ -1634,16 +1848,16 @@ def drawn_params(L, sch):
     for name, _ in PARAM_ROWS:
         if name != "cb_lbank":
             out.append(".param " + " ".join(f"{q_name(name)}{n} = {L.q(f'{name}{n}'):.2f}" for n in range(1, 5)))
-    out.append(f".param cb_qlco = {L.q('cb_lco'):.2f} cb_qlot = {L.q('cb_lot'):.2f}")
+    out.append(".param " + " ".join(f"{q_name(name)} = {L.q(name):.2f}" for name, _ in PARAM_ONE))
     out.append("* Distances, Manhattan between pin centres (the least length of a line")
     out.append("* that joins the two pins):")
-    for stem, what, _, _ in DISTANCES:
-        out.append(f"*   {stem}N  {what}")
+    for stem, what, _, first in DISTANCES:
+        out.append(f"*   {stem}{'' if first is None else 'N'}  {what}")
     d = distances(L)
     for stem, _, pairs, first in DISTANCES:
         # rounded up: the least length a line may have
-        out.append(".param " + " ".join(f"{stem}{first + k} = {math.ceil(d[f'{stem}{first + k}'][0] / UM * 10 - 1e-6) / 10:.1f}u"
-                                        for k in range(len(pairs))))
+        out.append(".param " + " ".join(f"{name} = {math.ceil(d[name][0] / UM * 10 - 1e-6) / 10:.1f}u"
+                                        for name in distance_names(stem, pairs, first)))
     return "\n".join(out) + "\n"
 
 
@@ -1660,7 +1874,7 @@ def report(L, sch):
                        f"  Q {L.q(name):6.2f}")
         for what, h, r in parts:
             out.append(f"    {h * 1e12:7.3f}  " + ("        " if r is None else f"{r:7.4f}") + f"  {what}")
-    out.append(f"(cb_lco: the kit's cap_cmim carries a fixed {cmim_series_r():.4f} ohm of its own beside it)")
+    out.append(f"(cb_lco, cb_lcin: the kit's cap_cmim carries a fixed {cmim_series_r():.4f} ohm of its own beside each)")
     out.append("")
     out.append(f"base on the bank's {sch['base_on']} plate; fixed part of the base path "
                "(cb_lstk + cb_lgrid + cb_lbank), pH:")

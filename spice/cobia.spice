@@ -28,7 +28,7 @@
 .param cb_sh1 = 140.0u cb_sh2 = 95.5u cb_sh3 = 119.6u cb_sh4 = 97.8u
 .param cb_ld1 = 65.9u cb_ld2 = 68.4u cb_ld3 = 67.3u cb_ld4 = 63.4u
 .param cb_ser2 = 29.9u cb_ser3 = 52.7u cb_ser4 = 31.6u
-.param cb_inser = 12.3u cb_instub = 140.0u cb_outser = 56.1u cb_outstub = 30.2u
+.param cb_inser = 6.0u cb_instub = 100.0u cb_outser = 56.1u cb_outstub = 30.2u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
 .param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 66.4u

@@ -30,9 +30,9 @@ XCd tap gnd gnd cap_rfcmim w=7u l=7u m={nd}
 * 73 / (73 + I_E R_E).  0.2 V (22.5 ohm at Nx 4): 0.1 V held the mirror's
 * outlier seed to 64 mW, over the 60 mW row; 0.2 V costs 0.25 dB of S21 at
 * slow_cold.  Width 3 um an emitter (12 um at Nx 4): at 8.9 mA that is
-* 0.74 mA/um of its Metal1 (1 mA/um allowed) and about 34 contacts an end
-* at 0.3 mA each, within the kit's limits for rsil; l 37.3 um for 22.5 ohm
-* at Nx 4 (30 ohm at Nx 3)
+* 0.74 mA/um of its Metal1 (1 mA/um allowed), and its contact bar (11.9 um)
+* is worth 35 contacts at 0.3 mA each (10.5 mA), within the kit's limits
+* for rsil; l 37.3 um for 22.5 ohm at Nx 4 (30 ohm at Nx 3)
 XRE sg gnd gnd rsil w={rew} l={rel} b=0
 * Ce: the stub's RF short across R_E, ne plates of 7 x 7 um; past their
 * 168 GHz resonance each reads +j9.7 ohm at 245 GHz, so 4 plates +j2.4 ohm

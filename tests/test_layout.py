@@ -298,13 +298,22 @@ def test_rects_of_a_ring_and_cuts_inside_it():
 
 def test_schematic_sizes_are_read():
     s = cc.schematic()
-    assert s["pins"][:7] == ["e1", "b1", "bp1", "c1", "ci1", "k1", "tap1"]
+    assert s["pins"][:10] == ["ib", "ob", "e1", "b1", "bp1", "c1", "ci1", "k1", "tap1", "sg1"]
     assert s["pins"][-4:] == ["vcc", "iref", "range", "gnd"]
     text = (ROOT / "spice" / "cobia_core.spice").read_text()
     for n, st in enumerate(s["stages"], 1):
         line = next(x for x in text.splitlines() if x.startswith(f"X{n} "))
         assert f"nx={st['nx']}" in line and f"nb={st['nb']}" in line and f"nd={st['nd']}" in line
+        assert f"ne={st['ne']}" in line
+        # R_E's width and length, through the stage's parameters
+        assert f"rew={st['re'][0]:g}u" in line and f"rel={st['re'][1]:g}u" in line
+        assert st["ce"] == (7.0, 7.0)
     assert s["bias"]["mp"] == (30.0, 0.13, 6)
+    bias = (ROOT / "spice" / "cobia_bias.spice").read_text()
+    for key, name in (("red", "XRED"), ("red2", "XRED2")):
+        w, l = s["bias"][key]
+        assert re.search(rf"^{name} .* rsil w={w:g}u l={l:g}u", bias, flags=re.M), name
+    assert s["cin"] == (7.0, 7.0)
     assert s["base_on"] in ("TopMetal1", "Metal5")
 
 
@@ -359,16 +368,24 @@ def pin_centres(layout):
 
 def test_every_pin_is_labelled_and_rf_pins_on_the_north_edge(drawn):
     sch, layout = drawn
-    labels = {lab.text: lab for lab in layout.cell.labels if lab.texttype == 2}
-    assert set(sch["pins"]) <= set(labels)
+    every = [lab for lab in layout.cell.labels if lab.texttype == 2]
+    labels = {lab.text: lab for lab in every}
+    assert set(labels) == set(sch["pins"])
+    # one label a pin, but gnd: its bar's on the west edge and the TopMetal2 ground pins
+    assert all(sum(1 for lab in every if lab.text == name) == 1 for name in labels if name != "gnd")
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
-    for name in [f"{p}{n}" for p in ("e", "c", "ci", "k", "tap") for n in range(1, 5)] + ["ot", "vcc"]:
-        shapes = [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(labels[name].origin)]
-        assert any(abs(p.bounding_box()[1][1] - y1) < 1e-6 for p in shapes), name
-    for name in ("gnd", "iref"):
-        shapes = [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(labels[name].origin)]
-        assert any(abs(p.bounding_box()[0][0] - x0) < 1e-6 for p in shapes), name
-    assert len(labels) == len(sch["pins"])
+
+    def pin_shapes(lab):
+        return [p for p in layout.cell.polygons if p.datatype == 2 and p.contain(lab.origin)]
+
+    for name in [f"{p}{n}" for p in ("e", "c", "ci", "k", "tap", "sg") for n in range(1, 5)] + ["ot", "vcc", "ib", "ob"]:
+        assert any(abs(p.bounding_box()[1][1] - y1) < 1e-6 for p in pin_shapes(labels[name])), name
+    assert any(abs(p.bounding_box()[0][0] - x0) < 1e-6 for p in pin_shapes(labels["iref"]))
+    gnd = [lab for lab in every if lab.text == "gnd"]
+    west = [lab for lab in gnd if any(abs(p.bounding_box()[0][0] - x0) < 1e-6 for p in pin_shapes(lab))]
+    north = [lab for lab in gnd if all(abs(p.bounding_box()[1][1] - y1) < 1e-6 and p.layer == cc.LAYER["TopMetal2"][0]
+                                       for p in pin_shapes(lab))]
+    assert len(west) == 1 and len(north) == len(gnd) - 1 == 6
 
 
 def test_rf_plates_sit_under_a_pwell_block(drawn):
@@ -376,9 +393,70 @@ def test_rf_plates_sit_under_a_pwell_block(drawn):
     mims = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (36, 0)]
     blocks = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (46, 21)]
     under = [m for m in mims if any(cc.gdstk.inside([m.points.mean(axis=0)], b)[0] for b in blocks)]
-    rf = sum(st["nb"] + st["nd"] for st in sch["stages"]) + 3 + sch["ct"][2]
+    # the banks Cb, Cd and Ce, Cc1 to Cc3, Ct
+    rf = sum(st["nb"] + st["nd"] + st["ne"] for st in sch["stages"]) + 3 + sch["ct"][2]
     assert len(under) == rf
-    assert len(mims) - len(under) == 1 + 2 + 2   # Co, Cdec x 2, CB2, CG
+    assert len(mims) - len(under) == 1 + 1 + 2 + 2   # Co, Cin, Cdec x 2, CB2, CG
+
+
+def test_new_devices_are_drawn_at_their_sizes(drawn):
+    sch, layout = drawn
+    # R_E of each stage and the mirror's RED, RED2: rsil cells of the schematic's sizes
+    rsil = [r.cell.name for r in layout.cell.references if r.cell.name.startswith("rsil_")]
+    for st in sch["stages"]:
+        w, l = st["re"]
+        assert f"rsil_w{w}_l{l}" in rsil
+    w, l = sch["bias"]["red"]
+    assert rsil.count(f"rsil_w{w}_l{l}") == 2
+    # Cin: a cap_cmim plate of its size, no PWell block over it (as Co), its plate
+    # inductance the kit's RF-MIM fit, as Co's
+    mims = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (36, 0)]
+    blocks = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (46, 21)]
+    plain = [m for m in mims if not any(cc.gdstk.inside([m.points.mean(axis=0)], b)[0] for b in blocks)]
+    size = sch["cin"][0]
+    sizes = [(b[1][0] - b[0][0], b[1][1] - b[0][1]) for b in (m.bounding_box() for m in plain)]
+    assert sum(1 for w, h in sizes if abs(w - size) < 1e-6 and abs(h - size) < 1e-6) == 1
+    assert layout.total("cb_lcin") == pytest.approx(cc.rfmim_plate_l(size * UM), rel=1e-12)
+    assert layout.total("cb_lcin") == pytest.approx((0.353 * size + 0.49) * 1e-12, rel=1e-12)
+    assert "TopMetal1" in layout.parts["cb_lcin"][0][0] and "Metal5" in layout.parts["cb_lcin"][0][0]
+
+
+def test_every_r_e_has_stacks_as_wide_as_it_at_both_ends(drawn):
+    sch, layout = drawn
+    stacks = [(lo, hi, cc.Box(x0, y0, x1, y1)) for lo, hi, x0, y0, x1, y1 in layout.cuts]
+    tm2 = [cc.Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in layout.cell.polygons
+           if (p.layer, p.datatype) == cc.LAYER["TopMetal2"]]
+    feet = []
+    for w, l in sorted({st["re"] for st in sch["stages"]}):
+        for r in (r for r in layout.cell.references if r.cell.name == f"rsil_w{w}_l{l}"):
+            (_, ry0), (_, ry1) = r.bounding_box()
+            bars = [p.bounding_box() for p in r.cell.polygons if (p.layer, p.datatype) == cc.LAYER["Cont"]]
+            # the kit's cell: one contact bar across each end
+            assert len(bars) == 2 and all(b[1][0] - b[0][0] == pytest.approx(w - 0.14) for b in bars)
+            x0, x1 = r.origin[0], r.origin[0] + w
+            top = [b for lo, hi, b in stacks if (lo, hi) == ("Metal1", "TopMetal1")
+                   and b.x0 <= x0 + 1e-6 and b.x1 >= x1 - 1e-6 and abs(b.y0 - ry1) < 1.0]
+            foot = [b for lo, hi, b in stacks if (lo, hi) == ("Metal1", "TopMetal2")
+                    and b.x0 <= x0 + 1e-6 and b.x1 >= x1 - 1e-6 and abs(b.y1 - ry0) < 0.5]
+            assert len(top) == 1 and len(foot) == 1, (w, l)
+            feet.append(foot[0])
+    assert len(feet) == len(sch["stages"])
+    # every foot on a TopMetal2 bar, and a TopMetal2 strap from a bar up to each gnd pin
+    bars = [b for b in tm2 if any(b.x0 <= f.x0 and f.x1 <= b.x1 and b.y0 <= f.y0 and f.y1 <= b.y1 for f in feet)]
+    assert all(any(b.x0 <= f.x0 and f.x1 <= b.x1 and b.y0 <= f.y0 and f.y1 <= b.y1 for b in bars) for f in feet)
+    assert len(layout.gnd_pins) == 6
+    for pin in layout.gnd_pins:
+        assert any(abs(t.x0 - pin.x0) < 1e-6 and abs(t.x1 - pin.x1) < 1e-6 and t.y1 == pin.y1
+                   and any(b.y0 <= t.y0 <= b.y1 for b in bars) for t in tm2), pin
+
+
+def test_stub_pins_reach_and_ob_is_by_e1(drawn):
+    sch, layout = drawn
+    d = cc.distances(layout)
+    for n in range(1, 5):
+        metres = d[f"cb_dsh{n}"][0]
+        assert 0 < metres < 115e-6, n      # within about 100 um of pin eN
+    assert d["cb_dinb"][0] < 10e-6
 
 
 def test_distances_are_manhattan_between_pin_centres(drawn):
@@ -386,18 +464,21 @@ def test_distances_are_manhattan_between_pin_centres(drawn):
     c = pin_centres(layout)
     d = cc.distances(layout)
     assert set(d) == {f"cb_dser{n}" for n in (2, 3, 4)} | {f"cb_drail{n}" for n in range(1, 5)} \
-        | {f"cb_dld{n}" for n in range(1, 5)} | {f"cb_dci{n}" for n in range(1, 5)}
+        | {f"cb_dld{n}" for n in range(1, 5)} | {f"cb_dci{n}" for n in range(1, 5)} \
+        | {f"cb_dsh{n}" for n in range(1, 5)} | {"cb_dinb"}
     for name, (metres, a, b) in d.items():
         manhattan = abs(c[a][0] - c[b][0]) + abs(c[a][1] - c[b][1])
         assert metres == pytest.approx(manhattan * UM, abs=1e-9), name
     assert d["cb_dser2"][1:] == ("k1", "e2") and d["cb_drail4"][1:] == ("tap4", "vcc")
+    assert d["cb_dsh3"][1:] == ("e3", "sg3") and d["cb_dinb"][1:] == ("ob", "e1")
 
 
 def test_fixed_part_parts_are_there_and_positive(drawn):
     sch, layout = drawn
     for n in range(1, 5):
-        for name in ("cb_lstk", "cb_lgrid", "cb_lbank", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap"):
-            assert layout.total(f"{name}{n}") > 0, f"{name}{n}"
+        for name in ("cb_lstk", "cb_lgrid", "cb_lbank", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap",
+                     "cb_lsg", "cb_lre"):
+            assert 0 < layout.total(f"{name}{n}") < 1e-10, f"{name}{n}"
         # the base bank's sheet: under a square's worth, over a tenth
         squares = float(re.search(r"([\d.]+) squares", layout.parts[f"cb_lgrid{n}"][0][0]).group(1))
         assert 0.1 < squares < 1.5
@@ -417,12 +498,18 @@ def test_every_stack_counts_the_cuts_drawn_in_its_footprint(drawn):
 
 def test_every_run_has_its_resistance_and_q(drawn):
     sch, layout = drawn
-    runs = [f"{s}{n}" for s in ("cb_lstk", "cb_lgrid", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap")
-            for n in range(1, 5)] + ["cb_lco", "cb_lot"]
+    runs = [f"{s}{n}" for s in ("cb_lstk", "cb_lgrid", "cb_le", "cb_lc", "cb_lci", "cb_lk", "cb_ltap", "cb_lsg",
+                                 "cb_lre") for n in range(1, 5)] + ["cb_lco", "cb_lot", "cb_lib", "cb_lob", "cb_lcin"]
     for name in runs:
         r = layout.resistance(name)
         assert 0.01 < r < 2.0, name
+        assert math.isfinite(layout.total(name)) and layout.total(name) > 0, name
+        assert math.isfinite(layout.q(name)) and layout.q(name) > 0, name
         assert layout.q(name) == pytest.approx(2 * math.pi * 245e9 * layout.total(name) / r, rel=1e-12)
+    # a stub's short is drawn and counted as a tap bank is: its pad's climb and its sheet
+    for n in range(1, 5):
+        parts = layout.parts[f"cb_lsg{n}"]
+        assert "stack TopMetal1-TopMetal2" in parts[0][0] and "TopMetal1 sheet, ground Metal5" in parts[1][0]
     # the base stack: four levels of 9 ohm cuts, the same count at each level;
     # under an Nx 4 base strip 64 a level (0.5625 ohm), under an Nx 3 one fewer
     for n in range(1, 5):
@@ -465,12 +552,15 @@ def test_committed_parameters_are_the_scripts():
                          capture_output=True, text=True, check=True).stdout
     assert out == (ROOT / "spice" / "cobia_drawn.spice").read_text()
     assert "GENERATED by `python3 layout/cobia_core.py --params" in out
-    for stem in ("cb_dser2", "cb_drail4", "cb_dld1", "cb_dci4", "cb_lgrid1", "cb_lco", "cb_lot"):
+    for stem in ("cb_dser2", "cb_drail4", "cb_dld1", "cb_dci4", "cb_dsh2", "cb_dinb", "cb_lgrid1", "cb_lsg3",
+                 "cb_lco", "cb_lot", "cb_lib", "cb_lob", "cb_lcin"):
         assert re.search(rf"\b{stem} = [\d.]+[pu]\b", out), stem
     # a Q for every inductance but the kit model's
-    for stem in ("cb_qlstk", "cb_qlgrid", "cb_qle", "cb_qlc", "cb_qlci", "cb_qlk", "cb_qltap"):
+    for stem in ("cb_qlstk", "cb_qlgrid", "cb_qle", "cb_qlc", "cb_qlci", "cb_qlk", "cb_qltap", "cb_qlsg"):
         for n in range(1, 5):
             assert re.search(rf"\b{stem}{n} = [\d.]+(?=\s|$)", out), f"{stem}{n}"
-    for stem in ("cb_qlco", "cb_qlot"):
+    for stem in ("cb_qlco", "cb_qlot", "cb_qlib", "cb_qlob", "cb_qlcin"):
         assert re.search(rf"\b{stem} = [\d.]+(?=\s|$)", out), stem
     assert "cb_qlbank" not in out
+    # R_E's own feed is in the report only: it is in series with R_E, not in the short
+    assert "cb_lre" not in out and "PROVISIONAL" not in out

@@ -1,5 +1,7 @@
 """The design rules of cobia.netlist on the product netlist and on planted cases."""
 import pathlib
+import re
+import shutil
 
 import pytest
 
@@ -59,6 +61,12 @@ def test_negative_drawn_inductance_is_a_fault():
     p["cb_le2"] = -0.1e-12
     _, faults = netlist.check(p)
     assert any(f.startswith("cb_le2 = -0.100 pH") for f in faults)
+    # the stub's short and Cin's plate are drawn runs too
+    for name in ("cb_lsg4", "cb_lcin"):
+        p = product()
+        p[name] = -0.1e-12
+        _, faults = netlist.check(p)
+        assert any(f.startswith(f"{name} = -0.100 pH") for f in faults), name
 
 
 def test_negative_line_is_a_fault():
@@ -66,6 +74,30 @@ def test_negative_line_is_a_fault():
     p["cb_sh3"] = -1e-6
     _, faults = netlist.check(p)
     assert any(f.startswith("TLsh3:") and "negative" in f for f in faults)
+
+
+def test_emitter_stub_shorter_than_its_pins_is_a_fault():
+    # TLsh n runs from pin en to pin sgn: at least cb_dshN long
+    p = product()
+    p["cb_sh3"] = p["cb_dsh3"] - 1e-6
+    _, faults = netlist.check(p)
+    assert [f for f in faults if f.startswith("TLsh")] == [
+        f"TLsh3: {p['cb_sh3']*1e6:.1f} um is shorter than the {p['cb_dsh3']*1e6:.1f} um "
+        "between its pins in the drawn core"]
+
+
+def test_a_copy_with_one_stub_too_short_fails(tmp_path):
+    # the product netlist and its include, copied, with TLsh2 cut under its pins' distance
+    for name in ("cobia.spice", "cobia_drawn.spice"):
+        shutil.copy(ROOT / "spice" / name, tmp_path)
+    p = product()
+    short = (p["cb_dsh2"] - 2e-6) * 1e6
+    top = tmp_path / "cobia.spice"
+    text, n = re.subn(r"\bcb_sh2 = \S+", f"cb_sh2 = {short:.1f}u", top.read_text())
+    assert n == 1
+    top.write_text(text)
+    assert netlist.main(["netlist", str(top)]) == 1
+    assert netlist.main(["netlist", str(ROOT / "spice" / "cobia.spice")]) == 0
 
 
 def test_line_too_long_for_one_instance_is_a_fault():

@@ -200,9 +200,11 @@ def test_decks_hold_the_connection_and_one_sp_a_run():
     head = stage._deck_head("t", "h.spice", "n.spice", "l.spice")
     assert "xq c b e 0 npn13G2" in head and "xlb b g lq" in head
     assert "cb1 e p1 1u" in head and "cb2 c p2 1u" in head
-    assert "lfe e 0 1" in head and "lfc c vc 1" in head and "vbb g 0 dc {vbset}" in head
+    assert "lfe e ere 1" in head and "lfc c vc 1" in head and "vbb g 0 dc {vbset}" in head
+    # the emitter's DC return through the circuit's R_E (3 um an emitter, 37.3 um long)
+    assert "xre ere 0 0 rsil w={3.0e-6*nx} l=37.3e-6" in head
     ce = stage.ce_deck_head("t", "h.spice", "n.spice", "l.spice")
-    assert "cb1 b p1 1u" in ce and "vse e 0 dc 0" in ce and "xq c b e 0 npn13G2" in ce
+    assert "cb1 b p1 1u" in ce and "xre e 0 0 rsil" in ce and "cse e 0 1u" in ce and "xq c b e 0 npn13G2" in ce
     runs = [run(lb=0.0), run("stage1_q50", lb=2.8, q_line=50)]
     deck = stage.sp_deck(head, runs)
     assert deck.count("sp lin 400 1000000000.0 400000000000.0 1") == 2
@@ -384,3 +386,20 @@ def test_record_of_a_whole_synthetic_run():
     with pytest.raises(StageError, match="eeff once"):
         stage.run_notes([run, run[:2]])
     assert stage.run_notes([run] * 2) == {"lengths": "a", "stated_q": 50.0, "eeff": 4.0}
+
+
+def test_emitter_resistor_is_read_from_the_schematic(tmp_path):
+    """R_E's width a emitter and length come from X2 of cobia_core.spice; a line
+    without them fails."""
+    good = tmp_path / "good.spice"
+    good.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 nb=24 rew=12u rel=37.3u\n")
+    assert stage.emitter_resistor(str(good)) == pytest.approx((3.0, 37.3))
+    three = tmp_path / "three.spice"
+    three.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=3 rew=9u rel=20u\n")
+    assert stage.emitter_resistor(str(three)) == pytest.approx((3.0, 20.0))
+    bad = tmp_path / "bad.spice"
+    bad.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 rel=37.3u\n")
+    with pytest.raises(stage.StageError):
+        stage.emitter_resistor(str(bad))
+    with pytest.raises(stage.StageError):
+        stage.emitter_resistor(str(tmp_path / "missing.spice"))
