@@ -15,7 +15,8 @@ pin-to-pin distances that the lines outside the core must span.
 The devices and their sizes are read from the schematic (spice/cobia_core.spice,
 cobia_stage.spice, cobia_bias.spice), so the layout follows a changed size:
 Nx of each Q, the plate counts of the banks, the coupling caps, the input DC
-block, R_E and the mirror's emitter resistors, and which plate of the base bank
+block, R_E, the mirror's units (XQDa.., XQD2a..) and each one's emitter resistor,
+and which plate of the base bank
 (cap_rfcmim's PLUS, its TopMetal1 top) the base takes.
 Transistors, resistors and MOS come from the kit's KLayout PCells, made one at a
 time by layout/pcell.py into build/layout/pcells/; everything else (MIM plates,
@@ -36,10 +37,24 @@ distance from the feed).  A bank has one PWell block and a ptap ring wherever it
 fits, shared with the bank beside it; Cc has a block of its own (the substrate
 is one node, gnd).  Each Rn is under its bank; the ladder (Metal2, pin iref on
 the west edge) and a ground bar (Metal1, a pin gnd on the west edge) under them,
-each bank's ring strapped to the bar; under the bar the bias: the mirror (QD,
-QD2, each with its emitter resistor RED, RED2 beside it, the far end up to the
-bar) between stages 2 and 3, RD, RD2, the range switch, CB2, CG, RDEF (pin range
-on the south edge).
+each bank's ring strapped to the bar; under the bar the bias.  The mirror's
+units (QD's and QD2's, each its own npn13G2) stand in one row just under the bar,
+between stages 2 and 3, parallel to the CB row and centred on its centroid, so
+that a gradient along the row moves them as it moves the four stages on average;
+the two groups interleaved common-centroid (four and four: ABBAABBA, A a QD
+unit), so that it moves QD and QD2 alike.  Collectors on a Metal2 bar over the
+row (iref, fed from its middle), QD's bases on a Metal3 bus under it (bd), QD2's
+on a Metal4 bus (bd2), a substrate tie under both.  Under the row the emitter
+resistors, one a row, west to east as their units: each starts under its unit,
+where the unit's emitter drops to it on Metal2 in the gap east of the cell, and
+runs west, its far end on a Metal2 drop to the resistors' own ground bar (Metal1
+to Metal5, about a millivolt from end to end), which a Metal1 riser takes up to
+the main one; each end's Metal1 strap as wide as the resistor (the kit's rsil
+cell contacts each end with one bar across its width), its Via1 landing three
+cuts.  A drop passes only rows of units west of its own, which end west of it,
+and each unit's two drops add up to about the same length.  Under them RD and
+RD2 (west), and MP's row where it was: the range switch, CB2, CG, RDEF (pin
+range on the south edge).
 
 Each gap from pin k(n-1) to pin e(n) holds a tap bank and no more (TLser is cut
 to it), and no stage has room for another bank by its pins, so each stage's
@@ -531,12 +546,31 @@ def schematic(folder=None):
     out["cdec"] = [(um(d[k][2], "w"), um(d[k][2], "l")) for k in ("XCdec1", "XCdec2")]
     out["rd"] = (um(d["XRd"][2], "w"), um(d["XRd"][2], "l"))
     b = bias["devices"]
+    gnd = bias["pins"][-1]
+
+    def units(pattern):
+        """The mirror's units whose names match `pattern` (XQDa..: QD, XQD2a..: QD2), by
+        name, each with its Nx and the rsil on its emitter (its other end on ground)."""
+        out_ = []
+        for name in sorted(k for k in b if re.fullmatch(pattern, k)):
+            nodes, model, params = b[name]
+            if model != "npn13G2":
+                raise ValueError(f"{name} is a {model}, not an npn13G2")
+            emitter = nodes[2]
+            rs = [k for k, (n, m, _) in b.items() if m == "rsil" and sorted(n[:2]) == sorted([emitter, gnd])]
+            if len(rs) != 1:
+                raise ValueError(f"{name}: {len(rs)} rsil from its emitter {emitter} to {gnd}, the layout draws one")
+            r = b[rs[0]][2]
+            out_.append({"name": name, "nx": int(size(params, "Nx")), "base": nodes[1], "emitter": emitter,
+                         "rname": rs[0], "re": (um(r, "w"), um(r, "l"))})
+        if not out_:
+            raise ValueError(f"no mirror unit matches {pattern}")
+        return out_
+
     out["bias"] = {
-        "qd": int(size(b["XQD"][2], "Nx")), "qd2": int(size(b["XQD2"][2], "Nx")),
+        "qd": units(r"XQD[a-z]*"), "qd2": units(r"XQD2[a-z]*"),
         "rd": (um(b["XRD"][2], "w"), um(b["XRD"][2], "l")),
         "rd2": (um(b["XRD2"][2], "w"), um(b["XRD2"][2], "l")),
-        "red": (um(b["XRED"][2], "w"), um(b["XRED"][2], "l")),
-        "red2": (um(b["XRED2"][2], "w"), um(b["XRED2"][2], "l")),
         "mp": (um(b["XMP"][2], "w"), um(b["XMP"][2], "l"), int(size(b["XMP"][2], "ng"))),
         "mn": (um(b["XMN"][2], "w"), um(b["XMN"][2], "l"), int(size(b["XMN"][2], "ng"))),
         "cb2": (um(b["XCB2"][2], "w"), um(b["XCB2"][2], "l")),
@@ -1574,9 +1608,11 @@ def draw_core(sch):
     L.rect("Metal1", Box(ra.x0, y_g, ra.x1, ra.y1))
     L.rect("Metal1", Box(vcc["rd_gnd"].x0, y_g, vcc["rd_gnd"].x1, vcc["rd_gnd"].y1))
     # the bias under the ground bar, the mirror between stages 2 and 3
-    rd_reach = sch["bias"]["rd"][1] - 20.6 + 3.0      # RD runs west from X + 20.6
+    # RD runs west from X + 19.75, its landing 2.23 um past its end
+    rd_reach = sch["bias"]["rd"][1] - 19.75 + 0.33 + 0.4 + LAND + 1.0
     X = snap(max((geo[1]["t"]["outline"].x1 + geo[2]["t"]["outline"].x0) / 2 - 15.0, x_min + rd_reach))
-    bias(L, sch, X, y_lad, y_g, x_max)
+    xc = sum(g["t"]["e"].cx for g in geo) / len(geo)       # the CB row's centroid (emitters' middles)
+    bias(L, sch, X, xc, y_lad, y_g, x_max)
     return L, geo, [b for b, _ in banks], taps, ct, ces
 
 
@@ -1606,76 +1642,152 @@ def cdec(L, sch, x0):
     return {"pin": pad, "x1": c2.x1 + M5_ENC, "rd_gnd": da, "rd_bottom": da.y0}
 
 
-def bias(L, sch, X, y_lad, y_g, x_max):
-    """The mirror (QD, QD2) just under the ground bar, from x = X; under it RD, RD2,
-    the range switch, CB2, CG and RDEF.  iref is the ladder."""
+MIRROR_GAP = 2.3     # the mirror's npn13G2 cells, pSD outline to outline
+ROW_GAP = 0.7        # the emitter resistors' rows, rsil body to rsil body (EXTBlock 0.31 apart)
+LAND = 1.5           # a Via1 landing at a resistor's end, along it: three cuts (0.4 mA each)
+
+
+def mirror_order(na, nb):
+    """The mirror's row, west to east: na units of QD and nb of QD2.  Common-centroid
+    where the counts allow it (both even): a palindrome of pairs turned in turn, so
+    that both groups' centroids fall on the row's middle (4 + 4: ABBAABBA, A = QD);
+    else QD's units side by side and QD2's beside them."""
+    if na % 2 or nb % 2:
+        return ["qd"] * na + ["qd2"] * nb
+    a, b, half, flip = na // 2, nb // 2, [], False
+    while a or b:
+        for key in (("qd2", "qd") if flip else ("qd", "qd2")):
+            if key == "qd" and a:
+                half.append(key)
+                a -= 1
+            elif key == "qd2" and b:
+                half.append(key)
+                b -= 1
+        flip = not flip
+    return half + half[::-1]
+
+
+def end_strap(L, pad, w, x_land, y):
+    """A horizontal resistor's end: Metal1 from its pad (the kit cell's contact bar runs
+    across the whole width) to a Via1 landing centred at x_land, as wide as the
+    resistor (y to y + w).  Returns the landing (Metal1 to Metal2)."""
+    land = Box(x_land - LAND / 2, y, x_land + LAND / 2, y + w)
+    L.rect("Metal1", Box(min(pad.x0, land.x0), y, max(pad.x1, land.x1), y + w))
+    L.stack(land, "Metal1", "Metal2")
+    return land
+
+
+def bias(L, sch, X, xc, y_lad, y_g, x_max):
+    """The mirror's units in a row just under the ground bar, centred at xc (the CB
+    row's centroid); under them their emitter resistors, one a row, each starting under
+    its unit, the far ends down to a ground bar of their own; under those RD and RD2
+    west, and from x = X the range switch, CB2, CG and RDEF.  iref is the ladder."""
     bz = sch["bias"]
     yq = snap(y_g - 1.0 - 3.78 - 1.5)   # the mirror's cells clear of the ground bar
-    q = {}
-    for name, xq in (("qd", X + 4.5), ("qd2", X + 13.5)):
-        nx = bz[name]
-        cell = L.pcell("npn13G2", {"Nx": nx, "le": "0.9u", "we": "0.07u"}, f"npn13G2_nx{nx}")
+    units = {key: list(bz[key]) for key in ("qd", "qd2")}
+    order = mirror_order(len(units["qd"]), len(units["qd2"]))
+    row = [dict(units[key].pop(0), key=key) for key in order]
+    cells = []
+    for u in row:
+        cell = L.pcell("npn13G2", {"Nx": u["nx"], "le": "0.9u", "we": "0.07u"}, f"npn13G2_nx{u['nx']}")
+        cells.append((cell, npn_terminals(cell)))
+    pitch = max(t["outline"].w for _, t in cells) + MIRROR_GAP
+    for k, (u, (cell, t)) in enumerate(zip(row, cells)):
+        xq = snap(xc + (k - (len(row) - 1) / 2) * pitch)
         L.place(cell, xq, yq)
-        q[name] = {k: v.moved(xq, yq) for k, v in npn_terminals(cell).items()}
-    x_iref, x_bd, x_bd2 = X + 18.5, X + 20.5, X + 22.5
-    # substrate tie under both, and up to the ground bar at its east end
-    tie = Box(X + 0.6, yq - 5.7, X + 29.4, yq - 4.7)
+        u["t"] = {name: v.moved(xq, yq) for name, v in t.items()}
+        u["drop"] = snap(xq + pitch / 2)        # its emitter's drop, in the gap east of it
+    x_iref, x_bd, x_bd2 = snap(xc - 0.4), X + 20.5, X + 22.5
+    # substrate tie under the row, up to the ground bar at its east end
+    tie = Box(row[0]["t"]["outline"].x0 - 0.55, yq - 5.7, row[-1]["drop"] + LAND / 2 + 1.6, yq - 4.7)
     L.rect("Activ", tie)
     L.rect("pSD", tie.grow(0.03))
     L.rect("Metal1", tie)
     L.array("Cont", tie.grow(-0.12), 0.16, 0.2)
     L.rect("Metal1", Box(tie.x1 - 1.0, tie.y0, tie.x1, y_g))
-    # emitters: each on its RED (ed, ed2), its far end up to the ground bar: QD's runs
-    # west of the mirror, QD2's east (its Metal2 bar passes under the collector bar and
-    # the iref line, over the tie's riser); straps 2.5 um wide (Metal1 1 mA/um)
-    for name, xv, key in (("qd", X + 1.2, "red"), ("qd2", X + 31.5, "red2")):
-        E = q[name]["e"]
-        rw, rl = bz[key]
-        L.rect("Metal2", Box(min(xv - 0.3, E.x1 - 0.1), E.y0, max(xv + 0.3, E.x0 + 0.1), E.y1))
-        land = Box(xv - 0.3, E.y0, xv + 0.3, E.y1)
-        L.rect("Metal1", land)
-        L.array("Via1", land.grow(-0.06), 0.19, 0.29)
-        if name == "qd":     # body west of X, its east end on the landing
-            e_end, g_end = resistor(L, "rsil", rw, rl, snap(xv - 0.3 - 0.6 - 0.33), snap(E.cy - rw / 2), horizontal=True)
-            L.rect("Metal1", Box(e_end.x0, min(e_end.y0, E.y0), land.x1, max(e_end.y1, E.y1)))
-            L.rect("Metal1", Box(g_end.x0 - 2.24, g_end.y0, g_end.x1, y_g))
-        else:                # body east of the landing, its west end on it
-            g_end, e_end = resistor(L, "rsil", rw, rl, snap(xv + 0.3 + 0.6 + 0.33 + rl), snap(E.cy - rw / 2), horizontal=True)
-            L.rect("Metal1", Box(land.x0, min(e_end.y0, E.y0), e_end.x1, max(e_end.y1, E.y1)))
-            L.rect("Metal1", Box(g_end.x0, g_end.y0, g_end.x0 + 2.5, y_g))
-    # collectors: iref, a Metal2 bar to the iref line, which climbs to the ladder
-    for name in ("qd", "qd2"):
-        C = q[name]["c"]
-        L.stack(Box(C.x0, q[name]["e"].y1 + 0.21, C.x1, yq + 2.6), "Metal1", "Metal2")
-    L.rect("Metal2", Box(q["qd"]["c"].x0, yq + 1.45, x_iref + 0.8, yq + 2.6))
+    # collectors: iref, a Metal2 bar over the row, fed from its middle by the iref line
+    for u in row:
+        C = u["t"]["c"]
+        L.stack(Box(C.x0, u["t"]["e"].y1 + 0.21, C.x1, yq + 2.6), "Metal1", "Metal2")
+    L.rect("Metal2", Box(row[0]["t"]["c"].x0, yq + 1.45, row[-1]["t"]["c"].x1, yq + 2.6))
     L.rect("Metal2", Box(x_iref, yq + 1.45, x_iref + 0.8, y_lad + 0.5))
-    L.rect("Metal2", Box(x_iref - 20.0, y_lad - 0.5, x_iref + 0.8, y_lad + 0.5))
-    # bases: QD's on Metal3 (bd), QD2's on Metal4 (bd2), east to their lines
-    B = q["qd"]["b"]
-    L.stack(Box(B.x0, yq - 3.3, B.x1, q["qd"]["e"].y0 - 0.21), "Metal1", "Metal3")
-    L.rect("Metal3", Box(B.x0, yq - 3.3, x_bd + 0.8, yq - 2.7))
-    B2 = q["qd2"]["b"]
-    L.stack(Box(B2.x0, yq - 2.45, B2.x1, q["qd2"]["e"].y0 - 0.21), "Metal1", "Metal4")
-    L.rect("Metal4", Box(B2.x0, yq - 2.45, x_bd2 + 0.8, yq - 1.85))
-
-    # ---- under the mirror
-    y_a = yq - 9.0
-    rdw, rdl = bz["rd"]
-    ra, rb = resistor(L, "rsil", rdw, rdl, X + 20.6, y_a, horizontal=True)
-    L.stack(Box(ra.cx - 0.3, ra.cy - 0.3, ra.cx + 0.3, ra.cy + 0.3), "Metal1", "Metal3")
-    L.rect("Metal3", Box(x_bd, ra.cy - 0.3, x_bd + 0.8, yq - 2.7))
-    via1_pad(L, rb.cx, rb.cy)
-    L.rect("Metal2", Box(rb.cx - 0.25, rb.cy, rb.cx + 0.25, y_lad))
-    r2w, r2l = bz["rd2"]
-    sa, sb = resistor(L, "rsil", r2w, r2l, X + 33.0, y_a - 2.5, horizontal=True)
-    via1_pad(L, sb.cx, sb.cy)
-    L.rect("Metal2", Box(sb.cx - 0.25, sb.cy, sb.cx + 0.25, y_lad))
-    L.rect("Metal2", Box(min(rb.cx, sb.cx) - 0.25, y_lad - 0.5, x_iref, y_lad + 0.5))
-    # MP: series switch; even strips sw (with its ntap), odd strips bd2
-    y_mp = y_a - 2.5 - 12.0
+    # bases: QD's up to a Metal3 bus (bd), QD2's to a Metal4 bus (bd2), under the row
+    for u in row:
+        B = u["t"]["b"]
+        if u["key"] == "qd":
+            L.stack(Box(B.x0, yq - 3.3, B.x1, u["t"]["e"].y0 - 0.21), "Metal1", "Metal3")
+        else:
+            L.stack(Box(B.x0, yq - 2.45, B.x1, u["t"]["e"].y0 - 0.21), "Metal1", "Metal4")
+    bx0 = min(u["t"]["b"].x0 for u in row)
+    bx1 = max(u["t"]["b"].x1 for u in row)
+    L.rect("Metal3", Box(min(bx0, x_bd), yq - 3.3, max(bx1, x_bd + 0.8), yq - 2.7))
+    L.rect("Metal4", Box(min(bx0, x_bd2), yq - 2.45, max(bx1, x_bd2 + 0.8), yq - 1.85))
+    # emitters: each unit's Metal2 bar east to its drop, down to its own resistor's row;
+    # the resistor runs west from under the drop, its far end on a Metal2 drop to the
+    # resistors' ground bar.  The rows go west to east with the units, so that no drop
+    # passes another row's end
+    wmax = max(u["re"][0] for u in row)
+    top = yq - 5.7 - 0.8
+    verticals = []          # every Metal2 drop: none may come near another
+    for k, u in enumerate(row):
+        E = u["t"]["e"]
+        rw, rl = u["re"]
+        y = snap(top - (k + 1) * wmax - k * ROW_GAP)
+        d = u["drop"]
+        a, b = resistor(L, "rsil", rw, rl, snap(d - LAND / 2 - 0.4), y, horizontal=True)
+        land = end_strap(L, a, rw, d, y)
+        L.rect("Metal2", Box(E.x1 - 0.1, E.y0, land.x1, E.y1))
+        drop = Box(land.x0, y, land.x1, E.y1)
+        L.rect("Metal2", drop)
+        g = snap(b.x0 - 0.4 - LAND / 2)
+        u.update(y=y, drop_box=drop, gland=end_strap(L, b, rw, g, y))
+        verticals.append(drop)
+    y_bar = min(u["y"] for u in row) - 0.4 - 1.4
+    for u in row:
+        gl = u["gland"]
+        up = Box(gl.x0, y_bar, gl.x1, gl.y1)
+        L.rect("Metal2", up)
+        verticals.append(up)
+    for i, p in enumerate(verticals):
+        for q in verticals[i + 1:]:
+            if p.hits(q.grow(0.3)):
+                raise RuntimeError(f"the mirror's Metal2 drops {p} and {q} meet")
+    # the ground bar: Metal1 to Metal5 in parallel (0.013 ohm/um), so that the units'
+    # currents (up to 2 mA), all flowing west to its riser, lift no unit's ground end
+    # by more than about a millivolt (0.3 % of the emitter resistor's drop); the riser
+    # Metal1, 4 um wide
+    gx0 = min(u["gland"].x0 for u in row)
+    gx1 = max(u["gland"].x1 for u in row)
+    bar = Box(gx0 - 4.0, y_bar, gx1, y_bar + 1.4)
+    L.stack(bar, "Metal1", "Metal5")
+    L.rect("Metal1", Box(bar.x0, bar.y0, bar.x0 + 4.0, y_g))
+    # ---- RD and RD2 west of the switch, under the resistors' ground bar; MP's row
+    # where it was, so that CB2, CG and the range pin keep the south edge
+    y_mp = yq - 23.5
     mpw, mpl, mpng = bz["mp"]
+    ws = mpw / mpng
+    y_sw = y_mp + 0.75 * ws                     # MP's source bar (sw)
+    r2w, r2l = bz["rd2"]
+    y2 = snap(y_sw - r2w / 2)
+    if y2 + r2w > y_bar - 0.2 + 1e-6:
+        raise RuntimeError("RD2 meets the emitter resistors' ground bar")
+    sa, sb = resistor(L, "rsil", r2w, r2l, X + 27.0, y2, horizontal=True)
+    s_land = end_strap(L, sa, r2w, snap(sa.x1 + 0.4 + LAND / 2), y2)
+    s_iref = end_strap(L, sb, r2w, snap(sb.x0 - 0.4 - LAND / 2), y2)
+    L.rect("Metal2", Box(s_iref.cx - 0.25, y2, s_iref.cx + 0.25, y_lad))
+    rdw, rdl = bz["rd"]
+    y1 = snap(y2 - 2.5)
+    ra, rb = resistor(L, "rsil", rdw, rdl, x_bd - LAND / 2, y1, horizontal=True)
+    r_bd = end_strap(L, ra, rdw, x_bd + 0.4, y1)       # under the bd line
+    L.stack(Box(x_bd, r_bd.y0, x_bd + 0.8, r_bd.y1), "Metal2", "Metal3")
+    L.rect("Metal3", Box(x_bd, r_bd.y0, x_bd + 0.8, yq - 2.7))
+    r_iref = end_strap(L, rb, rdw, snap(rb.x0 - 0.4 - LAND / 2), y1)
+    L.rect("Metal2", Box(r_iref.cx - 0.25, y1, r_iref.cx + 0.25, y_lad))
+    L.rect("Metal2", Box(min(r_iref.cx, s_iref.cx) - 0.25, y_lad - 0.5, x_iref + 0.8, y_lad + 0.5))
+    # MP: series switch; even strips sw (with its ntap), odd strips bd2
     mp = mos(L, "pmos", mpw, mpl, mpng, X + 30.0, y_mp)
-    ws = mp["ws"]
+    if abs(mp["ws"] - ws) > 1e-6:
+        raise RuntimeError(f"MP's fingers are {mp['ws']} um, not w/ng")
     xs = [s[0] for s in mp["strips"]]
     for k, xk in enumerate(xs):
         via1_pad(L, xk, y_mp + (0.75 if k % 2 == 0 else 0.25) * ws)
@@ -1686,8 +1798,7 @@ def bias(L, sch, X, y_lad, y_g, x_max):
     via1_pad(L, xnt + 0.5, y_mp + 0.5 * ws)
     L.rect("Metal2", Box(xnt + 0.3, y_mp + 0.5 * ws, xnt + 0.7, y_mp + 0.75 * ws))
     L.rect("Metal2", Box(xs[0] - 0.15, y_mp + 0.75 * ws - 0.25, xnt + 0.8, y_mp + 0.75 * ws + 0.25))
-    via1_pad(L, sa.cx, sa.cy)
-    L.rect("Metal2", Box(sa.cx - 0.25, y_mp + 0.75 * ws, sa.cx + 0.25, sa.cy))
+    L.rect("Metal2", Box(s_land.x1 - 0.1, y_sw - 0.25, xs[0] + 0.15, y_sw + 0.25))     # RD2 to sw
     # MN: pull-down on bd2; its source strip down to a ptap (gnd)
     mnw, mnl, mnng = bz["mn"]
     y_mn = y_mp + 0.25 * ws + 0.4

@@ -2,7 +2,7 @@
 * pins: iref   reference current in; also the ladder node that feeds every
 *              CB base through its Rn (cobia_stage)
 *        range  1.2 V logic: 1 high gain (QD2 out), 0 or open low power (QD2
-*               in, taking half of I_REF)
+*               in, taking part of I_REF)
 *        gnd    ground and substrate
 * No MOS terminal pair above the 1.32 V thin-oxide limit: MP's source and
 * bulk sit at the ladder (0.85 to 0.97 V over the corners), the gates at up
@@ -11,24 +11,43 @@
 * on (QD at V_CE = V_BE runs cooler than the CB devices at 1.5 V), never
 * from the areas.
 .subckt cobia_bias iref range gnd
-* QD: Nx = 1 at I_REF 1.85 mA, near a CB device's current density (Nx = 4,
-* 8.3 mA), so ikf and RE scale alike; ratio at tt 4.6, not 4 (self-heating)
-XQD iref bd ed gnd npn13G2 Nx=1
-* RED: QD's emitter degeneration, rsil like a stage's R_E (cobia_stage.spice):
-* 3 um wide for its one emitter; 43 um long (104 ohm), so that its drop at
-* QD's current equals a stage's (the mirror ratio is 4.6, not 4: 22.5 ohm x
-* 8.7 mA against 104 ohm x 1.9 mA, both about 0.2 V).  It does not cut QD's
-* own draw (QD's current is forced), which moves all four stages at once
-XRED ed gnd gnd rsil w=3u l=43u b=0
+* QD: four units of Nx = 1 (XQDa..d), each its own instance and so its own
+* area draw (the kit draws every npn13G2 instance's area with 10 % sigma,
+* whatever its Nx).  QD's draw is forced to carry I_REF, so no resistor
+* cuts it and it moves all four stages at once: one Nx = 1 diode left a
+* common-mode sigma of 4.6 % in every stage (16 seeds, tt, 0.2 V of R_E);
+* four units cut it by 2 (each stage 2.0 to 3.4 %).  They share I_REF at
+* about 0.49 mA each, a quarter of a stage's density an emitter; the R_E
+* drop holds the ratio's drift with temperature to a few per cent
+XQDa iref bd eda gnd npn13G2 Nx=1
+XQDb iref bd edb gnd npn13G2 Nx=1
+XQDc iref bd edc gnd npn13G2 Nx=1
+XQDd iref bd edd gnd npn13G2 Nx=1
+* REDa..d: each unit's emitter degeneration, rsil 0.75 um wide (0.65 mA/um;
+* its contact bar carries 0.6 mA), 62 um (about 590 ohm): the length that
+* sets the stages' current (8.6 mA at Nx 4, tt, high range) for this
+* I_REF; one resistor a unit, so each unit's draw is cut like a stage's
+XREDa eda gnd gnd rsil w=0.75u l=62u b=0
+XREDb edb gnd gnd rsil w=0.75u l=62u b=0
+XREDc edc gnd gnd rsil w=0.75u l=62u b=0
+XREDd edd gnd gnd rsil w=0.75u l=62u b=0
 * RD: 1.77 kohm = 5.2 x Rn (not 4 x: CB beta 410 hot, QD 500, ratio 4.6),
 * so QD's base drop matches a stage's Rn drop: 6.3 vs 6.9 mV high range,
 * 2.5 vs 2.4 mV low (tt; the match wants 1.94 kohm high, 1.64 kohm low)
 XRD iref bd gnd rsil w=0.5u l=130u b=0
-* QD2: equal to QD, so the two share I_REF evenly in the low range; its own
-* instance, for its own mismatch draw
-XQD2 iref bd2 ed2 gnd npn13G2 Nx=1
-* RED2: equal to RED; its own instance, for its own draw
-XRED2 ed2 gnd gnd rsil w=3u l=43u b=0
+* QD2: four units like QD's, each its own instance, switched in together
+* for the low range
+XQD2a iref bd2 ed2a gnd npn13G2 Nx=1
+XQD2b iref bd2 ed2b gnd npn13G2 Nx=1
+XQD2c iref bd2 ed2c gnd npn13G2 Nx=1
+XQD2d iref bd2 ed2d gnd npn13G2 Nx=1
+* RED2a..d: longer than QD's (83 um, about 790 ohm), so QD2's units take
+* less than half of I_REF in the low range: the stages run 4.4 mA there
+* (28 mW at tt), where equal resistors gave 3.9 mA and 25 mW
+XRED2a ed2a gnd gnd rsil w=0.75u l=83u b=0
+XRED2b ed2b gnd gnd rsil w=0.75u l=83u b=0
+XRED2c ed2c gnd gnd rsil w=0.75u l=83u b=0
+XRED2d ed2d gnd gnd rsil w=0.75u l=83u b=0
 * RD2: equal to RD (MP adds under 1 mV)
 XRD2 iref sw gnd rsil w=0.5u l=130u b=0
 * MP: series switch in QD2's base leg, on with |V_GS| = V_BE (0.84 V at

@@ -310,9 +310,17 @@ def test_schematic_sizes_are_read():
         assert st["ce"] == (7.0, 7.0)
     assert s["bias"]["mp"] == (30.0, 0.13, 6)
     bias = (ROOT / "spice" / "cobia_bias.spice").read_text()
-    for key, name in (("red", "XRED"), ("red2", "XRED2")):
-        w, l = s["bias"][key]
-        assert re.search(rf"^{name} .* rsil w={w:g}u l={l:g}u", bias, flags=re.M), name
+    # the mirror's units, QD's and QD2's, each with the rsil on its emitter to ground
+    for key, stem in (("qd", "XQD"), ("qd2", "XQD2")):
+        names = re.findall(rf"^({stem}[a-z]*) ", bias, flags=re.M)
+        assert [u["name"] for u in s["bias"][key]] == sorted(names) and names, key
+        for u in s["bias"][key]:
+            line = re.search(rf"^{u['name']} (\S+) (\S+) (\S+) \S+ npn13G2 Nx=(\d+)", bias, flags=re.M)
+            assert line and line.group(3) == u["emitter"] and int(line.group(4)) == u["nx"]
+            w, l = u["re"]
+            assert re.search(rf"^{u['rname']} {u['emitter']} gnd gnd rsil w={w:g}u l={l:g}u", bias, flags=re.M)
+    assert len({u["rname"] for key in ("qd", "qd2") for u in s["bias"][key]}) == \
+        len(s["bias"]["qd"]) + len(s["bias"]["qd2"])
     assert s["cin"] == (7.0, 7.0)
     assert s["base_on"] in ("TopMetal1", "Metal5")
 
@@ -406,8 +414,12 @@ def test_new_devices_are_drawn_at_their_sizes(drawn):
     for st in sch["stages"]:
         w, l = st["re"]
         assert f"rsil_w{w}_l{l}" in rsil
-    w, l = sch["bias"]["red"]
-    assert rsil.count(f"rsil_w{w}_l{l}") == 2
+    # every rsil of the schematic, and no other: R_E and Rn of each stage, Rt, Rd, RD,
+    # RD2 and each mirror unit's emitter resistor
+    bz = sch["bias"]
+    want = [st[k] for st in sch["stages"] for k in ("re", "rn")] + [sch["rt"], sch["rd"], bz["rd"], bz["rd2"]]
+    want += [u["re"] for u in bz["qd"] + bz["qd2"]]
+    assert sorted(rsil) == sorted(f"rsil_w{w}_l{l}" for w, l in want)
     # Cin: a cap_cmim plate of its size, no PWell block over it (as Co), its plate
     # inductance the kit's RF-MIM fit, as Co's
     mims = [p for p in layout.cell.polygons if (p.layer, p.datatype) == (36, 0)]
@@ -448,6 +460,87 @@ def test_every_r_e_has_stacks_as_wide_as_it_at_both_ends(drawn):
     for pin in layout.gnd_pins:
         assert any(abs(t.x0 - pin.x0) < 1e-6 and abs(t.x1 - pin.x1) < 1e-6 and t.y1 == pin.y1
                    and any(b.y0 <= t.y0 <= b.y1 for b in bars) for t in tm2), pin
+
+
+def mirror_units(layout):
+    """The mirror's npn13G2 references (under the CB row), west to east."""
+    return sorted((r for r in layout.cell.references if r.cell.name.startswith("npn13G2") and r.origin[1] < -10),
+                  key=lambda r: r.origin[0])
+
+
+def test_mirror_units_are_the_schematics_in_one_common_centroid_row(drawn):
+    sch, layout = drawn
+    units = sch["bias"]["qd"] + sch["bias"]["qd2"]
+    drawn_units = mirror_units(layout)
+    assert len(drawn_units) == len(units) == 8
+    assert sorted(r.cell.name for r in drawn_units) == sorted(f"npn13G2_nx{u['nx']}" for u in units)
+    assert len({round(r.origin[1], 4) for r in drawn_units}) == 1
+    # QD's units take their bases up to Metal3 (bd), QD2's to Metal4 (bd2)
+    stacks = [(lo, hi, cc.Box(x0, y0, x1, y1)) for lo, hi, x0, y0, x1, y1 in layout.cuts]
+
+    def group(r):
+        x, y = r.origin
+        tops = {hi for lo, hi, b in stacks if lo == "Metal1" and b.x0 <= x <= b.x1 and y - 4 < b.y0 < y}
+        assert len(tops) == 1, r.origin
+        return {"Metal3": "qd", "Metal4": "qd2"}[tops.pop()]
+
+    keys = [group(r) for r in drawn_units]
+    assert keys.count("qd") == len(sch["bias"]["qd"]) and keys.count("qd2") == len(sch["bias"]["qd2"])
+    assert keys == cc.mirror_order(len(sch["bias"]["qd"]), len(sch["bias"]["qd2"]))
+    assert "".join("A" if k == "qd" else "B" for k in keys) == "ABBAABBA"
+    # both groups' centroids on the CB row's (each device at its emitters' middle)
+    def centre(r):
+        return r.origin[0] + cc.npn_terminals(r.cell)["e"].cx
+
+    cb = [centre(r) for r in layout.cell.references if r.cell.name.startswith("npn13G2") and abs(r.origin[1]) < 1e-6]
+    assert len(cb) == 4
+    for key in ("qd", "qd2"):
+        xs = [centre(r) for r, k in zip(drawn_units, keys) if k == key]
+        assert sum(xs) / len(xs) == pytest.approx(sum(cb) / 4, abs=0.01)
+
+
+def test_each_unit_has_its_own_emitter_resistor_strapped_full_width(drawn):
+    sch, layout = drawn
+    units = mirror_units(layout)
+    sizes = sorted(u["re"] for u in sch["bias"]["qd"] + sch["bias"]["qd2"])
+    names = {f"rsil_w{w}_l{l}" for w, l in sizes}
+    reds = [r for r in layout.cell.references if r.cell.name in names]
+    assert sorted(r.cell.name for r in reds) == sorted(f"rsil_w{w}_l{l}" for w, l in sizes)
+    m1 = [cc.Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in layout.cell.polygons
+          if (p.layer, p.datatype) == cc.LAYER["Metal1"]]
+    via1 = [cc.Box(*p.bounding_box()[0], *p.bounding_box()[1]) for p in layout.cell.polygons
+            if (p.layer, p.datatype) == cc.LAYER["Via1"]]
+    east = []
+    for r in reds:
+        w = float(re.search(r"_w([\d.]+)_", r.cell.name).group(1))
+        body = cc.bbox(r.get_polygons(layer=128, datatype=0))
+        assert body.h == pytest.approx(w)            # drawn along x, w across
+        # the kit's cell: one contact bar across each end
+        bars = [cc.bbox([p]) for p in r.get_polygons(layer=6, datatype=0)]
+        assert len(bars) == 2 and all(b.h == pytest.approx(w - 0.14) for b in bars)
+        pads = [cc.bbox([p]) for p in r.get_polygons(layer=8, datatype=0)]
+        assert len(pads) == 2
+        for pad in pads:
+            # a strap over the pad, as wide as the resistor, on to a landing of two
+            # Via1 cuts or more (the unit's 0.5 mA at 0.4 mA a cut)
+            straps = [b for b in m1 if b.x0 <= pad.x0 + 1e-6 and b.x1 >= pad.x1 - 1e-6
+                      and b.y0 == pytest.approx(body.y0) and b.y1 == pytest.approx(body.y1)]
+            assert len(straps) == 1, (r.cell.name, pad)
+            cuts = [v for v in via1 if straps[0].x0 <= v.x0 and v.x1 <= straps[0].x1
+                    and straps[0].y0 <= v.y0 and v.y1 <= straps[0].y1]
+            assert len(cuts) >= 2
+        east.append(max(pads, key=lambda p: p.x0))
+    # each resistor's near end in the gap east of its own unit, one a unit
+    for k, u in enumerate(units):
+        x1 = u.bounding_box()[1][0]
+        x_next = units[k + 1].bounding_box()[0][0] if k + 1 < len(units) else x1 + 2 * cc.MIRROR_GAP
+        assert sum(1 for p in east if x1 - 1.0 < p.x1 < x_next) == 1, k
+
+
+def test_range_pin_on_the_south_edge(drawn):
+    sch, layout = drawn
+    (_, y0), _ = layout.cell.bounding_box()
+    assert layout.pins["range"].y0 == pytest.approx(y0)
 
 
 def test_stub_pins_reach_and_ob_is_by_e1(drawn):

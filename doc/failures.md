@@ -131,3 +131,53 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: the planted slips first tried for the fault that the model must catch (a tap bank cut to a few plates, a tap run or a base inductance landing on the next stage's bank, a series line's return on the tap junction) moved the model's S21 error to 0.73 to 1.06 dB at worst (fast_cold; `signoff sim` of the model bench on patched copies), at or under the 1 dB row.
 - Cause: each couples two blocks outside the cuts at about -25 dB, and the chain of two-ports is within a dB of the transistors even so; S21's agreement is a coarse probe of such paths.
 - Fix: the model's noise figure against the transistors' became a row of its own (model_nf_agreement, at most 0.5 dB; 0.03 to 0.30 dB on the design), and the committed fault is a slip that such a row catches at every corner (README, planted faults). No limit was eased and the design was not changed.
+
+## The eight-port model run biased stages 2 to 4 about 10 % high
+- What failed: with DC emitter degeneration in every stage, the model bench's eight-port run (`signoff sim signoff/cobia.toml model --corner tt --schematic`) drew 37.63 mA where the joined amplifier drew 34.96 mA: stages 2 to 4 ran 9.69 mA against 8.79 mA.
+- Cause: the cut ports e2i to e4i reach the emitter junctions through the series lines with no capacitor, so each port's 50 ohm to 0 V lay across R_E (design review F2).
+- Fix: every port of the eight-port run that reaches a node with a DC path goes through a 1 uF DC block of the bench's fixture; the bench prints each stage's I_C in both runs and exits 1, naming the stage, when one differs by more than 1 % (afterwards they agree to 0.013 %).
+
+## The emitter stubs' RF short first drawn under the tap banks
+- What failed: the first drawing put each stage's R_E bank under its tap bank, fed by a TopMetal2 strap from a pin in the gap beside the tap's pad; the strap alone was 21 to 24 pH (j33 ohm at the stub's short, against the bank's own j2.4 ohm), worked out from the drawing.
+- Cause: a run of about 33 um, partly over no ground plane, between the pin and the plates.
+- Fix: the four R_E banks sit at the core's two ends, each fed like Ct from a pad over its plates (cb_lsgN 1.45 pH, Q 6.0).
+
+## R_E's ground reached the core's ground only through the substrate
+- What failed: LVS of the first drawing with R_E: stage 1's and stage 2's R_E grounds were a net of their own.
+- Cause: the Metal1 ground bar's west end stopped short of the new banks.
+- Fix: the bar spans every bank; TopMetal2 gnd pins along the north edge tie the banks' grounds to the chip's ground plane.
+
+## The input DC block's pin stack too close to stage 1's TopMetal1 ground
+- What failed: DRC TM1.b on the first drawing of the input DC block.
+- Cause: pin ob's stack stood 1.3 um from stage 1's TopMetal1 ground.
+- Fix: that ground keeps its space from the stack.
+
+## A cap_rfcmim DC block ahead of stage 1
+- What failed: the input DC block drawn first as the kit's smallest cap_rfcmim (7 um) read +j9.6 ohm at 245 GHz (above its 168 GHz self-resonance; ngspice ac run of the kit model) and, before the match was searched again, cost 0.7 dB of S21 at tt and put S11 at slow_cold at -5.0 dB against -7.0 dB for a 7 um cap_cmim (search runs on the extracted core with the block's runs estimated).
+- Cause: the kit's cap_rfcmim carries its plate and feed inductance and has a 7 um least size; the smallest plate is already inductive in the band.
+- Fix: Cin is a 7 um cap_cmim, like Co, with its plate inductance (cb_lcin 2.96 pH, the kit's RF-MIM fit) in the netlist: near series resonance at 245 GHz.
+
+## A few femtofarads at the input node unmatched the amplifier
+- What failed: with the DC block's two pins estimated at 5 fF each and the stub ends at 8 fF (search runs before the drawing), S11 at tt went from -19.7 to -8.9 dB and NF rose 0.9 dB; without those estimated capacitances the same netlist read -19.9 dB.
+- Cause: the emitter junction of stage 1 is a low-impedance node where 10 fF (-j65 ohm) is a large share.
+- Fix: tuned on the drawn and extracted block (ob 5.1 fF, ib 1.5 fF): the input match searched again (series line 6 um, stub 100 um, from 12.3 and 140 um).
+
+## 0.1 V of emitter degeneration held the bias spread to 6 to 10 %
+- What failed: with R_E dropping about 0.1 V in every stage and QD (search runs on the extracted core, 16 seeds, tt, high range), each stage's I_C moved with a sigma of 6.0 to 9.6 % against the aim of 3.5 %, and the worst seed drew 64.3 mW, over the 60 mW row.
+- Cause: the plan's estimate took the device's slope as V_T. The kit draws each npn13G2 instance's area and scales IS, every internal resistance and rth with it, so a draw moves the device's whole I_C(V_BE) curve; at 8.7 mA its slope is about 73 mV a neper, not 26 to 29 mV (a stage alone at fixed V_B: area 0.9/1.1 gave -10/+10 % without R_E and -4.5/+4.1 % with 11.2 ohm). And QD's own draw, which no resistor cuts, moved all four stages at once: a common-mode sigma of 4.6 % even at 0.2 V of drop.
+- Fix: 0.2 V of drop (R_E 22.5 ohm at Nx 4), and QD and QD2 each four units of Nx 1 with their own resistors (spice/cobia_bias.spice); the README gives the spread that results.
+
+## The stage bench's common-emitter deck ran at 33 mA
+- What failed: once the stage bench's emitter returned through R_E, `signoff sim signoff/cobia.toml stage --corner slow_cold` stopped with "I_C 32.917 mA against 8.300 mA".
+- Cause: the common-emitter deck took the base voltage found in the common-base connection, which now includes R_E's 0.2 V, with its emitter still on ground.
+- Fix: the common-emitter deck's emitter returns through the same R_E, shorted for RF by a fixture capacitor.
+
+## A foreach loop's echo printed nothing in the sp bench
+- What failed: printing each stage's I_C from the sp bench in a `foreach n 1 2 3 4` loop stopped every run with "&ic: no such variable".
+- Cause: ngspice does not expand `{$n}` inside a `$&` reference in echo.
+- Fix: one let and one echo a stage, written out.
+
+## The kick's decay fit first moved with its threshold
+- What failed: fitting each kicked response alone, the least damping ratio moved with the amplitude threshold (0.041 at 70 GHz against 0.048 at 122 GHz; tt, schematic).
+- Cause: about 50 model orders went to the solver's rings near 1 THz.
+- Fix: a 500 GHz low-pass before the fit and one joint matrix-pencil fit of the five responses to each kick; the figure is then the same over 100 to 400 ps windows and two thresholds.
