@@ -28,7 +28,7 @@ typical: layout
 	  signoff sim signoff/cobia.toml $$b --corner tt; \
 	done
 	@for b in $(TT_BENCHES); do \
-	  echo; echo "== $$b at tt (schematic) =="; \
+	  echo; echo "== $$b at tt (extracted core) =="; \
 	  cat build/signoff/cobia.sim.$$b/spec/table.md; \
 	done
 

@@ -21,14 +21,20 @@
 * over every length below, the coupling caps, LB_total and I_REF), with the
 * core's extracted wiring capacitance, K >= 1.2 and mu >= 1.02 held at
 * fast_cold x0.6, x1.0, x1.4 and at fast transistors with slow passives,
-* S11 <= -7.5 dB asked at every corner; doc/stability.md says why.
+* S11 <= -7.5 dB asked at every corner; doc/stability.md says why.  Then, with
+* the degenerated bias and the input DC block drawn (search runs on the
+* extracted core): the input match (cb_inser, cb_instub) for S11 over the
+* corners and the fast_cold mismatch seeds; stage 4's load line and LB_total
+* (cb_ld4 63.4 -> 53.4 um, cb_lbt4 2.99 -> 2.90 pH, its floor) so that the
+* mismatch seeds that drew stage 4's output unstable at 230 GHz at the fast
+* corners x1.4 (K down to -0.11) hold K above 1, for 0.6 dB of S21 at tt.
 * LB_total per stage (H): at or just above the drawn fixed part / 0.6
-.param cb_lbt1 = 3.36p cb_lbt2 = 3.00p cb_lbt3 = 2.87p cb_lbt4 = 2.99p
+.param cb_lbt1 = 3.36p cb_lbt2 = 3.00p cb_lbt3 = 2.87p cb_lbt4 = 2.90p
 * line lengths (m), from the core's edge
 .param cb_sh1 = 140.0u cb_sh2 = 95.5u cb_sh3 = 119.6u cb_sh4 = 97.8u
-.param cb_ld1 = 65.9u cb_ld2 = 68.4u cb_ld3 = 67.3u cb_ld4 = 63.4u
+.param cb_ld1 = 65.9u cb_ld2 = 68.4u cb_ld3 = 67.3u cb_ld4 = 53.4u
 .param cb_ser2 = 29.9u cb_ser3 = 52.7u cb_ser4 = 31.6u
-.param cb_inser = 6.0u cb_instub = 100.0u cb_outser = 56.1u cb_outstub = 30.2u
+.param cb_inser = 9.0u cb_instub = 107.0u cb_outser = 56.1u cb_outstub = 30.2u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
 .param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 66.4u
