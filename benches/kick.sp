@@ -61,6 +61,11 @@ Ck3 k3r xdut.xch.ej3 100f
 Vk4 k4s 0 pulse(0 {vkick} 7.75n 0.2p 0.2p 0.8p 20n 1)
 Rk4 k4s k4r 1k
 Ck4 k4r xdut.xch.ej4 100f
+* the operating point's first guess: every emitter junction and stub end at
+* 0.1 V (I_E x R_E is 0.1 to 0.2 V).  From zero, Newton once converged on a
+* false point, an R_E's rsil carrying 12 mA at 2 mV (doc/failures.md)
+.nodeset v(xdut.xch.ej1)=0.1 v(xdut.xch.ej2)=0.1 v(xdut.xch.ej3)=0.1 v(xdut.xch.ej4)=0.1
++ v(xdut.xch.sg1)=0.1 v(xdut.xch.sg2)=0.1 v(xdut.xch.sg3)=0.1 v(xdut.xch.sg4)=0.1
 .control
 set num_threads=1
 op

@@ -19,6 +19,11 @@ XDRV vsup vcc iref rdrv range cobia_drive
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 XDUT rfin rfout vcc iref range 0 cobia
+* the operating point's first guess: every emitter junction and stub end at
+* 0.1 V (I_E x R_E is 0.1 to 0.2 V).  From zero, Newton once converged on a
+* false point, an R_E's rsil carrying 12 mA at 2 mV (doc/failures.md)
+.nodeset v(xdut.xch.ej1)=0.1 v(xdut.xch.ej2)=0.1 v(xdut.xch.ej3)=0.1 v(xdut.xch.ej4)=0.1
++ v(xdut.xch.sg1)=0.1 v(xdut.xch.sg2)=0.1 v(xdut.xch.sg3)=0.1 v(xdut.xch.sg4)=0.1
 .control
 set num_threads=1
 op

@@ -46,6 +46,8 @@ import subprocess
 import sys
 import tomllib
 
+from cobia import model
+
 # the CB stages' emitter counts (spice/cobia_core.spice) and the card's thermal
 # resistance, K/W, of an Nx = 4 device (sg13g2_hbt_mod.lib: 3260 x (4/Nx)^0.9)
 NX = [3, 4, 4, 4]
@@ -304,6 +306,7 @@ def thermal_deck(head):
     every node written by wrnodev to nodes.txt."""
     lines = [head + "* RF ports terminated in 50 ohm, as in the power bench",
              "Rin rfin 0 50", "Rout rfout 0 50", "XDUT rfin rfout vcc iref range 0 cobia",
+             model.nodeset("xdut.xch").rstrip("\n"),
              ".control", "set num_threads=1", "op"]
     for n in range(1, len(NX) + 1):
         # XLCn's current flows from the collector towards vcc, XLSn's from the base

@@ -232,6 +232,14 @@ def _control(body, chain_path):
             + ic + f"sp lin {points} {start:g} {stop:g} 1\n" + body + ".endc\n.end\n")
 
 
+def nodeset(path):
+    """The operating point's first guess, as the sp bench gives it (benches/sp.sp): every
+    emitter junction and stub end at 0.1 V (I_E x R_E is 0.1 to 0.2 V), so that Newton
+    does not start from zero, where it once converged on a false point."""
+    return (".nodeset " + " ".join(f"v({path}.ej{n})=0.1 v({path}.sg{n})=0.1"
+                                   for n in range(1, 5)) + "\n")
+
+
 def chain_deck(head):
     """cobia_chain with a port on each side of every cut; Y and Cy one port row a file.
     A port on a node with a DC path reaches it through the fixture's DC block CBk."""
@@ -249,7 +257,7 @@ def chain_deck(head):
         body += f"wrdata cy_row{i}.txt " + " ".join(f"Cy_{i}_{j}" for j in range(1, n + 1)) + "\n"
     return (head + "* the chain, each cut opened onto two 50 ohm ports, each DC-neutral\n" + ports
             + "XCH rfin rfout vcc iref range 0 " + " ".join(PORTS[1:-1]) + " cobia_chain\n"
-            + _control(body, "xch"))
+            + nodeset("xch") + _control(body, "xch"))
 
 
 def joined_deck(head):
@@ -258,7 +266,7 @@ def joined_deck(head):
             f"V1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0:g}\n"
             f"V2 rfout 0 dc 0 ac 1 portnum 2 z0 {Z0:g}\n"
             "XDUT rfin rfout vcc iref range 0 cobia\n"
-            + _control("wrdata joined.txt S_1_1 S_2_1 S_1_2 S_2_2 NF\n", "xdut.xch"))
+            + nodeset("xdut.xch") + _control("wrdata joined.txt S_1_1 S_2_1 S_1_2 S_2_2 NF\n", "xdut.xch"))
 
 
 # --- Reading the runs -------------------------------------------------------------

@@ -6,7 +6,8 @@ specification, the locked limits and the plan; R1 to R9 are their findings,
 with the fix taken into the plan.  C1 to C3 came from a second reading of the
 plan; each was checked here with the shortest run that shows it.  The
 "covered by" column names the test or run of this project that covers each
-finding; every cover is built.  R1 to R9 and C1 to C3
+finding; every cover is built but E6's (third round, below), which stands in
+signoff/pending.  R1 to R9 and C1 to C3
 give the figures of their own round (the first circuit, schematic); D1 to D7 say
 what covers each now, on the drawn core.
 
@@ -268,3 +269,116 @@ not rerun here.
        kick at fast_cold, lb_scale 1.6 and 2.0 (stable at 1.6, K 1.72; not
        at 2.0, K -1.13; README, doc/stability.md); the termination costs
        0.08 dB of S21 and no NF or S11 at 245 GHz (README, margins).
+
+Third round: the drawn circuit's margin
+---------------------------------------
+
+E1 to E6 came from a design review of the drawn and extracted circuit (its
+netlists and benches, the sign-off run, the sp and kick decks with the kit's
+mismatch libraries at the fast corner, and an audit of the slow corners'
+bound); F1 to F4 from one reviewer who read the plan for the bias that holds
+with hand arithmetic.  Their failing cases give that round's figures, on the
+circuit before the degenerated bias.  The "covered by" column names what
+covers each now; figures there are from ``signoff run signoff/cobia.toml`` on
+the extracted core unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - high
+     - Stability under mismatch at the fast corner: fast_cold, lb_scale 1.4,
+       seed 10 drew 47.3 mA and made the chain oscillate (K -0.69 at
+       232 GHz); at lb_scale 1.0 seed 10 put S11 at -4.6 dB.  The sign-off
+       ran mismatch at tt alone, where K is about 100 and mu reads the
+       output termination.
+     - the degenerated bias (E2); project rows with 16 seeds where matching
+       matters; stage 4's load line and base inductance searched against
+       the fast corners' seeds at x1.4 (doc/failures.md).
+     - rows k_high_mismatch_fast (fast_cold and fastdev_slowpas, x1.4),
+       s11_high_mismatch_fast (fast_cold, x1.0), ring_high_mismatch_fast
+       (fast_cold, x1.4): @@E1
+   * - E2
+     - high
+     - One Nx 1 diode sets every stage and the kit draws each instance's
+       area with 10 % sigma: supply 30.5 to 41.9 mA over 16 seeds at tt, two
+       seeds over 60 mW.
+     - DC emitter degeneration, 0.2 V in every stage and mirror unit (the
+       plan's 0.09 V left 6 to 10 %: the device's slope under an area draw
+       is about 73 mV, not V_T); QD and QD2 as four units each, so that the
+       mirror's own draws average (doc/failures.md).
+     - rows power_high_mismatch and power_low_mismatch (tt, 16 seeds);
+       s21_high_mismatch; the README's spread of I_C and S21 over the seeds:
+       @@E2
+   * - E3
+     - medium
+     - The lines' Q of 40 is an estimate with smooth metal and no dielectric
+       loss; at Q 30 S21 at tt fell 0.75 dB.
+     - the gain rows' sensitivity to Q 30 recorded.
+     - one sp run at line Q 30 at tt with its mismatch seeds (README): @@E3
+   * - E4
+     - medium
+     - Junction temperature at 85 C and 1.575 V about 128 C, past the
+       npn13G2 card's 125 C.
+     - hot and high (tt and ff transistors, 85 C, 1.575 V) in
+       ``make crossed``, each CB device's T_j printed against the card; the
+       R_E drop lowers V_CE and the dissipation.
+     - ``make crossed`` (doc/crossed_corners.md, rows tj1_card to
+       tj4_card): @@E4
+   * - E5
+     - medium
+     - The kick's ring_ratio reads the solver's floor (5.6e-4 to 9.5e-4)
+       at every corner and cannot rank margin.
+     - a decay figure: a matrix-pencil fit of the kicked responses, the
+       least damping ratio of their modes (cobia/decay.py, tests/test_decay.py).
+     - the kick bench's zeta_min, printed at every corner: @@E5
+   * - E6
+     - medium
+     - The slow corners' bound was four times MAG at 1 pH, which is no
+       bound.
+     - G_max under any lossless reciprocal embedding and the constrained
+       bound from the project's own stage bench.
+     - not covered yet: the next step of the plan (doc/stage_bound.md is
+       the earlier bound); the stage bench now reads the device at the
+       circuit's V_CE (R_E in its emitter's DC return).
+   * - F1
+     - high
+     - rfin reaches stage 1's emitter through the input match with no
+       capacitor: a DC-shorted input lies across R_E1 and stage 1 runs away.
+     - the input DC block Cin (cap_cmim 7 um, near series resonance at
+       245 GHz) in the core ahead of ej1; the match searched again.
+     - row ic1_rfin_dc_short (benches/rfin_short.sp, rfin to ground through
+       0.3 ohm): @@F1; the planted fault
+       tests/faults/input_dc_block_bypassed.patch, caught by
+       ivdd_high_window.
+   * - F2
+     - high
+     - The model bench's cut ports put 50 ohm to 0 V across R_E of stages 2
+       to 4 (about 8 % high in the eight-port run).
+     - a DC block of the bench's fixture at every port that reaches a DC
+       path; the eight-port run's four I_C held to the joined chain's within
+       1 % (the bench fails, naming the stage, otherwise).
+     - model bench (tests/test_model.py for the comparison); model_s21_agreement
+       and model_nf_agreement: @@F2
+   * - F3
+     - high
+     - No unit count fits the spread aim and the power rows at today's
+       I_REF, and V_CB at slow_cold with the drop left out the bond wire.
+     - the drop carries the stage's own draw; four mirror units share
+       today's I_REF (their density a quarter of a stage's, the drift held
+       by the drop); the stage bench read at the circuit's V_CE.
+     - power mismatch rows; the stage bench at slow_cold before and after
+       (README): @@F3
+   * - F4
+     - medium
+     - A bias that reads beta is at best linear in 1/beta and overdrives
+       the slow corners.
+     - left out: no bias reads beta.
+     - nothing to cover; the power bench at every corner shows each stage's
+       current (vce_peak, and the sp bench's ic1_ma to ic4_ma).

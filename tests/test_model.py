@@ -289,3 +289,14 @@ def test_bench_reads_each_currents_line(tmp_path):
     assert model._printed(str(log), "ic2_ma") == pytest.approx(8.78463)
     with pytest.raises(ModelError, match="no 'ic3_ma = number' line"):
         model._printed(str(log), "ic3_ma")
+
+
+def test_decks_give_the_operating_point_its_first_guess():
+    """Both decks set every emitter junction and stub end to 0.1 V as Newton's first
+    guess, on the instance path of each deck."""
+    chain = model.chain_deck("* head\n")
+    joined = model.joined_deck("* head\n")
+    for n in range(1, 5):
+        assert f"v(xch.ej{n})=0.1" in chain and f"v(xch.sg{n})=0.1" in chain
+        assert f"v(xdut.xch.ej{n})=0.1" in joined and f"v(xdut.xch.sg{n})=0.1" in joined
+    assert chain.index(".nodeset") < chain.index(".control")

@@ -181,3 +181,13 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: fitting each kicked response alone, the least damping ratio moved with the amplitude threshold (0.041 at 70 GHz against 0.048 at 122 GHz; tt, schematic).
 - Cause: about 50 model orders went to the solver's rings near 1 THz.
 - Fix: a 500 GHz low-pass before the fit and one joint matrix-pencil fit of the five responses to each kick; the figure is then the same over 100 to 400 ps windows and two thresholds.
+
+## A false operating point in the sp bench at slow_hot, low range
+- What failed: the sign-off run of the degenerated circuit (extracted core) put stage 3 at 12.18 mA and its emitter at 3.4 mV at slow_hot in the low range, the other stages at 4.23 mA; ivdd_low_window failed at 25.8 mA. The power bench's power-up transient at the same corner settled with every stage at 4.43 mA.
+- Cause: ngspice's Newton iteration from zero converged on a point that is no state the circuit reaches: stage 3's R_E (the kit's rsil, an OSDI r3_cmc model) carried 12.3 mA at 2 mV, with the model's vmax warnings on its internal nodes. Every later analysis of the deck, the sp analysis's own operating point too, landed there again.
+- Fix: first `.option noopiter` (gmin stepping from the start): the right point, but every sp run took 96 s against 9 s. Then a `.nodeset` of every emitter junction and stub end at 0.1 V (I_E x R_E is 0.1 to 0.2 V) in every bench that takes an operating point (sp, kick, rfin_short, the model's two decks, the crossed thermal bench): the power-up state at that corner (4.43 mA a stage) and the same figures to 0.0002 dB at tt, for 17 s a run. The supply-current windows stay, so that such a point fails the run instead of yielding figures.
+
+## Stage 4's output unstable at 230 GHz in mismatch seeds at the fast corners
+- What failed: K at fast_cold and fastdev_slowpas with the base inductance x1.4, 16 seeds each (the project's mismatch row, extracted core): 4 of 32 samples under 1, the least -0.12 (fastdev_slowpas, seed 16), at 230 GHz, with |S22| above 1 there. Their stage currents were ordinary (35 to 36 mA in all): the transistors' own area draw, not the bias, moved them.
+- Cause: stage 4's regeneration peaks just under the band; a draw that raises its fT takes its output resistance negative.
+- Fix: reruns of the failing seeds' decks: stage 4's LB_total at its floor (2.90 pH) alone left seed 16 at 0.11; the output stub 10 um shorter made the seeds stable for 0.88 dB of S21 at tt; Nx 3 in stage 4 for 1.21 dB; the load line 10 um shorter with LB_total at 2.90 pH held the least at 1.14 for 0.63 dB at tt, and was taken.
