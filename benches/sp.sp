@@ -19,11 +19,20 @@ XDRV vsup vcc iref rdrv range cobia_drive
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 XDUT rfin rfout vcc iref range 0 cobia
-* the operating point's first guess: every emitter junction and stub end at
-* 0.1 V (I_E x R_E is 0.1 to 0.2 V).  From zero, Newton once converged on a
-* false point, an R_E's rsil carrying 12 mA at 2 mV (doc/failures.md)
-.nodeset v(xdut.xch.ej1)=0.1 v(xdut.xch.ej2)=0.1 v(xdut.xch.ej3)=0.1 v(xdut.xch.ej4)=0.1
-+ v(xdut.xch.sg1)=0.1 v(xdut.xch.sg2)=0.1 v(xdut.xch.sg3)=0.1 v(xdut.xch.sg4)=0.1
+* the operating point's first guess: each emitter junction and stub end at
+* 0.1 V (I_E x R_E is 0.1 to 0.2 V), each base, bank top and the ladder at
+* 1.1 V, each collector, load-line end and vcc at 1.45 V.  From zero, Newton
+* has converged on false points: an R_E's rsil at 12 mA and 2 mV, a supply
+* of 2 A (doc/failures.md)
+.nodeset v(vcc)=1.45 v(iref)=1.1
++ v(xdut.xch.ej1)=0.1 v(xdut.xch.sg1)=0.1 v(xdut.xch.b1)=1.1 v(xdut.xch.bp1)=1.1
++ v(xdut.xch.c1)=1.45 v(xdut.xch.cj1)=1.45 v(xdut.xch.tj1)=1.45
++ v(xdut.xch.ej2)=0.1 v(xdut.xch.sg2)=0.1 v(xdut.xch.b2)=1.1 v(xdut.xch.bp2)=1.1
++ v(xdut.xch.c2)=1.45 v(xdut.xch.cj2)=1.45 v(xdut.xch.tj2)=1.45
++ v(xdut.xch.ej3)=0.1 v(xdut.xch.sg3)=0.1 v(xdut.xch.b3)=1.1 v(xdut.xch.bp3)=1.1
++ v(xdut.xch.c3)=1.45 v(xdut.xch.cj3)=1.45 v(xdut.xch.tj3)=1.45
++ v(xdut.xch.ej4)=0.1 v(xdut.xch.sg4)=0.1 v(xdut.xch.b4)=1.1 v(xdut.xch.bp4)=1.1
++ v(xdut.xch.c4)=1.45 v(xdut.xch.cj4)=1.45 v(xdut.xch.tj4)=1.45
 .control
 set num_threads=1
 op

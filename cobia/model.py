@@ -232,12 +232,18 @@ def _control(body, chain_path):
             + ic + f"sp lin {points} {start:g} {stop:g} 1\n" + body + ".endc\n.end\n")
 
 
-def nodeset(path):
-    """The operating point's first guess, as the sp bench gives it (benches/sp.sp): every
-    emitter junction and stub end at 0.1 V (I_E x R_E is 0.1 to 0.2 V), so that Newton
-    does not start from zero, where it once converged on a false point."""
-    return (".nodeset " + " ".join(f"v({path}.ej{n})=0.1 v({path}.sg{n})=0.1"
-                                   for n in range(1, 5)) + "\n")
+def nodeset(path, top=""):
+    """The operating point's first guess, as every bench that takes one gives it: each
+    emitter junction and stub end at 0.1 V (I_E x R_E is 0.1 to 0.2 V), each base and
+    bank top and the ladder at 1.1 V, each collector, load-line end and vcc at 1.45 V.
+    From zero, Newton has converged on false points (doc/failures.md); path is the
+    chain's instance path, top the prefix of the pins vcc and iref."""
+    guess = [f"v({top}vcc)=1.45", f"v({top}iref)=1.1"]
+    for n in range(1, 5):
+        guess += [f"v({path}.{node}{n})={v}" for node, v in
+                  (("ej", 0.1), ("sg", 0.1), ("b", 1.1), ("bp", 1.1),
+                   ("c", 1.45), ("cj", 1.45), ("tj", 1.45))]
+    return ".nodeset " + " ".join(guess) + "\n"
 
 
 def chain_deck(head):

@@ -299,4 +299,11 @@ def test_decks_give_the_operating_point_its_first_guess():
     for n in range(1, 5):
         assert f"v(xch.ej{n})=0.1" in chain and f"v(xch.sg{n})=0.1" in chain
         assert f"v(xdut.xch.ej{n})=0.1" in joined and f"v(xdut.xch.sg{n})=0.1" in joined
+        assert f"v(xch.b{n})=1.1" in chain and f"v(xdut.xch.c{n})=1.45" in joined
+    assert "v(vcc)=1.45" in chain and "v(iref)=1.1" in joined
+    # the benches give the same guess (a hand-written copy in each deck)
+    for deck in ("sp.sp", "kick.sp", "rfin_short.sp"):
+        text = open(os.path.join(os.path.dirname(__file__), "..", "benches", deck)).read()
+        for n in range(1, 5):
+            assert f"v(xdut.xch.ej{n})=0.1" in text and f"v(xdut.xch.tj{n})=1.45" in text
     assert chain.index(".nodeset") < chain.index(".control")

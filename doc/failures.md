@@ -185,7 +185,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 ## A false operating point in the sp bench at slow_hot, low range
 - What failed: the sign-off run of the degenerated circuit (extracted core) put stage 3 at 12.18 mA and its emitter at 3.4 mV at slow_hot in the low range, the other stages at 4.23 mA; ivdd_low_window failed at 25.8 mA. The power bench's power-up transient at the same corner settled with every stage at 4.43 mA.
 - Cause: ngspice's Newton iteration from zero converged on a point that is no state the circuit reaches: stage 3's R_E (the kit's rsil, an OSDI r3_cmc model) carried 12.3 mA at 2 mV, with the model's vmax warnings on its internal nodes. Every later analysis of the deck, the sp analysis's own operating point too, landed there again.
-- Fix: first `.option noopiter` (gmin stepping from the start): the right point, but every sp run took 96 s against 9 s. Then a `.nodeset` of every emitter junction and stub end at 0.1 V (I_E x R_E is 0.1 to 0.2 V) in every bench that takes an operating point (sp, kick, rfin_short, the model's two decks, the crossed thermal bench): the power-up state at that corner (4.43 mA a stage) and the same figures to 0.0002 dB at tt, for 17 s a run. The supply-current windows stay, so that such a point fails the run instead of yielding figures.
+- Fix: first `.option noopiter` (gmin stepping from the start): the right point, but every sp run took 96 s against 9 s. Then a `.nodeset` of every emitter junction and stub end at 0.1 V: the right point there, but the next sign-off run found another false point at tt, lb_scale 0.6, high range, with 1.97 A from the supply (S21 -63 dB; the post step refused the file as port-swapped). Then the whole first guess: emitter junctions and stub ends at 0.1 V, bases, bank tops and the ladder at 1.1 V, collectors, load-line ends and vcc at 1.45 V, in every bench that takes an operating point (sp, kick, rfin_short, the model's two decks, the crossed thermal bench): both decks then found the power-up state (34.19 mA, 6.79 dB; 18.62 mA at slow_hot), and tt and fast_cold the same figures to 0.003 dB, at 17 to 41 s a run (reruns of the run's own decks). The supply-current windows stay, so that such a point fails the run instead of yielding figures.
 
 ## Stage 4's output unstable at 230 GHz in mismatch seeds at the fast corners
 - What failed: K at fast_cold and fastdev_slowpas with the base inductance x1.4, 16 seeds each (the project's mismatch row, extracted core): 4 of 32 samples under 1, the least -0.12 (fastdev_slowpas, seed 16), at 230 GHz, with |S22| above 1 there. Their stage currents were ordinary (35 to 36 mA in all): the transistors' own area draw, not the bias, moved them.
