@@ -65,6 +65,8 @@ for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402  (after the thread count is set)
 
+from cobia import measure  # noqa: E402
+
 DEFAULT_FILE = "kick.txt"
 NODES = ["c1", "c2", "c3", "c4", "rfout"]
 HEADER = ["time", "v(xdut.xch.c1)", "v(xdut.xch.c2)", "v(xdut.xch.c3)", "v(xdut.xch.c4)",
@@ -267,23 +269,8 @@ def measure_kick(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] != "kick" or len(argv) > 2:
-        print("usage: python3 -m cobia.decay kick [FILE]", file=sys.stderr)
-        return 1
-    if len(argv) == 2:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), DEFAULT_FILE)
-    try:
-        figures, words = measure_kick(path)
-    except (DecayError, OSError, np.linalg.LinAlgError) as e:
-        print(f"cobia.decay kick: {path}: {e}", file=sys.stderr)
-        return 1
-    print(words)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("cobia.decay", "kick", DEFAULT_FILE, measure_kick,
+                             (DecayError, OSError, np.linalg.LinAlgError), argv)
 
 
 if __name__ == "__main__":

@@ -36,23 +36,35 @@ def measure_sp(path):
             ("mu_min", mu_min), ("mu_min_ghz", mu_f / 1e9)]
 
 
-def main(argv=None):
+def post_main(prog, verb, default_file, measure, errors, argv=None):
+    """A bench's post step: `python3 -m PROG VERB [FILE]`, FILE defaulting to
+    default_file in $SIGNOFF_DIR.  measure(path) returns (figures, words): figures
+    printed as 'name = number', words (a line, or None) before them.  Exits 1, saying
+    why, on a wrong call or any of errors."""
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] != "sp" or len(argv) > 2:
-        print("usage: python3 -m cobia.measure sp [FILE]", file=sys.stderr)
+    if not argv or argv[0] != verb or len(argv) > 2:
+        print(f"usage: python3 -m {prog} {verb} [FILE]", file=sys.stderr)
         return 1
     if len(argv) == 2:
         path = argv[1]
     else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), DEFAULT_FILE)
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_file)
     try:
-        figures = measure_sp(path)
-    except (ValueError, OSError) as e:  # TouchstoneError and RfError are ValueErrors
-        print(f"cobia.measure sp: {path}: {e}", file=sys.stderr)
+        figures, words = measure(path)
+    except errors as e:
+        print(f"{prog} {verb}: {path}: {e}", file=sys.stderr)
         return 1
+    if words:
+        print(words)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    # TouchstoneError and RfError are ValueErrors
+    return post_main("cobia.measure", "sp", DEFAULT_FILE, lambda path: (measure_sp(path), None),
+                     (ValueError, OSError), argv)
 
 
 if __name__ == "__main__":

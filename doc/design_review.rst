@@ -303,7 +303,7 @@ the extracted core unless it names another run.
        the fast corners' seeds at x1.4 (doc/failures.md).
      - rows k_high_mismatch_fast (fast_cold and fastdev_slowpas, x1.4),
        s11_high_mismatch_fast (fast_cold, x1.0), ring_high_mismatch_fast
-       (fast_cold, x1.4): @@E1
+       (fast_cold, x1.4): K's least over 32 samples 1.31 (fast_cold) and 1.14 (fastdev_slowpas), S11's greatest -6.50 dB, ring_ratio's greatest 0.00099 with zeta_min 0.019 at least; the chosen point's K at x1.4 13.7 (fast_cold), 11.7 (fastdev_slowpas)
    * - E2
      - high
      - One Nx 1 diode sets every stage and the kit draws each instance's
@@ -315,13 +315,13 @@ the extracted core unless it names another run.
        mirror's own draws average (doc/failures.md).
      - rows power_high_mismatch and power_low_mismatch (tt, 16 seeds);
        s21_high_mismatch; the README's spread of I_C and S21 over the seeds:
-       @@E2
+       each stage's I_C sigma 2.31 to 3.35 % (high range), supply power 50.05 to 52.72 mW and 27.50 to 29.26 mW, S21 6.33 to 9.51 dB (sigma 1.01 dB, over the 0.7 dB aim: pending as margin_s21_spread)
    * - E3
      - medium
      - The lines' Q of 40 is an estimate with smooth metal and no dielectric
        loss; at Q 30 S21 at tt fell 0.75 dB.
      - the gain rows' sensitivity to Q 30 recorded.
-     - one sp run at line Q 30 at tt with its mismatch seeds (README): @@E3
+     - one sp run at line Q 30 at tt with its mismatch seeds (README): at Q 30, S21 at tt 7.13 dB against 7.84 dB, four of 16 seeds under 6 dB (5.66 dB the worst)
    * - E4
      - medium
      - Junction temperature at 85 C and 1.575 V about 128 C, past the
@@ -337,7 +337,7 @@ the extracted core unless it names another run.
        at every corner and cannot rank margin.
      - a decay figure: a matrix-pencil fit of the kicked responses, the
        least damping ratio of their modes (cobia/decay.py, tests/test_decay.py).
-     - the kick bench's zeta_min, printed at every corner: @@E5
+     - the kick bench's zeta_min, printed at every corner: 0.048 / 0.050 / 0.049 / 0.034 at tt / slow_hot / slow_cold / fast_cold (high, x1.4); at fast_cold 0.028 at x1.6 and 0.015 at x2.0, where K falls to -1.10 while ring_ratio stays at 0.0005
    * - E6
      - medium
      - The slow corners' bound was four times MAG at 1 pH, which is no
@@ -354,7 +354,7 @@ the extracted core unless it names another run.
      - the input DC block Cin (cap_cmim 7 um, near series resonance at
        245 GHz) in the core ahead of ej1; the match searched again.
      - row ic1_rfin_dc_short (benches/rfin_short.sp, rfin to ground through
-       0.3 ohm): @@F1; the planted fault
+       0.3 ohm): stage 1's current moves under 1e-4 % at every corner; the planted fault
        tests/faults/input_dc_block_bypassed.patch, caught by
        ivdd_high_window.
    * - F2
@@ -365,7 +365,7 @@ the extracted core unless it names another run.
        path; the eight-port run's four I_C held to the joined chain's within
        1 % (the bench fails, naming the stage, otherwise).
      - model bench (tests/test_model.py for the comparison); model_s21_agreement
-       and model_nf_agreement: @@F2
+       and model_nf_agreement: the eight-port and joined runs' currents agree to 0.01 % or better at every corner; the model's S21 within 0.25 to 0.58 dB, NF within 0.03 to 0.31 dB
    * - F3
      - high
      - No unit count fits the spread aim and the power rows at today's
@@ -374,7 +374,7 @@ the extracted core unless it names another run.
        today's I_REF (their density a quarter of a stage's, the drift held
        by the drop); the stage bench read at the circuit's V_CE.
      - power mismatch rows; the stage bench at slow_cold before and after
-       (README): @@F3
+       (README): V_CE 1.425 -> 1.230 V at slow_cold, MAG at 2.8 pH 3.15 -> 2.98 dB a stage; the four mirror units' density drift shows in the corners' supply current, 32.35 to 35.56 mA high
    * - F4
      - medium
      - A bias that reads beta is at best linear in 1/beta and overdrives

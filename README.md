@@ -15,9 +15,10 @@ The core is drawn (`layout/cobia_core.py`, DRC and LVS clean) and every row is s
 on its capacitance-extracted netlist, with the inductance and loss of every drawn run that
 extraction leaves out worked out from the drawing and carried in the netlist. It meets its
 gain at the typical corner, both power rows, S11, stability with the base inductance at
-plus and minus 40 % and the mismatch rows; the slow corners' gain and noise are short, as
+plus and minus 40 % and the mismatch rows, the project's among them (power at tt, K, S11
+and the kick at the fast corners, 16 seeds each); the slow corners' gain and noise are short, as
 the table says and `signoff/pending` records. A cascade model of its four blocks agrees
-with the transistors at 245 GHz within 0.71 dB (S21) and 0.30 dB (NF) at every corner;
+with the transistors at 245 GHz within 0.58 dB (S21) and 0.31 dB (NF) at every corner;
 the datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -53,10 +54,11 @@ the datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Two netlists: **extracted** is `signoff run signoff/cobia.toml` (20 Dec 2026), every row on the core extracted from `make layout`'s GDS; **schematic**
-is `signoff sim signoff/cobia.toml sp --corner C --schematic` for each corner C (and
-`power --corner tt --schematic`), the same netlist with the core's schematic in place of
-the extraction. The circuit is tuned on the extracted core: the schematic lacks the 5 to
+Two netlists: **extracted** is `signoff run signoff/cobia.toml` (20 Dec 2026, commit
+6ebcd84), every row on the core extracted from `make layout`'s GDS; **schematic** is
+`signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
+build/signoff/cobia.schematic`, the same netlist with the core's schematic in place of the
+extraction. The circuit is tuned on the extracted core: the schematic lacks the 5 to
 10 fF of wiring that the drawing puts on every RF pin, and its passband falls far from
 245 GHz, so its column shows what the drawing's capacitance is worth, not a design point.
 Figures are tt / slow_hot / slow_cold / fast_cold; the high range is range = 1, the low
@@ -65,64 +67,112 @@ says 0.6/1.0/1.4.
 
 | row | limit | extracted | schematic | met (extracted) |
 |---|---|---|---|---|
-| s21_high_typical (dB) | >= 6 at tt | **8.82** | -12.08 | yes |
-| s21_high (dB) | >= 6 | 8.82 / -6.26 / 0.67 / 19.48 | -12.08 / -19.05 / -14.49 / -9.41 | no: slow_hot, slow_cold |
-| s21_low (dB) | >= 2 | 4.70 / -10.89 / -3.22 / 15.66 | -14.31 / -21.82 / -16.81 / -11.13 | no: slow_hot, slow_cold |
-| k_high, lb 0.6/1.0/1.4 | > 1 | 89.2 / 575 / 288 / 7.40 | 778 / 4442 / 2188 / 79.9 | yes |
-| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0439 / 1.0372 / 1.0412 / 1.0516 | 1.0445 / 1.0378 / 1.0418 / 1.0520 | yes |
-| k_low, lb 0.6/1.0/1.4 | > 1 | 177 / 1080 / 497 / 26.2 | 1218 / 7229 / 3236 / 165 | yes |
-| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0439 / 1.0372 / 1.0412 / 1.0516 | 1.0445 / 1.0378 / 1.0418 / 1.0520 | yes |
-| ring_high, lb 1.4 | <= 0.1 | 0.00059 / 0.00061 / 0.00063 / 0.00088 | not run | yes |
-| ring_low, lb 1.4 | <= 0.1 | 0.00061 / 0.00063 / 0.00063 / 0.00056 | not run | yes |
-| nf_high (dB) | <= 15 | 13.26 / 20.26 / 16.66 / 10.19 | 18.45 / 25.02 / 21.32 / 15.19 | no: slow_hot, slow_cold |
-| s11_high (dB, 240-250 GHz) | <= -6 | -19.70 / -8.06 / -10.04 / -7.62 | -13.91 / -14.12 / -19.31 / -7.35 | yes |
-| s11_low (dB, 240-250 GHz) | <= -6 | -14.03 / -6.71 / -8.11 / -11.90 | -22.41 / -11.07 / -14.10 / -10.48 | yes |
-| power_high (mW) | <= 60 at tt | 52.94 | 52.94 | yes |
-| power_low (mW) | <= 32 at tt | 28.33 | 28.33 | yes |
-| vce_peak (V, project row) | <= 1.6 | 1.491 / 1.416 / 1.416 / 1.565 | 1.491 (tt) | yes |
-| s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 6.30 to 11.31 | -21.37 to -7.27 | yes |
-| mu_high_mismatch, 16 seeds | > 1 at tt | 1.0438 to 1.0439 | 1.038 to 1.052 | yes |
-| model_s21_agreement (dB) | <= 1 | 0.24 / 0.53 / 0.44 / 0.71 | | yes |
-| model_nf_agreement (dB, project row) | <= 0.5 | 0.08 / 0.30 / 0.18 / 0.03 | | yes |
-| s21_high_stretch (dB) | >= 10 (stretch) | 8.82 / -6.26 / 0.67 / 19.48 | | stretch, not met |
-| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 31.6 / 35.0 / 32.7 / 22.7 | | stretch, met at the four locked corners |
+| s21_high_typical (dB) | >= 6 at tt | **7.84** | @@S21TT | yes |
+| s21_high (dB) | >= 6 | 7.84 / -7.51 / -0.18 / 17.82 | @@S21H | no: slow_hot, slow_cold |
+| s21_low (dB) | >= 2 | 3.84 / -11.28 / -3.67 / 13.75 | @@S21L | no: slow_hot, slow_cold |
+| k_high, lb 0.6/1.0/1.4 | > 1 | 93.9 / 589 / 288 / 13.7 | | yes |
+| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | | yes |
+| k_low, lb 0.6/1.0/1.4 | > 1 | 180 / 1030 / 477 / 36.8 | | yes |
+| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | | yes |
+| ring_high, lb 1.4 | <= 0.1 | 0.00099 / 0.0011 / 0.0011 / 0.00089 | not run | yes |
+| ring_low, lb 1.4 | <= 0.1 | 0.0010 / 0.0011 / 0.0011 / 0.00094 | not run | yes |
+| nf_high (dB) | <= 15 | 13.48 / 20.96 / 17.04 / 10.23 | @@NF | no: slow_hot, slow_cold |
+| s11_high (dB, 240-250 GHz) | <= -6 | -15.38 / -7.66 / -9.08 / -8.95 | @@S11H | yes |
+| s11_low (dB, 240-250 GHz) | <= -6 | -12.71 / -6.74 / -7.85 / -13.88 | @@S11L | yes |
+| power_high (mW) | <= 60 at tt | 51.29 | @@PH | yes |
+| power_low (mW) | <= 32 at tt | 28.21 | @@PL | yes |
+| vce_peak (V, project row) | <= 1.6 | 1.390 / 1.282 / 1.313 / 1.486 | @@VCE | yes |
+| s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 6.33 to 9.51 | not run | yes |
+| mu_high_mismatch, 16 seeds | > 1 at tt | 1.0437 to 1.0439 | not run | yes |
+| model_s21_agreement (dB) | <= 1 | 0.25 / 0.51 / 0.41 / 0.58 | | yes |
+| model_nf_agreement (dB, project row) | <= 0.5 | 0.08 / 0.31 / 0.19 / 0.03 | | yes |
+| ivdd_high_window (mA, project row) | 28 to 42 | 34.19 / 32.35 / 32.69 / 35.56 | | yes |
+| ivdd_low_window (mA, project row) | 15 to 23 | 18.81 / 18.62 / 18.43 / 18.95 | | yes |
+| ic1_rfin_dc_short (%, project row) | -1 to 1 | 2e-9 / -4e-5 / -2e-9 / 3e-9 | | yes |
+| power_high_mismatch (mW, project row), 16 seeds | <= 60 at tt | 50.05 to 52.72 | | yes |
+| power_low_mismatch (mW, project row), 16 seeds | <= 32 at tt | 27.50 to 29.26 | | yes |
+| k_high_mismatch_fast (project row), lb 1.4, 16 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.31 (fast_cold), 1.14 (fastdev_slowpas), both at 232 GHz | | yes |
+| s11_high_mismatch_fast (dB, project row), 16 seeds | <= -6 at fast_cold | greatest -6.50 | | yes |
+| ring_high_mismatch_fast (project row), lb 1.4, 16 seeds | <= 0.1 at fast_cold | greatest 0.00099 (zeta_min 0.019 at least) | | yes |
+| s21_high_stretch (dB) | >= 10 (stretch) | 7.84 / -7.51 / -0.18 / 17.82 | | stretch, not met |
+| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 37.5 / 38.6 / 36.8 / 37.0 | | stretch, met |
 
 A fifth corner, the project's own, runs every row that has no corners of its own:
 fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
 fast transistors with slow passives from `make crossed` (doc/crossed_corners.md), where
-the circuit was once unstable while the locked corners were not. There (extracted,
-`signoff sim signoff/cobia.toml sp`, `kick` and `power --corner fastdev_slowpas`):
-s21_high 20.01 dB, s21_low 16.03 dB, K 7.81 (high) and 27.3 (low) at lb_scale 1.4, mu
-1.0412, nf_high 10.39 dB, s11_high -10.65 dB, s11_low -17.78 dB, ring_ratio 0.00095 and
-0.00058, vce_peak 1.565 V; its supply power, 61.3 mW high and 31.6 mW low, is not a row
-(the power rows hold at tt). The model there (extracted run): model_s21_agreement 0.57 dB,
-model_nf_agreement 0.03 dB, and bw3db_high_stretch 15.75 GHz, short of the stretch's 20 GHz:
-the fast devices' gain peaks narrow the band.
+the circuit was once unstable while the locked corners were not. There (extracted run
+above): s21_high 19.11 dB, s21_low 15.41 dB, K 11.7 (high) and 28.6 (low) at lb_scale
+1.4, mu 1.0411, nf_high 10.43 dB, s11_high -12.54 dB, s11_low -20.75 dB, ring_ratio
+0.00090 and 0.00095, vce_peak 1.449 V, supply current 37.75 and 20.64 mA; its supply
+power, 59.45 mW high and 32.51 mW low, is not a row (the power rows hold at tt). The
+model there: model_s21_agreement 0.38 dB, model_nf_agreement 0.03 dB, bw3db_high_stretch
+23.2 GHz.
 
 K and mu are the least over 1 to 400 GHz and over the three base inductances (the
-extracted K column gives the least at each corner; its least of all is 7.40, fast_cold,
-high range, lb_scale 1.4). The schematic's mismatch rows ran at every corner; the table
-gives its tt and the least and greatest over all. From the extracted run's power bench:
-with the range pin open the supply power is 28.33 mW (p_mw_open, the low range's); each
-stage carries 6.75 mA (stage 1, Nx 3) to 8.86 mA (stage 4, Nx 4) in the high range at tt.
-The drawn core alone (`signoff run signoff/cobia_core.toml`: DRC, LVS, extraction, its
-planted layout fault) ends SIGNOFF PASS, with s21_core_typical 8.82 dB on the extracted
-core (at least 6).
+extracted K column gives the least at each corner; its least of all is 11.7,
+fastdev_slowpas, high range, lb_scale 1.4). From the extracted run's power bench: with the
+range pin open the supply power is 28.21 mW (p_mw_open, the low range's); each stage
+carries 6.47 mA (stage 1, Nx 3) and 8.58 mA (stages 2 to 4, Nx 4) in the high range at
+tt, 3.37 and 4.49 mA in the low range. The drawn core alone (`signoff run
+signoff/cobia_core.toml`: DRC, LVS, extraction, its planted layout fault) ends SIGNOFF
+PASS, with s21_core_typical @@CORE dB on the extracted core (at least 6).
+
+### The bias that holds
+
+Every stage's emitter returns to ground through an rsil R_E at the grounded end of its
+emitter stub (22.5 ohm at Nx 4, 30 ohm at Nx 3, 3 um wide an emitter), with a 4-plate
+cap_rfcmim RF short across it, so the stub still ends on a short in the band; the mirror's
+QD and QD2 are four Nx 1 units each, every unit with its own emitter rsil, common-centroid
+with the CB row (spice/cobia_stage.spice, cobia_bias.spice). The drop is about 0.2 V in
+the high range, 0.1 V in the low. The input has a DC block, Cin (cap_cmim 7 um), so a port
+or antenna that holds rfin at 0 V cannot bypass R_E1. Over the 16 fixed seeds at tt
+(extracted run above; sp bench at the operating point, self-heating on):
+
+| figure | high range | low range | before (one QD, no R_E) |
+|---|---|---|---|
+| sigma of I_C, stages 1 to 4 | 3.06 / 2.31 / 3.35 / 2.45 % | 3.80 / 2.89 / 3.97 / 2.81 % | 10.6 to 13.9 % (high) |
+| supply power, least to greatest | 50.05 to 52.72 mW | 27.50 to 29.26 mW | 45.7 to 62.9 mW (high) |
+| S21, least to greatest (sigma) | 6.33 to 9.51 dB (1.01 dB) | 2.39 to 5.38 dB (0.94 dB) | 6.30 to 11.31 dB (1.31 dB) |
+
+The aim of 3.5 % for each stage's I_C is met in the high range; the S21 aim of 0.7 dB is
+not (signoff/pending, margin_s21_spread): the transistors' own area draw moves their
+capacitances and fT with their current, and the regenerative gain magnifies it. The
+plan's 0.09 V of drop would have cut a draw to 2.2 %; it cut it to 6 to 10 %, because the
+kit scales every internal resistance and rth with the drawn area, so the device's slope
+under a draw is about 73 mV, not V_T (doc/failures.md).
+
+Headroom at slow_cold (F3), from the stage bench (`signoff sim signoff/cobia.toml stage
+--corner slow_cold --schematic`, one Nx 4 device at 8.3 mA, high range), before (emitter
+at 0 V) and after (R_E in its emitter's DC return): V_CE 1.425 -> 1.230 V, junction rise
+38.6 -> 33.4 K, U (LB_total 0) 2.28 -> 2.15 dB, MAG at 2.8 pH 3.15 -> 2.98 dB, NFmin at
+2.8 pH 8.98 -> 8.98 dB; low range (4.2 mA): V_CE 1.425 -> 1.326 V, MAG at 2.8 pH 2.24 ->
+2.17 dB. The whole amplifier at slow_cold (extracted sign-off runs, before and after):
+s21_high 0.67 -> -0.18 dB, s21_low -3.22 -> -3.67 dB, nf_high 16.66 -> 17.04 dB,
+s11_high -10.04 -> -9.08 dB, s11_low -8.11 -> -7.85 dB.
+
+With the lines' Q at 30 in place of 40 (design review E3; `signoff sim
+signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S21 at tt
+7.13 dB (7.84 at Q 40), NF 13.64 dB; over the 16 seeds 5.66 to 8.77 dB, four seeds under
+6 dB. The gain rows' margin at tt rests on the lines' Q.
 
 ### Margins (the project's aims, not rows)
 
 | aim | figure | met |
 |---|---|---|
-| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0372 (slow_hot) to 1.0516 (fast_cold), at 74 to 87 GHz (extracted run above); it was 1.0022 at 1 GHz before the output termination. Ct cut to 2 plates meets the aim (1.053 to 1.060) for 0.35 dB of S21 at tt and half the mismatch row's margin, and was not taken | no: two attempts recorded in signoff/pending |
-| fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 1.72 (high), 11.7 (low); lb_scale 2.0: K -1.13 (high), 0.55 (low); kick ring_ratio at 1.6 and 2.0 at most 0.00082 (`signoff sim signoff/cobia.toml sp` and `kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | yes to 1.6; not to 2.0 |
-| S11 at fast_cold with more than 1.2 dB of margin | -7.62 dB, 1.62 dB under -6 (extracted run above) | yes |
-| the output termination's cost at 245 GHz | S21 -0.08 dB (high) and -0.09 dB (low), NF and S11 unchanged to 0.01 dB, tt and fast_cold (search runs on the schematic with the extracted wiring capacitance added, with and without Rt) | |
+| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0371 (slow_hot) to 1.0514 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
+| fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 3.68 (high), 20.9 (low), kick zeta_min 0.028 and 0.040; lb_scale 2.0: K -1.10 (high), 2.06 (low), zeta_min 0.015 and 0.028; ring_ratio at most 0.00075 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | yes to 1.6; not to 2.0 |
+| S11 at fast_cold with more than 1.2 dB of margin | -8.95 dB, 2.95 dB under -6; -6.50 dB in the worst of 16 seeds (extracted run above) | yes |
+| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 2.31 to 3.35 %; 1.01 dB (above) | I_C yes; S21 no (signoff/pending) |
+| the kick's decay figure above the solver's floor | zeta_min 0.048 / 0.050 / 0.049 / 0.034 (high, x1.4), the least damped mode at 116 to 121 GHz at tt and the slow corners, at 233 GHz at fast_cold, where it falls to 0.028 at x1.6 and 0.015 at x2.0 (runs above) | printed |
 
 ### The cascade model
 
 `python3 -m cobia.model bench` (the model bench of `signoff/cobia.toml`) runs
 `cobia_chain` with a 50 ohm port on each side of its three cuts, eight ports in one
-`.sp` run with noise, and takes each block's two-port Y and noise correlation Cy from it:
+`.sp` run with noise, and takes each block's two-port Y and noise correlation Cy from it
+(each port that reaches a node with a DC path goes through a DC block of the bench's
+fixture, and the bench fails when a stage's I_C in the eight-port run differs from the
+joined run's by more than 1 %: they agree to 0.01 % or better):
 block 1 is the input match with stage 1, blocks 2 and 3 are stages 2 and 3 with their
 series lines, block 4 is stage 4 with the output match. It chains them in Hillbrand and
 Russer's chain matrices and compares S21 and NF at 245 GHz with the same run's joined
@@ -132,16 +182,19 @@ amplifier. Each block's S with its noise parameters is written as a Touchstone f
 
 | figure | value |
 |---|---|
-| model S21 (dB) | 8.58 / -6.79 / 0.23 / 20.19 / 20.58 |
-| transistors' S21 (dB) | 8.82 / -6.26 / 0.67 / 19.48 / 20.01 |
-| model NF (dB) | 13.35 / 20.56 / 16.84 / 10.22 / 10.42 |
-| model 3-dB band (GHz) | 31.6 / 35.0 / 32.7 / 22.7 / 15.8 |
-| largest coupling between blocks outside the cuts, \|S\| (dB) | -29.1 / -30.5 / -30.0 / -28.0 / -27.4 |
-| each block's least mu, 1 to 400 GHz | above 1 at tt and the slow corners; 0.85 to 0.92 at fast_cold and fastdev_slowpas |
+| model S21 (dB) | 7.59 / -8.02 / -0.59 / 18.40 / 19.49 |
+| transistors' S21 (dB) | 7.84 / -7.51 / -0.18 / 17.82 / 19.11 |
+| model NF (dB) | 13.56 / 21.27 / 17.23 / 10.26 / 10.45 |
+| transistors' NF (dB) | 13.48 / 20.96 / 17.04 / 10.23 / 10.43 |
+| model 3-dB band (GHz) | 37.5 / 38.6 / 36.8 / 37.0 / 23.2 |
+| largest coupling between blocks outside the cuts, \|S\| (dB) | -28.0 / -30.0 / -29.2 / -26.3 / -25.5 |
+| each block's least mu, 1 to 400 GHz | as before the degenerated bias: above 1 at tt and the slow corners, under 1 at the fast corners (not rerun for this table) |
 
 The model's S21 error comes from what ties the blocks together outside the cuts, chiefly
-stage 1's and stage 2's outputs through the vcc rail (-29 dB at tt). The row judges 245 GHz
-alone; over the band the error is larger at the fast corners, where those paths load the
+stage 1's and stage 2's outputs through the vcc rail (-28 dB at tt, run above). The row
+judges 245 GHz alone. On the circuit before the degenerated bias (its sign-off run at
+commit 243826d; not worked out again for this one) the error over the band was larger at
+the fast corners, where those paths load the
 chain near its gain peak: 0.40 dB at most from 240 to 250 GHz at tt, but 2.0 dB at
 fast_cold (2.8 dB at 236 GHz) and 1.9 dB at fastdev_slowpas (3.1 dB at 235 GHz), the
 cascade reading high (the extracted run's model folders, worked out from its files). So
@@ -150,18 +203,20 @@ own S21 (the sp runs' cobia.s2p, `rf.bandwidth_3db`) has a 3-dB band of 35.5 / 3
 35.2 / 38.6 / 34.0 GHz, against the model's 31.6 / 35.0 / 32.7 / 22.7 / 15.8 GHz. For the
 same reason the model's K is no stability figure (doc/lb_sweep.md): stability is judged
 on the transistors. At fast_cold every
-block alone is potentially unstable (mu below 1), and the chain is stable (K 7.4) through
+block alone is potentially unstable (mu below 1), and the chain is stable (K 13.7 at x1.4, run above) through
 its neighbours' loading, as doc/stability.md says.
 
 ### Planted faults
 
 Each is a patch that `signoff run` applies to a copy; its first lines say it is a
-deliberate test bug. All three were caught in the extracted run above:
+deliberate test bug. All four were caught (the three circuit faults in the extracted run
+above, the layout's in `signoff run signoff/cobia_core.toml`):
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_nf_agreement: 0.80 to 1.32 dB at every corner (at most 0.5); the model's S21 moves from 8.58 to 4.26 dB at tt |
-| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.23 to -0.12 dB at every corner (at most -6) |
+| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_nf_agreement: 0.73 to 1.05 dB at every corner (at most 0.5); the model's S21 4.25 dB against the transistors' 2.99 dB at tt |
+| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.15 to -0.08 dB at every corner (at most -6) |
+| tests/faults/input_dc_block_bypassed.patch | the input line's run lands on the DC block's output plate (ob) for its input plate (ib), so the match's grounded stub lies across R_E1 | ivdd_high_window: 46.8 / 40.4 / 42.2 / 54.3 mA (28 to 42), outside the window at every corner but slow_hot |
 | tests/faults/bank_pwell_block_datatype.patch (signoff/cobia_core.toml) | the banks' PWell block drawn on the wrong datatype | LVS |
 
 Other slips tried while choosing the first fault (`signoff sim` of the model bench on a
@@ -172,7 +227,7 @@ junction, 0.81 dB; stage 2's base inductance grounded on stage 3's bank, 0.76 dB
 banks cut to 2 plates in every stage, 0.73 dB, or to 1 plate in stage 2, 0.75 dB; NF within
 0.16 dB in each. The model tolerates couplings between blocks of about -25 dB, so such
 slips show in the transistors' own rows or not at all. The committed fault's figures at tt
-in the same kind of run: the model's S21 8.58 to 4.26 dB, the transistors' 8.82 to 3.97 dB.
+in the same kind of run, on the circuit before the degenerated bias: the model's S21 8.58 to 4.26 dB, the transistors' 8.82 to 3.97 dB.
 
 What is not met stands in `signoff/pending`, with its best figure, its analysis and its
 recorded attempts, which `make check` prints; every part of the specification is built. The slow corners are short of the device: the stage bench's bound
@@ -182,7 +237,8 @@ base inductance is held in bounds at fast_cold is `doc/stability.md`. The review
 plan and what covers each finding is `doc/design_review.rst`; design failures met so far
 are in `doc/failures.md`; the crossed corners (outside CI) are `doc/crossed_corners.md`.
 The datasheet, with every row at every corner and the main curves, is `doc/datasheet.md`;
-the base-inductance sweep (outside CI) is `doc/lb_sweep.md`: at tt each picohenry of
+the base-inductance sweep (outside CI, run on the circuit before the degenerated bias and
+not run again since) is `doc/lb_sweep.md`: at tt each picohenry of
 LB_total in every stage buys about 0.56 dB (high range) and at fast_cold 1.46 dB, the
 slow corners gain almost nothing from it, and the transistors' K falls below 1 only at
 5 pH at fast_cold and fastdev_slowpas, high range (the kick runs at every point whose

@@ -35,7 +35,7 @@ cost 3.9, 7.3 and 10.4 dB at tt and still left fast_cold unstable at lb_scale 1.
 - The fixed part kept small in the drawing: the base bank turned round (the base on the
   plates' Metal5, ground on their TopMetal1), fed at its middle as a sheet, 24 plates;
   1.70 to 1.84 pH a stage against 3.66 pH in the first drawing (spice/cobia_drawn.spice).
-  LB_total is at or just above the fixed part / 0.6: 3.36, 3.00, 2.87, 2.99 pH.
+  LB_total is at or just above the fixed part / 0.6: 3.36, 3.00, 2.87, 2.90 pH.
 - The collector-to-emitter wiring cut from 4.4 to 1.7 fF (the emitter's climb 4 um from
   the collector's).
 - The loss that the drawing has: the base stack's 64 cuts a level give it Q 2 (0.56 ohm),
@@ -64,3 +64,20 @@ set past balance) was weighed by hand and not built: at 8 mA the device's base c
 a compensation that doubles the base-current drop moves V_BE by about -3.7 mV at
 fast_cold (current x 0.87) and +9.6 mV at slow_hot (x 1.45, to about 12 mA, the model's
 3 mA x Nx): little for fast_cold and too much for slow_hot.
+
+## Under mismatch, with the degenerated bias
+
+The sign-off's mismatch rows once ran at tt alone, where K is about 100. The project's
+row k_high_mismatch_fast now holds K above 1 in 16 fixed seeds at fast_cold and at
+fastdev_slowpas with every base inductance x1.4, and ring_high_mismatch_fast runs the
+kick over the same seeds at fast_cold. With the bias degenerated (0.2 V of R_E in every
+stage and mirror unit), 4 of those 32 samples still fell under 1 (K down to -0.12 at
+230 GHz, |S22| above 1 there), with ordinary stage currents (35 to 36 mA): the
+transistors' own area draw, which moves their capacitances and fT, not the bias, took
+stage 4's output resistance negative just under the band. Reruns of the failing seeds'
+decks weighed the levers (doc/failures.md): stage 4's LB_total at its floor (2.99 to
+2.90 pH) alone left one seed at 0.11; the output stub 10 um shorter cost 0.88 dB of S21
+at tt, Nx 3 in stage 4 1.21 dB; stage 4's load line 10 um shorter with LB_total at
+2.90 pH held every failing seed above 1.14 for 0.63 dB at tt, and was taken. The
+sign-off run's figures are in the README.
+
