@@ -171,23 +171,32 @@ def read_statuses(path, corners, rows):
 
 def worsts(rows, values):
     """{row: {corner: (worst value, its at, number of points)}} from read_values' output:
-    the least for a min row, the greatest for a max row (the first of equals in the
-    file's order)."""
+    the least for a min row, the greatest for a max row, and for a window (min and max)
+    the value with the least margin to either edge, min(v - min, max - v) (the first of
+    equals in the file's order)."""
     out = {}
     for r in rows:
         if r.get("statistic"):
             raise DatasheetError(f"row {r['name']}: a {r['statistic']} row; the datasheet "
                                  "gives worst figures, not statistics")
-        if ("min" in r) == ("max" in r):
-            raise DatasheetError(f"row {r['name']}: needs one of min and max to have one worst")
-        least = "min" in r
+        if "min" not in r and "max" not in r:
+            raise DatasheetError(f"row {r['name']}: has neither min nor max, so no worst")
+        if "min" in r and "max" in r:
+            def badness(v, lo=r["min"], hi=r["max"]):
+                return -min(v - lo, hi - v)
+        elif "min" in r:
+            def badness(v):
+                return -v
+        else:
+            def badness(v):
+                return v
         for corner, got in values.items():
             pts = [(v, at) for (row, at), v in got.items() if row == r["name"]]
             if not pts:
                 continue
             best = pts[0]
             for v, at in pts[1:]:
-                if (v < best[0]) if least else (v > best[0]):
+                if badness(v) > badness(best[0]):
                     best = (v, at)
             out.setdefault(r["name"], {})[corner] = (best[0], best[1], len(pts))
     return out

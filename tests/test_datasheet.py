@@ -196,3 +196,17 @@ def test_main_without_the_sweep_fails_and_writes_no_doc(tmp_path, capsys):
     assert "run `make sweep` first" in err
     assert "datasheet.md not written" in err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_worst_of_a_window_row_is_the_least_margin_in_both_orders():
+    """A row with min and max (a window): the worst is the value nearest an edge, or
+    the one furthest outside; the order of the points does not matter."""
+    row = [{"name": "ivdd_high_window", "min": 28.0, "max": 42.0}]
+    for pts in ([(30.0, "a"), (41.0, "b")], [(41.0, "b"), (30.0, "a")]):
+        values = {"tt": {("ivdd_high_window", at): v for v, at in pts}}
+        assert datasheet.worsts(row, values)["ivdd_high_window"]["tt"] == (41.0, "b", 2)
+    for pts in ([(27.0, "low"), (41.5, "high")], [(41.5, "high"), (27.0, "low")]):
+        values = {"tt": {("ivdd_high_window", at): v for v, at in pts}}
+        assert datasheet.worsts(row, values)["ivdd_high_window"]["tt"] == (27.0, "low", 2)
+    with pytest.raises(DatasheetError, match="neither min nor max"):
+        datasheet.worsts([{"name": "odd"}], {"tt": {("odd", "a"): 1.0}})

@@ -67,25 +67,25 @@ says 0.6/1.0/1.4.
 
 | row | limit | extracted | schematic | met (extracted) |
 |---|---|---|---|---|
-| s21_high_typical (dB) | >= 6 at tt | **7.84** | @@S21TT | yes |
-| s21_high (dB) | >= 6 | 7.84 / -7.51 / -0.18 / 17.82 | @@S21H | no: slow_hot, slow_cold |
-| s21_low (dB) | >= 2 | 3.84 / -11.28 / -3.67 / 13.75 | @@S21L | no: slow_hot, slow_cold |
-| k_high, lb 0.6/1.0/1.4 | > 1 | 93.9 / 589 / 288 / 13.7 | | yes |
-| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | | yes |
-| k_low, lb 0.6/1.0/1.4 | > 1 | 180 / 1030 / 477 / 36.8 | | yes |
-| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | | yes |
+| s21_high_typical (dB) | >= 6 at tt | **7.84** | -12.79 | yes |
+| s21_high (dB) | >= 6 | 7.84 / -7.51 / -0.18 / 17.82 | -12.79 / -19.50 / -14.88 / -10.58 | no: slow_hot, slow_cold |
+| s21_low (dB) | >= 2 | 3.84 / -11.28 / -3.67 / 13.75 | -14.89 / -21.84 / -16.97 / -12.28 | no: slow_hot, slow_cold |
+| k_high, lb 0.6/1.0/1.4 | > 1 | 93.9 / 589 / 288 / 13.7 | 724 / 4240 / 2020 / 105 | yes |
+| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | 1.0444 / 1.0378 / 1.0417 / 1.0519 | yes |
+| k_low, lb 0.6/1.0/1.4 | > 1 | 180 / 1030 / 477 / 36.8 | 1110 / 6350 / 2870 / 206 | yes |
+| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0438 / 1.0371 / 1.0411 / 1.0514 | 1.0444 / 1.0378 / 1.0417 / 1.0519 | yes |
 | ring_high, lb 1.4 | <= 0.1 | 0.00099 / 0.0011 / 0.0011 / 0.00089 | not run | yes |
 | ring_low, lb 1.4 | <= 0.1 | 0.0010 / 0.0011 / 0.0011 / 0.00094 | not run | yes |
-| nf_high (dB) | <= 15 | 13.48 / 20.96 / 17.04 / 10.23 | @@NF | no: slow_hot, slow_cold |
-| s11_high (dB, 240-250 GHz) | <= -6 | -15.38 / -7.66 / -9.08 / -8.95 | @@S11H | yes |
-| s11_low (dB, 240-250 GHz) | <= -6 | -12.71 / -6.74 / -7.85 / -13.88 | @@S11L | yes |
-| power_high (mW) | <= 60 at tt | 51.29 | @@PH | yes |
-| power_low (mW) | <= 32 at tt | 28.21 | @@PL | yes |
-| vce_peak (V, project row) | <= 1.6 | 1.390 / 1.282 / 1.313 / 1.486 | @@VCE | yes |
+| nf_high (dB) | <= 15 | 13.48 / 20.96 / 17.04 / 10.23 | 18.20 / 24.67 / 20.90 / 15.07 | no: slow_hot, slow_cold |
+| s11_high (dB, 240-250 GHz) | <= -6 | -15.38 / -7.66 / -9.08 / -8.95 | -10.04 / -17.98 / -16.40 / -6.04 | yes |
+| s11_low (dB, 240-250 GHz) | <= -6 | -12.71 / -6.74 / -7.85 / -13.88 | -13.87 / -15.77 / -20.19 / -8.28 | yes |
+| power_high (mW) | <= 60 at tt | 51.29 | 51.29 | yes |
+| power_low (mW) | <= 32 at tt | 28.21 | 28.21 | yes |
+| vce_peak (V, project row) | <= 1.6 | 1.390 / 1.282 / 1.313 / 1.486 | 1.390 / 1.282 / 1.313 / 1.486 | yes |
 | s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 6.33 to 9.51 | not run | yes |
 | mu_high_mismatch, 16 seeds | > 1 at tt | 1.0437 to 1.0439 | not run | yes |
-| model_s21_agreement (dB) | <= 1 | 0.25 / 0.51 / 0.41 / 0.58 | | yes |
-| model_nf_agreement (dB, project row) | <= 0.5 | 0.08 / 0.31 / 0.19 / 0.03 | | yes |
+| model_s21_agreement (dB) | <= 1 | 0.25 / 0.51 / 0.41 / 0.58 | 1.26 / 1.29 / 1.23 / 1.27 | yes |
+| model_nf_agreement (dB, project row) | <= 0.5 | 0.08 / 0.31 / 0.19 / 0.03 | 0.90 / 1.12 / 0.97 / 0.80 | yes |
 | ivdd_high_window (mA, project row) | 28 to 42 | 34.19 / 32.35 / 32.69 / 35.56 | | yes |
 | ivdd_low_window (mA, project row) | 15 to 23 | 18.81 / 18.62 / 18.43 / 18.95 | | yes |
 | ic1_rfin_dc_short (%, project row) | -1 to 1 | 2e-9 / -4e-5 / -2e-9 / 3e-9 | | yes |
@@ -108,6 +108,11 @@ power, 59.45 mW high and 32.51 mW low, is not a row (the power rows hold at tt).
 model there: model_s21_agreement 0.38 dB, model_nf_agreement 0.03 dB, bw3db_high_stretch
 23.2 GHz.
 
+On the schematic the model's agreement reads 1.2 to 1.3 dB (S21) and 0.8 to 1.1 dB (NF):
+there every stage's gain is near 0 dB and S21 is -13 dB at tt, so the blocks' coupling
+through the vcc rail (-28.5 dB) is no longer small beside what passes through the cuts;
+the rows judge the extracted core.
+
 K and mu are the least over 1 to 400 GHz and over the three base inductances (the
 extracted K column gives the least at each corner; its least of all is 11.7,
 fastdev_slowpas, high range, lb_scale 1.4). From the extracted run's power bench: with the
@@ -115,7 +120,7 @@ range pin open the supply power is 28.21 mW (p_mw_open, the low range's); each s
 carries 6.47 mA (stage 1, Nx 3) and 8.58 mA (stages 2 to 4, Nx 4) in the high range at
 tt, 3.37 and 4.49 mA in the low range. The drawn core alone (`signoff run
 signoff/cobia_core.toml`: DRC, LVS, extraction, its planted layout fault) ends SIGNOFF
-PASS, with s21_core_typical @@CORE dB on the extracted core (at least 6).
+PASS, with s21_core_typical 7.84 dB on the extracted core (at least 6).
 
 ### The bias that holds
 

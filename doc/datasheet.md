@@ -7,6 +7,8 @@ fine scans or a low-power range for duty-cycled survey sweeps. Each grounded bas
 a few picohenries of deliberate base inductance, which raises the gain and gives the
 emitter a negative resistance; a diode-connected npn13G2 mirror, fed by a reference
 current, sets every base voltage and holds that resistance in bounds in both ranges.
+Every stage and every mirror unit is degenerated at DC (about 0.2 V across an rsil in its
+emitter's DC return), so that each transistor's mismatch moves its current by about 3 %.
 
 Every figure on this page says where it comes from: **extracted** is the core drawn by
 `layout/cobia_core.py` and extracted by signoff (capacitance only; the drawn runs'
@@ -20,7 +22,7 @@ run folders it names; the text around them is written by hand from the same runs
 
 | pin | kind | what to connect |
 |---|---|---|
-| rfin | RF in, 50 ohm | the antenna or the spectroscopy path; DC at 0 V through the input stub (no DC may be forced onto it) |
+| rfin | RF in, 50 ohm | the antenna or the spectroscopy path; DC at 0 V through the input stub, and DC-blocked on chip (Cin) ahead of stage 1's emitter, so a DC short on it leaves the bias as it is |
 | rfout | RF out, 50 ohm | the mixer; DC-blocked on chip by Co |
 | vcc | supply | 1.425 to 1.575 V; the rail feeds stage 4's tap first; on-chip Cdec (10 pF) with a 10 ohm damping resistor |
 | iref | bias in | a reference current of 1.97 mA from vcc into the pin (benches: a source of 50 kohm in parallel with 50 fF); the pin is the mirror's ladder node at 0.85 to 0.97 V |
@@ -33,23 +35,26 @@ run folders it names; the text around them is written by hand from the same runs
 |---|---|
 | supply | 1.425 to 1.575 V |
 | temperature | 0 to 85 C (ambient; each CB device runs about 40 K above it at 8 mA, 1.5 V) |
-| reference current | 1.97 mA (high range: 6.75 mA in stage 1, 8.9 mA in stages 2 to 4 at tt) |
+| reference current | 1.97 mA (high range: 6.47 mA in stage 1, 8.58 mA in stages 2 to 4 at tt) |
 | corners judged | tt (1.5 V, 27 C), slow_hot (ss, all passives and HBT wcs, 1.425 V, 85 C), slow_cold (the same at 0 C), fast_cold (ff, bcs, 1.575 V, 0 C), and the project's fastdev_slowpas (ff, HBT bcs, passives wcs, 1.575 V, 0 C) |
-| base inductance | LB_total 3.36 / 3.00 / 2.87 / 2.99 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
+| base inductance | LB_total 3.36 / 3.00 / 2.87 / 2.90 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
 
 ## What is met and what is not
 
-At the typical corner COBIA meets every row: 8.82 dB of gain in the high range and
-4.70 dB in the low one, 13.3 dB noise figure, S11 below -14 dB in the band, 52.9 mW and
-28.3 mW. Stability (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and
+At the typical corner COBIA meets every row: 7.84 dB of gain in the high range and
+3.84 dB in the low one, 13.5 dB noise figure, S11 below -12 dB in the band, 51.3 mW and
+28.2 mW. Stability (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and
 1.4 times its value, and the kick bench's ring-down inside the chain), S11 and the model's
-agreement are met at every corner; the power rows and the mismatch rows (s21_high_mismatch
-and mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at tt alone, are met there.
+agreement are met at every corner; the power rows and the locked mismatch rows
+(s21_high_mismatch and mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at
+tt alone, are met there. The project's own mismatch rows, 16 seeds each, are met where
+they run: supply power at tt in both ranges, K and the kick at the fast corners with
+1.4 times the base inductance, S11 at fast_cold.
 
 **Not met, at the slow corners** (extracted, the run named under Runs):
-- s21_high: -6.26 dB at slow_hot and 0.67 dB at slow_cold (at least 6 dB);
-- s21_low: -10.89 dB at slow_hot and -3.22 dB at slow_cold (at least 2 dB);
-- nf_high: 20.3 dB at slow_hot and 16.7 dB at slow_cold (at most 15 dB).
+- s21_high: -7.51 dB at slow_hot and -0.18 dB at slow_cold (at least 6 dB);
+- s21_low: -11.28 dB at slow_hot and -3.67 dB at slow_cold (at least 2 dB);
+- nf_high: 21.0 dB at slow_hot and 17.0 dB at slow_cold (at most 15 dB).
 
 The analysis: at slow_hot (ss, HBT wcs, 85 C plus about 40 K of self-heating) one
 npn13G2 stage in common base has a maximum available gain near 1 dB at 245 GHz, and the
@@ -57,18 +62,21 @@ base inductance adds only 0.2 to 0.3 dB there, so four stages reach 4.5 dB even 
 lossless lines and at the power ceiling (doc/stage_bound.md, `make bound`). slow_cold's
 bound is 8.2 dB with the stated line Q; the drawn runs' loss (the base via stack, Q 2)
 and the coupling path take the rest. With the chain's gain near or below 0 dB, the later
-stages add their noise almost whole, and the noise figure follows. Four structures were
-tried (Nx 4, 3 and 2 in every stage, and the Nx 3 input stage of today); each is recorded
-with its figures in signoff/pending. The specification's owner decides whether these rows
+stages add their noise almost whole, and the noise figure follows. The degenerated bias
+costs slow_cold about 0.85 dB (its 0.2 V lowers V_CE to 1.23 V there). Four structures
+were tried on the circuit before it (Nx 4, 3 and 2 in every stage, and the Nx 3 input
+stage of today); each is recorded with its figures in signoff/pending. The specification's owner decides whether these rows
 are out of reach; until then COBIA is SIGNOFF OPEN, not signed off.
 
 **Stretch rows**: 10 dB of gain is reached only at fast_cold and fastdev_slowpas; the
-model's 3-dB bandwidth (at least 20 GHz) is 22.7 to 35.0 GHz at the four locked corners
-and 15.8 GHz at fastdev_slowpas, where the fast devices' higher gain narrows the band.
+model's 3-dB bandwidth (at least 20 GHz) is 36.8 to 38.6 GHz at the four locked corners
+and 23.2 GHz at fastdev_slowpas.
 
-**Margins (the project's aims)**: the least mu is 1.037 to 1.052 (the aim is 1.05,
-pending as margin_mu); fast_cold stays stable to 1.6 times the base inductance (K 1.72)
-and not to 2.0. The sweep below shows where K falls below 1.
+**Margins (the project's aims)**: the least mu is 1.037 to 1.051 (the aim is 1.05,
+pending as margin_mu); fast_cold stays stable to 1.6 times the base inductance (K 3.68)
+and not to 2.0; S21's sigma over the 16 tt seeds is 1.0 dB against an aim of 0.7 dB
+(pending as margin_s21_spread). The sweep below ran on the circuit before the degenerated
+bias and was not run again; it shows where K fell below 1 then.
 
 ## The cascade model
 
@@ -80,52 +88,61 @@ Russer's chain matrices and compared with the joined amplifier of the same run. 
 block's S-parameters with its noise parameters (Touchstone version 1 with a noise block,
 at 290 K) are written as `cobia_block<n>_<range>_<corner>.s2p` in the model run's folder,
 for placing COBIA's stages in a receiver simulation. At fast_cold each block alone is
-potentially unstable (least mu 0.85 to 0.92); the chain is stable through its neighbours'
-loading (K 7.4), so the blocks must be used together, in order.
+potentially unstable (least mu 0.85 to 0.92 on the circuit before the degenerated bias);
+the chain is stable through its neighbours' loading (K 13.7 at 1.4 times the base
+inductance), so the blocks must be used together, in order.
 
 <!-- generated by python3 -m cobia.datasheet: begin -->
-Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git 4a19c0e-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
+Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git a326831-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
 
 ### Rows
 
-Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's, over every corner and point of the extracted run (its spec/table.md), with the worst and its corner where a row is not met.
+Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's (the extracted run's spec/table.md), over every point of a row at the corners it is judged at: every corner but s21_high_typical, power_high and power_low at tt alone; s21_high_mismatch, mu_high_mismatch, power_high_mismatch and power_low_mismatch at tt alone, each over its 16 mismatch samples (fixed seeds); k_high_mismatch_fast at fast_cold, fastdev_slowpas alone, each over its 16 mismatch samples (fixed seeds); s11_high_mismatch_fast and ring_high_mismatch_fast at fast_cold alone, each over its 16 mismatch samples (fixed seeds).  Where a row is not met, the worst and its corner follow its status.
 
 | row | limit | points | tt | slow_hot | slow_cold | fast_cold | fastdev_slowpas | status (extracted; signoff's) |
 |---|---|---|---|---|---|---|---|---|
-| s21_high_typical (dB) | at least 6 dB | 1 | 8.8233 (8.5831) / -12.08 (-13.331) |  |  |  |  | met |
-| s21_high (dB) | at least 6 dB | 1 | 8.8233 (8.5831) / -12.08 (-13.331) | -6.2633 (-6.7947) / -19.051 (-20.437) | 0.66852 (0.22991) / -14.494 (-15.754) | 19.477 (20.19) / -9.411 (-10.616) | 20.014 (20.579) / -7.9812 (-9.2966) | missed (worst -6.2633 at slow_hot) |
-| s21_low (dB) | at least 2 dB | 1 | 4.698 / -14.313 | -10.885 / -21.821 | -3.2205 / -16.811 | 15.661 / -11.127 | 16.031 / -9.8664 | missed (worst -10.885 at slow_hot) |
-| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 89.169 / 778.43 | 575.31 / 4442.5 | 288.11 / 2187.8 | 7.4011 / 79.876 | 7.8083 / 71.453 | met |
-| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0439 / 1.0445 | 1.0372 / 1.0378 | 1.0412 / 1.0418 | 1.0516 / 1.052 | 1.0412 / 1.0418 | met |
-| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 177.11 / 1218.4 | 1080.5 / 7229 | 497.14 / 3236.4 | 26.173 / 165.06 | 27.293 / 147.59 | met |
-| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0439 / 1.0445 | 1.0372 / 1.0378 | 1.0412 / 1.0418 | 1.0516 / 1.052 | 1.0412 / 1.0418 | met |
-| ring_high | at most 0.1 | 1 | 0.00058993 / not run | 0.00060919 / not run | 0.00062602 / not run | 0.00088364 / not run | 0.00095211 / not run | met |
-| ring_low | at most 0.1 | 1 | 0.00061032 / not run | 0.00062994 / not run | 0.0006314 / not run | 0.00055749 / not run | 0.00057587 / not run | met |
-| nf_high (dB) | at most 15 dB | 1 | 13.265 (13.348) / 18.445 (19.384) | 20.262 (20.558) / 25.015 (26.244) | 16.656 (16.836) / 21.318 (22.354) | 10.187 (10.219) / 15.192 (15.989) | 10.393 (10.422) / 14.918 (15.771) | missed (worst 20.262 at slow_hot) |
-| s11_high (dB) | at most -6 dB | 1 | -19.704 / -13.913 | -8.0629 / -14.115 | -10.036 / -19.313 | -7.6234 / -7.3518 | -10.653 / -9.8745 | met |
-| s11_low (dB) | at most -6 dB | 1 | -14.032 / -22.407 | -6.7079 / -11.073 | -8.1096 / -14.101 | -11.904 / -10.482 | -17.779 / -14.399 | met |
-| power_high (mW) | at most 60 mW | 1 | 52.945 / 52.945 |  |  |  |  | met |
-| power_low (mW) | at most 32 mW | 1 | 28.326 / 28.326 |  |  |  |  | met |
-| model_s21_agreement (dB) | at most 1 dB | 1 | 0.24019 / 1.2504 | 0.53142 / 1.3858 | 0.43861 / 1.2602 | 0.71328 / 1.2054 | 0.5652 / 1.3153 | met |
-| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.3015 / not run |  |  |  |  | met |
-| mu_high_mismatch | at least 1 | 16 samples | 1.0438 / not run |  |  |  |  | met |
-| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 8.8233 (8.5831) / -12.08 (-13.331) | -6.2633 (-6.7947) / -19.051 (-20.437) | 0.66852 (0.22991) / -14.494 (-15.754) | 19.477 (20.19) / -9.411 (-10.616) | 20.014 (20.579) / -7.9812 (-9.2966) | missed (stretch) (worst -6.2633 at slow_hot) |
-| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | 31.636 / not measured | 34.998 / not measured | 32.718 / not measured | 22.738 / not measured | 15.754 / not measured | missed (stretch) (worst 15.754 at fastdev_slowpas) |
-| vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.4906 / 1.4906 | 1.4159 / 1.4159 | 1.4159 / 1.4159 | 1.5651 / 1.5651 | 1.5651 / 1.565 | met |
-| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.08316 / 0.93901 | 0.29583 / 1.2294 | 0.18073 / 1.0359 | 0.031942 / 0.79682 | 0.029615 / 0.85311 | met |
+| s21_high_typical (dB) | at least 6 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) |  |  |  |  | met |
+| s21_high (dB) | at least 6 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) | -7.5107 (-8.0196) / -19.499 (-20.794) | -0.17654 (-0.58996) / -14.883 (-16.112) | 17.819 (18.4) / -10.581 (-11.85) | 19.112 (19.491) / -8.8002 (-10.16) | missed (worst -7.5107 at slow_hot) |
+| s21_low (dB) | at least 2 dB | 1 | 3.8394 / -14.894 | -11.284 / -21.844 | -3.6705 / -16.968 | 13.753 / -12.281 | 15.41 / -10.495 | missed (worst -11.284 at slow_hot) |
+| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 93.885 / 723.75 | 589.31 / 4243.6 | 288.04 / 2025 | 13.667 / 104.95 | 11.673 / 91.997 | met |
+| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0438 / 1.0444 | 1.0371 / 1.0378 | 1.0411 / 1.0417 | 1.0514 / 1.0519 | 1.0411 / 1.0417 | met |
+| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 179.96 / 1110.1 | 1034.7 / 6354.7 | 477.13 / 2872.1 | 36.816 / 206.03 | 28.59 / 166.95 | met |
+| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0438 / 1.0444 | 1.0371 / 1.0378 | 1.0411 / 1.0417 | 1.0514 / 1.0519 | 1.0411 / 1.0417 | met |
+| ring_high | at most 0.1 | 1 | 0.00099282 / not run | 0.001068 / not run | 0.001087 / not run | 0.0008924 / not run | 0.00089717 / not run | met |
+| ring_low | at most 0.1 | 1 | 0.0010216 / not run | 0.0011085 / not run | 0.0011249 / not run | 0.00094332 / not run | 0.00094699 / not run | met |
+| nf_high (dB) | at most 15 dB | 1 | 13.475 (13.56) / 18.202 (19.103) | 20.964 (21.27) / 24.674 (25.791) | 17.042 (17.228) / 20.9 (21.869) | 10.229 (10.26) / 15.069 (15.872) | 10.426 (10.454) / 14.703 (15.541) | missed (worst 20.964 at slow_hot) |
+| s11_high (dB) | at most -6 dB | 1 | -15.383 / -10.039 | -7.658 / -17.977 | -9.0826 / -16.402 | -8.9477 / -6.0404 | -12.536 / -8.0121 | met |
+| s11_low (dB) | at most -6 dB | 1 | -12.708 / -13.871 | -6.7351 / -15.768 | -7.8489 / -20.193 | -13.88 / -8.2791 | -20.746 / -11.004 | met |
+| power_high (mW) | at most 60 mW | 1 | 51.291 / 51.291 |  |  |  |  | met |
+| power_low (mW) | at most 32 mW | 1 | 28.213 / 28.213 |  |  |  |  | met |
+| model_s21_agreement (dB) | at most 1 dB | 1 | 0.25244 / 1.2585 | 0.5089 / 1.2945 | 0.41342 / 1.2284 | 0.58039 / 1.2695 | 0.37842 / 1.3598 | met |
+| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.3289 / not run |  |  |  |  | met |
+| mu_high_mismatch | at least 1 | 16 samples | 1.0436 / not run |  |  |  |  | met |
+| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) | -7.5107 (-8.0196) / -19.499 (-20.794) | -0.17654 (-0.58996) / -14.883 (-16.112) | 17.819 (18.4) / -10.581 (-11.85) | 19.112 (19.491) / -8.8002 (-10.16) | missed (stretch) (worst -7.5107 at slow_hot) |
+| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | 37.451 / not measured | 38.59 / not measured | 36.812 / not measured | 36.955 / not measured | 23.226 / not measured | met (stretch) |
+| vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.39 / 1.3899 | 1.2815 / 1.2816 | 1.3132 / 1.3131 | 1.4857 / 1.4856 | 1.4488 / 1.4487 | met |
+| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.084909 / 0.90095 | 0.30635 / 1.1169 | 0.18615 / 0.96896 | 0.030179 / 0.80373 | 0.028054 / 0.83867 | met |
+| ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 1.813e-09 / not run | -4.0447e-05 / not run | -2.2436e-09 / not run | 2.7504e-09 / not run | -2.431e-09 / not run | met |
+| ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 34.195 / 34.195 | 32.345 / 32.345 | 32.688 / 32.688 | 35.56 / 35.56 | 37.748 / 37.748 | met |
+| ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.809 / 18.809 | 18.623 / 18.623 | 18.429 / 18.429 | 18.946 / 18.946 | 20.643 / 20.643 | met |
+| power_high_mismatch (mW), project's | at most 60 mW | 16 samples | 52.722 / not run |  |  |  |  | met |
+| power_low_mismatch (mW), project's | at most 32 mW | 16 samples | 29.26 / not run |  |  |  |  | met |
+| k_high_mismatch_fast, project's | at least 1 | 16 samples |  |  |  | 1.308 / not run | 1.1425 / not run | met |
+| s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.499 / not run |  | met |
+| ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00099222 / not run |  | met |
 
 ### Supply at tt (extracted, power bench)
 
 | range | supply power (mW) | ic1 (mA) | ic2 (mA) | ic3 (mA) | ic4 (mA) |
 |---|---|---|---|---|---|
-| high | 52.945 | 6.7507 | 8.8587 | 8.847 | 8.8589 |
-| low | 28.326 | 3.3973 | 4.5032 | 4.4984 | 4.503 |
+| high | 51.291 | 6.4664 | 8.5846 | 8.5813 | 8.5847 |
+| low | 28.213 | 3.3714 | 4.4862 | 4.4845 | 4.4861 |
 
-With the range pin open the supply power is 28.327 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
+With the range pin open the supply power is 28.213 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
 
 ### Base-inductance sweep
 
-From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 06:14 UTC); its notes:
+From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 08:09 UTC); its notes:
 
 > made by: make sweep (python3 -m cobia.sweep run, then python3 -m cobia.sweep doc); simulations run 2026-12-20, source git 4a19c0e-dirty
 > LB_total of all four stages = L_ph, lb_scale 1.0; signoff sim signoff/cobia.toml sp, model and kick on the extracted core
@@ -173,9 +190,9 @@ From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 06:14 UTC); its notes:
 
 ### Runs
 
-- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-20 05:38 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
-- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-20 05:40 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
-- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-20 06:14 UTC): the sweep's table and plot.
+- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-20 11:31 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
+- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-20 11:36 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
+- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-20 08:09 UTC): the sweep's table and plot.
 <!-- generated by python3 -m cobia.datasheet: end -->
 
 ## Notes for the receiver designer
