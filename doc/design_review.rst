@@ -330,7 +330,7 @@ the extracted core unless it names another run.
        ``make crossed``, each CB device's T_j printed against the card; the
        R_E drop lowers V_CE and the dissipation.
      - ``make crossed`` (doc/crossed_corners.md, rows tj1_card to
-       tj4_card): @@E4
+       tj4_card): the hottest device 122.3 C at hot_high_tt and 124.4 C at hot_high_ff (0.6 K under the card), each I_C within 3 mA x Nx (9.0 mA at most, stages 2 to 4)
    * - E5
      - medium
      - The kick's ring_ratio reads the solver's floor (5.6e-4 to 9.5e-4)

@@ -155,6 +155,11 @@ at 0 V) and after (R_E in its emitter's DC return): V_CE 1.425 -> 1.230 V, junct
 s21_high 0.67 -> -0.18 dB, s21_low -3.22 -> -3.67 dB, nf_high 16.66 -> 17.04 dB,
 s11_high -10.04 -> -9.08 dB, s11_low -8.11 -> -7.85 dB.
 
+Hot and high (`make crossed`, outside CI; doc/crossed_corners.md): at 85 C and 1.575 V
+the hottest CB junction runs at 122.3 C with tt transistors and 124.4 C with ff ones,
+under the npn13G2 card's 125 C by 0.6 K (the review estimated about 128 C before the degenerated bias, whose
+drop lowers V_CE and the dissipation), with every I_C within 3 mA x Nx.
+
 With the lines' Q at 30 in place of 40 (design review E3; `signoff sim
 signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S21 at tt
 7.13 dB (7.84 at Q 40), NF 13.64 dB; over the 16 seeds 5.66 to 8.77 dB, four seeds under
@@ -258,7 +263,13 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
-  installs what it uses and calls it; on 8 cores it took about 7.5 minutes (240 tests, both configurations with their faults).
+  installs what it uses (`make setup`) and calls it; on 8 cores it took about 28
+  minutes on a fresh clone (311 tests, both configurations with their faults; the
+  project's mismatch rows at the fast corners, the kick's 16 seeds above all, are most of
+  it). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
+  independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
+  files against, gives NaN for the open Gamma_opt of a series resistor's noise block
+  (`tests/cases/series_r50_noise.s2p`), where the file's 0 dB is right.
 - `make tables` makes `doc/npn13g2_tables.csv` and `.png` (npn13G2 fT, fmax and U at
   245 GHz against collector current density, at the four corners) through
   `signoff sim signoff/cobia.toml tables`.
@@ -269,8 +280,11 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   run's inductance and loss, `--png FILE` the picture in doc/).
 - `make bound` runs the stage bench at every corner and records one CB stage and the
   four-stage bound in `doc/stage_bound.md` (not in CI).
-- `make crossed` runs the sp and power benches once at the crossed corners of
-  `signoff/crossed/cobia_crossed.toml` and writes `doc/crossed_corners.md` (not in CI).
+- `make crossed` runs the sp, power and thermal benches once at the crossed corners of
+  `signoff/crossed/cobia_crossed.toml`, hot and high among them (tt and ff transistors,
+  85 C, 1.575 V), and writes `doc/crossed_corners.md` with each CB device's junction
+  temperature against the npn13G2 card's 125 C and its I_C against 3 mA x Nx (not in CI;
+  about 15 minutes on 8 cores).
 - `make sweep` sweeps every stage's LB_total from 1 to 5 pH in both ranges at every corner
   (sp and model benches, and the kick bench where the model's K falls under 2) and writes
   `doc/lb_sweep.md`, `.csv` and `.png` (not in CI; about 25 minutes on 8 cores).

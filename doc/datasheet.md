@@ -197,8 +197,10 @@ From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 08:09 UTC); its notes:
 
 ## Notes for the receiver designer
 
-- Use the high range for gain; the low range halves the supply power (28.3 mW) for
-  4.1 dB less gain at tt.
+- Use the high range for gain; the low range nearly halves the supply power (28.2 mW
+  against 51.3 mW) for 4.0 dB less gain at tt.
+- rfin may sit on a DC short (an antenna, a probe): the input is DC-blocked on chip and
+  stage 1's current moves by less than 1e-4 % (the rfin_short bench at every corner).
 - The gain is the headline figure and it falls steeply with the corner: plan the
   receiver's budget on the slow figures above, not on tt.
 - The negative emitter resistance grows with the base inductance and with fT: the chain

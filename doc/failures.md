@@ -191,3 +191,18 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: K at fast_cold and fastdev_slowpas with the base inductance x1.4, 16 seeds each (the project's mismatch row, extracted core): 4 of 32 samples under 1, the least -0.12 (fastdev_slowpas, seed 16), at 230 GHz, with |S22| above 1 there. Their stage currents were ordinary (35 to 36 mA in all): the transistors' own area draw, not the bias, moved them.
 - Cause: stage 4's regeneration peaks just under the band; a draw that raises its fT takes its output resistance negative.
 - Fix: reruns of the failing seeds' decks: stage 4's LB_total at its floor (2.90 pH) alone left seed 16 at 0.11; the output stub 10 um shorter made the seeds stable for 0.88 dB of S21 at tt; Nx 3 in stage 4 for 1.21 dB; the load line 10 um shorter with LB_total at 2.90 pH held the least at 1.14 for 0.63 dB at tt, and was taken.
+
+## The mirror's resistor rows drawn too close
+- What failed: DRC EXTB.b, 28 hits, on the first drawing of the mirror as eight units with eight emitter resistors.
+- Cause: the resistor rows 0.6 um apart put the rsil cells' EXTBlock layers 0.24 um apart, under the rule's 0.31 um.
+- Fix: rows 0.7 um apart.
+
+## The mirror's two base lines shorted in the first drawing of the units
+- What failed: LVS joined bd and bd2 (QD's and QD2's bases), with one Metal3 space error beside it.
+- Cause: RD's east-end landing lay on bd2's Metal2 bar next to MN, and its Metal3 stack stood 0.03 um from the bd line.
+- Fix: RD's landing placed directly under the bd line.
+
+## The mirror units' ground bar would have lifted the east units' emitters
+- What failed: worked out from the first drawing (not a check): with a 1 um Metal2 ground bar under the eight resistors, the units' current flowing west would lift the east-most unit's resistor end about 7.9 mV against 2.4 mV for the west-most, about 2 % of the 0.29 V across each unit's resistor, unevenly.
+- Cause: a long thin return shared by all eight units.
+- Fix: a Metal1 to Metal5 stacked bar, 1.4 um, with a 4 um riser to the main ground bar: about 1.2 mV at the worst end.
