@@ -48,7 +48,7 @@ XDUT rfin rfout vcc iref range 0 cobia
 * kick sources: 1 ps pulse (0.2 ps edges) behind 1 kohm and 100 fF into the
 * emitter junction ejN; 100 fF is -j6.5 ohm at 245 GHz, and its 0.1 ns
 * recharge is over long before the last window
-* no DC flows in them: 100 fF blocks it (0 A at the op; ejN sits at 0.1 V, R_E unloaded)
+* no DC flows in them: 100 fF blocks it (0 A at the op; ejN sits at 0.1 to 0.2 V)
 Vk1 k1s 0 pulse(0 {vkick} 0.25n 0.2p 0.2p 0.8p 20n 1)
 Rk1 k1s k1r 1k
 Ck1 k1r xdut.xch.ej1 100f

@@ -21,7 +21,7 @@ SIGNOFF_RANGE_HIGH and SIGNOFF_LB_SCALE):
   (rfin through the input stub, e2i..e4i through the series line to the
   emitter's R_E, rfout through the output stub) reaches it through an ideal
   1 uF series capacitor of the fixture (-j0.16 mohm at 1 GHz): without it the
-  port's 50 ohm to 0 V lies across R_E (an emitter sits at about 0.1 V) and
+  port's 50 ohm to 0 V lies across R_E (an emitter sits at 0.1 to 0.2 V) and
   stages 2 to 4 ran 10 % high in the eight-port run (tt: 9.69 mA against
   8.79 mA).  A block needs no operating point of its own and holds at every
   corner and sample; a port taking the node's DC voltage would need the

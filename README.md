@@ -130,7 +130,11 @@ cap_rfcmim RF short across it, so the stub still ends on a short in the band; th
 QD and QD2 are four Nx 1 units each, every unit with its own emitter rsil, common-centroid
 with the CB row (spice/cobia_stage.spice, cobia_bias.spice). The drop is about 0.2 V in
 the high range, 0.1 V in the low. The input has a DC block, Cin (cap_cmim 7 um), so a port
-or antenna that holds rfin at 0 V cannot bypass R_E1. Over the 16 fixed seeds at tt
+or antenna that holds rfin at 0 V cannot bypass R_E1. Each R_E's own via stack (1.5 to
+1.6 pH, `python3 layout/cobia_core.py --report`) is the one drawn inductance not in the
+netlist: it lies inside the core, in series with R_E's 22.5 ohm beside the bank's RF
+short, where it moves the stub end's impedance by about 1 % at 245 GHz (worked out by
+hand, not simulated). Over the 16 fixed seeds at tt
 (extracted run above; sp bench at the operating point, self-heating on):
 
 | figure | high range | low range | before (one QD, no R_E) |
