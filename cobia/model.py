@@ -13,7 +13,7 @@ SIGNOFF_RANGE_HIGH and SIGNOFF_LB_SCALE):
 
   1. model_chain.sp: cobia_chain with a 50 ohm port on each side of every cut,
      eight in all (rfin, k1o, e2i, k2o, e3i, k3o, e4i, rfout), at the same bias
-     as the amplifier; `.sp lin 400 1e9 400e9 1` gives the eight-port Y and the
+     as the amplifier; `.sp lin 200 1e9 399e9 1` gives the eight-port Y and the
      noise correlation Cy, which wrdata writes one port row to a file;
   2. model_joined.sp: cobia, the same chain with every cut joined, between two
      ports on the same grid: the transistors' S21 and NF;
@@ -81,8 +81,10 @@ K_BOLTZMANN = 1.380649e-23      # J/K
 T_STANDARD = 290.0              # K, the Touchstone noise parameters' T0
 Z0 = 50.0                       # ohm, every port
 F_CENTRE = 245e9                # Hz
-BAND = (1e9, 400e9)             # Hz: K and mu judged over it
-SWEEP = (400, 1e9, 400e9)       # points, start, stop: the sp bench's grid
+# points, start, stop: every other point of the sp bench's grid, 1, 3, .. 399 GHz (245 GHz
+# on it): the eight-port run with noise is the bench's cost, about 150 s at 400 points
+SWEEP = (200, 1e9, 399e9)
+BAND = (SWEEP[1], SWEEP[2])     # Hz: K and mu judged over the run's grid, 1 to 399 GHz
 PORTS = ["rfin", "k1o", "e2i", "k2o", "e3i", "k3o", "e4i", "rfout"]
 BLOCKS = [(0, 1), (2, 3), (4, 5), (6, 7)]   # each block's (input, output) port index
 BLOCK_NAMES = ["input match and stage 1", "stage 2", "stage 3", "stage 4 and output match"]

@@ -233,7 +233,7 @@ def test_chain_deck_has_a_port_on_each_side_of_every_cut():
         assert f"let ic{n}_ma = -l.xdut.xch.xlc{n}.l1#branch*1e3\n" in model.joined_deck("* head\n")
     for i in range(1, 9):
         assert f"wrdata cy_row{i}.txt Cy_{i}_1 " in deck and f"Y_{i}_8\n" in deck
-    assert "sp lin 400 1e+09 4e+11 1" in deck
+    assert "sp lin 200 1e+09 3.99e+11 1" in deck
 
 
 def test_block_touchstone_reads_back_with_its_noise(tmp_path):

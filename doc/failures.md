@@ -206,3 +206,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: worked out from the first drawing (not a check): with a 1 um Metal2 ground bar under the eight resistors, the units' current flowing west would lift the east-most unit's resistor end about 7.9 mV against 2.4 mV for the west-most, about 2 % of the 0.29 V across each unit's resistor, unevenly.
 - Cause: a long thin return shared by all eight units.
 - Fix: a Metal1 to Metal5 stacked bar, 1.4 um, with a 4 um riser to the main ground bar: about 1.2 mV at the worst end.
+
+## CI past 30 minutes with the mismatch rows
+- What failed: `.ci/run` on a fresh clone took about 34 minutes: the sign-off's spec 20 minutes, then its faults 9, of which the fault caught on the model ran its five corners' model benches about two at a time, 190 s each.
+- Cause: the model bench's eight-port sp run with noise over 400 points; the project's mismatch rows (about 80 sp runs and 16 kick runs more) fill the spec's part.
+- Fix: the model bench's grid is every other point of the sp bench's (1, 3, .. 399 GHz, 245 GHz on it): 85 s a run, the same agreement figures to the last digit at tt and fast_cold (0.25244 and 0.58039 dB; NF 0.084909 and 0.030179 dB), the 3-dB band within 0.05 GHz.
