@@ -268,7 +268,7 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
   installs what it uses (`make setup`) and calls it; on 8 cores it took about 28
-  minutes on a fresh clone (311 tests, both configurations with their faults; the
+  minutes on a fresh clone (312 tests, both configurations with their faults; the
   project's mismatch rows at the fast corners, the kick's 16 seeds above all, are most of
   it). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
