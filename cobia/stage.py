@@ -130,13 +130,21 @@ def emitter_resistor(path):
     return rew / nx * 1e6, rel * 1e6
 
 
+def emitter_resistor_line():
+    """The rest of the fixture's R_E instance after its first node: the circuit's rsil,
+    to ground, its width scaled with the deck's nx (one reading of the schematic for
+    both connections' decks)."""
+    w_per_nx, length = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
+    return f"0 0 rsil w={{{w_per_nx}e-6*nx}} l={length}e-6 b=0"
+
+
 def lb_tag(lb_ph):
     """Name part of an LB_total: 2.8 pH -> 'lb2p8', 0 -> 'lb0p0'."""
     return "lb" + f"{lb_ph:.1f}".replace(".", "p")
 
 
 def _deck_head(title, header, netlist_path, lumped):
-    RE_W_PER_NX_UM, RE_L_UM = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
+    re_line = emitter_resistor_line()
     return f"""\
 * {title}
 .include {header}
@@ -151,7 +159,7 @@ lfc c vc 1
 vcc vc 0 dc {{vdd}}
 * the stage's DC emitter degeneration R_E, as the circuit has it (rsil, 3 um an
 * emitter wide); its RF short is the choke's far end, so only its DC counts
-xre ere 0 0 rsil w={{{RE_W_PER_NX_UM}e-6*nx}} l={RE_L_UM}e-6 b=0
+xre ere {re_line}
 * the stage: base to its RF ground through LB_total, substrate on ground
 xlb b g lq l={{lbt}} q={{qb}}
 xq c b e 0 npn13G2 Nx={{nx}}
@@ -167,7 +175,7 @@ def ce_deck_head(title, header, netlist_path, lumped):
     """The same device in common emitter with the substrate on the emitter's ground
     (base port 1, collector port 2), at the same DC (the same R_E in the emitter's DC
     return, shorted for RF by a fixture capacitor); the tables' first connection."""
-    RE_W_PER_NX_UM, RE_L_UM = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
+    re_line = emitter_resistor_line()
     return f"""\
 * {title}
 .include {header}
@@ -181,7 +189,7 @@ lfc c vc 1
 vcc vc 0 dc {{vdd}}
 * the emitter's DC return through R_E as in the CB connection, an RF ground
 * through a 1 uF fixture capacitor; the substrate on ground
-xre e 0 0 rsil w={{{RE_W_PER_NX_UM}e-6*nx}} l={RE_L_UM}e-6 b=0
+xre e {re_line}
 cse e 0 1u
 xq c b e 0 npn13G2 Nx={{nx}}
 * ports at the base and the collector through 1 uF DC blocks
