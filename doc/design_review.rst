@@ -303,7 +303,7 @@ the extracted core unless it names another run.
        the fast corners' seeds at x1.4 (doc/failures.md).
      - rows k_high_mismatch_fast (fast_cold and fastdev_slowpas, x1.4),
        s11_high_mismatch_fast (fast_cold, x1.0), ring_high_mismatch_fast
-       (fast_cold, x1.4): K's least over 32 samples 1.31 (fast_cold) and 1.14 (fastdev_slowpas), S11's greatest -6.50 dB, ring_ratio's greatest 0.00099 with zeta_min 0.019 at least; the chosen point's K at x1.4 13.7 (fast_cold), 11.7 (fastdev_slowpas)
+       (fast_cold, x1.4): K's least over seeds 1 to 16 1.31 (fast_cold) and 1.14 (fastdev_slowpas), over seeds 1 to 48 (the row now) -0.92 and -1.08 (seed 44; G1), S11's greatest -6.50 dB, ring_ratio's greatest 0.00099 with zeta_min 0.019 at least; the chosen point's K at x1.4 13.7 (fast_cold), 11.7 (fastdev_slowpas)
    * - E2
      - high
      - One Nx 1 diode sets every stage and the kit draws each instance's
@@ -313,9 +313,9 @@ the extracted core unless it names another run.
        plan's 0.09 V left 6 to 10 %: the device's slope under an area draw
        is about 73 mV, not V_T); QD and QD2 as four units each, so that the
        mirror's own draws average (doc/failures.md).
-     - rows power_high_mismatch and power_low_mismatch (tt, 16 seeds);
+     - rows power_high_mismatch and power_low_mismatch (tt, 48 seeds);
        s21_high_mismatch; the README's spread of I_C and S21 over the seeds:
-       each stage's I_C sigma 2.31 to 3.35 % (high range), supply power 50.05 to 52.72 mW and 27.50 to 29.26 mW, S21 6.33 to 9.51 dB (sigma 1.01 dB, over the 0.7 dB aim: pending as margin_s21_spread)
+       each stage's I_C sigma 2.31 to 3.35 % (high range), supply power 49.46 to 52.87 mW and 27.03 to 29.26 mW over 48 seeds, S21 6.33 to 9.51 dB over seeds 1 to 16 (sigma 1.01 dB, over the 0.7 dB aim: pending as margin_s21_spread) and 2.97 dB at worst over 48 (G1)
    * - E3
      - medium
      - The lines' Q of 40 is an estimate with smooth metal and no dielectric
@@ -382,3 +382,11 @@ the extracted core unless it names another run.
      - left out: no bias reads beta.
      - nothing to cover; the power bench at every corner shows each stage's
        current (vce_peak, and the sp bench's ic1_ma to ic4_ma).
+   * - G1
+     - high
+     - Draws past the 16 seeds miss S21 at tt (2.97 dB), K at fast_cold
+       x1.4 (-0.92) and S11 at slow_hot.
+     - 48-seed rows; Nx 1 units tried: gain's tail met, fast corners' K
+       lost; not taken.
+     - pending: \*_mismatch_wide, k_high_mismatch_fast,
+       s11_low_mismatch_hot (doc/failures.md)

@@ -5,7 +5,8 @@
 *               in, taking part of I_REF)
 *        gnd    ground and substrate
 * No MOS terminal pair above the 1.32 V thin-oxide limit: MP's source and
-* bulk sit at the ladder (0.85 to 0.97 V over the corners), the gates at up
+* bulk sit at the ladder (a unit's V_BE plus about 0.2 V across its R_E in
+* the high range), the gates at up
 * to 0.93 x vlogic; the power bench's transients saw 1.18 V at most
 * (fast_cold).  The mirror ratio is read from that bench with self-heating
 * on (QD at V_CE = V_BE runs cooler than the CB devices at 1.5 V), never

@@ -13,11 +13,17 @@ few per cent instead of 10 to 14.
 
 The core is drawn (`layout/cobia_core.py`, DRC and LVS clean) and every row is simulated
 on its capacitance-extracted netlist, with the inductance and loss of every drawn run that
-extraction leaves out worked out from the drawing and carried in the netlist. It meets its
-gain at the typical corner, both power rows, S11, stability with the base inductance at
-plus and minus 40 % and the mismatch rows, the project's among them (power at tt, K, S11
-and the kick at the fast corners, 16 seeds each); the slow corners' gain and noise are short, as
-the table says and `signoff/pending` records. A cascade model of its four blocks agrees
+extraction leaves out worked out from the drawing and carried in the netlist. At the
+typical corner (tt, 27 C) it meets its gain at its nominal point, both power rows, S11,
+stability with the base inductance at plus and minus 40 % and the locked mismatch rows (16
+seeds). It misses, as the table says and `signoff/pending` records: the gain and noise
+at the slow corners; the gain and noise with typical silicon at 85 C, at both supply ends
+(not a locked corner: s21_high 3.37 and 3.92 dB, s21_low -0.89 and -0.46 dB, NF 15.98
+and 15.86 dB from a 290 K source at 1.425 and 1.575 V); and, over 48 mismatch seeds, the
+gain at tt in a few draws, K and mu at the fast corners with 1.4 times the base
+inductance in two, S11 at slow_hot in the low range in three. Noise figures are ngspice's,
+which take the source at the circuit's own temperature; the README and the datasheet give
+the 290 K figure beside them where the corner is far from 290 K. A cascade model of its four blocks agrees
 with the transistors at 245 GHz within 0.58 dB (S21) and 0.31 dB (NF) at every corner;
 the datasheet is `doc/datasheet.md`.
 
@@ -54,8 +60,9 @@ the datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Two netlists: **extracted** is `signoff run signoff/cobia.toml` (20 Dec 2026, commit
-6ebcd84), every row on the core extracted from `make layout`'s GDS; **schematic** is
+Two netlists: **extracted** is `signoff run signoff/cobia.toml` (21 Dec 2026, on commit
+936b550, whose circuit is that of commit 6ebcd84), every row on the core extracted from
+`make layout`'s GDS; **schematic** is
 `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
 build/signoff/cobia.schematic`, the same netlist with the core's schematic in place of the
 extraction. The circuit is tuned on the extracted core: the schematic lacks the 5 to
@@ -77,6 +84,7 @@ says 0.6/1.0/1.4.
 | ring_high, lb 1.4 | <= 0.1 | 0.00099 / 0.0011 / 0.0011 / 0.00089 | not run | yes |
 | ring_low, lb 1.4 | <= 0.1 | 0.0010 / 0.0011 / 0.0011 / 0.00094 | not run | yes |
 | nf_high (dB) | <= 15 | 13.48 / 20.96 / 17.04 / 10.23 | 18.20 / 24.67 / 20.90 / 15.07 | no: slow_hot, slow_cold |
+| nf_high from a 290 K source (dB, worked out) | (not a row) | 13.62 / 21.87 / 16.79 / 10.00 | | |
 | s11_high (dB, 240-250 GHz) | <= -6 | -15.38 / -7.66 / -9.08 / -8.95 | -10.04 / -17.98 / -16.40 / -6.04 | yes |
 | s11_low (dB, 240-250 GHz) | <= -6 | -12.71 / -6.74 / -7.85 / -13.88 | -13.87 / -15.77 / -20.19 / -8.28 | yes |
 | power_high (mW) | <= 60 at tt | 51.29 | 51.29 | yes |
@@ -89,13 +97,18 @@ says 0.6/1.0/1.4.
 | ivdd_high_window (mA, project row) | 28 to 42 | 34.19 / 32.35 / 32.69 / 35.56 | | yes |
 | ivdd_low_window (mA, project row) | 15 to 23 | 18.81 / 18.62 / 18.43 / 18.95 | | yes |
 | ic1_rfin_dc_short (%, project row) | -1 to 1 | 2e-9 / -4e-5 / -2e-9 / 3e-9 | | yes |
-| power_high_mismatch (mW, project row), 16 seeds | <= 60 at tt | 50.05 to 52.72 | | yes |
-| power_low_mismatch (mW, project row), 16 seeds | <= 32 at tt | 27.50 to 29.26 | | yes |
-| k_high_mismatch_fast (project row), lb 1.4, 16 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.31 (fast_cold), 1.14 (fastdev_slowpas), both at 232 GHz | | yes |
+| power_high_mismatch (mW, project row), 48 seeds | <= 60 at tt | 49.46 to 52.87 | | yes |
+| power_low_mismatch (mW, project row), 48 seeds | <= 32 at tt | 27.03 to 29.26 | | yes |
+| k_high_mismatch_fast (project row), lb 1.4, 48 seeds | > 1 at fast_cold, fastdev_slowpas | least -0.92 (fast_cold), -1.08 (fastdev_slowpas), seed 44; seeds 41 and 44 under 1 at each (seeds 1 to 16: 1.31, 1.14) | | no |
+| mu_high_mismatch_fast (project row), lb 1.4, 48 seeds | > 1 at fast_cold, fastdev_slowpas | least 0.68 (fast_cold), 0.57 (fastdev_slowpas), seeds 41 and 44 | | no |
 | s11_high_mismatch_fast (dB, project row), 16 seeds | <= -6 at fast_cold | greatest -6.50 | | yes |
 | ring_high_mismatch_fast (project row), lb 1.4, 16 seeds | <= 0.1 at fast_cold | greatest 0.00099 (zeta_min 0.019 at least) | | yes |
+| s21_high_mismatch_wide (dB, project row), 48 seeds | >= 6 at tt | 2.97 to 9.67 (seeds 33, 35, 39, 40 under 6; sigma 1.33 dB) | | no |
+| s21_low_mismatch_wide (dB, project row), 48 seeds | >= 2 at tt | -0.51 to 5.52 (seeds 35, 39, 40 under 2) | | no |
+| nf_high_mismatch_wide (dB, project row), 48 seeds | <= 15 at tt | 12.75 to 16.07 (seed 35 over 15) | | no |
+| s11_low_mismatch_hot (dB, project row), 48 seeds | <= -6 at slow_hot, low range | greatest -5.48 (seeds 19, 33, 35 over -6) | | no |
 | s21_high_stretch (dB) | >= 10 (stretch) | 7.84 / -7.51 / -0.18 / 17.82 | | stretch, not met |
-| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 37.5 / 38.6 / 36.8 / 37.0 | | stretch, met |
+| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 37.4 / 38.6 / 36.8 / 36.9 | | stretch, met |
 
 A fifth corner, the project's own, runs every row that has no corners of its own:
 fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
@@ -106,7 +119,7 @@ above): s21_high 19.11 dB, s21_low 15.41 dB, K 11.7 (high) and 28.6 (low) at lb_
 0.00090 and 0.00095, vce_peak 1.449 V, supply current 37.75 and 20.64 mA; its supply
 power, 59.45 mW high and 32.51 mW low, is not a row (the power rows hold at tt). The
 model there: model_s21_agreement 0.38 dB, model_nf_agreement 0.03 dB, bw3db_high_stretch
-23.2 GHz.
+23.6 GHz.
 
 On the schematic the model's agreement reads 1.2 to 1.3 dB (S21) and 0.8 to 1.1 dB (NF):
 there every stage's gain is near 0 dB and S21 is -13 dB at tt, so the blocks' coupling
@@ -143,8 +156,13 @@ hand, not simulated). Over the 16 fixed seeds at tt
 | supply power, least to greatest | 50.05 to 52.72 mW | 27.50 to 29.26 mW | 45.7 to 62.9 mW (high) |
 | S21, least to greatest (sigma) | 6.33 to 9.51 dB (1.01 dB) | 2.39 to 5.38 dB (0.94 dB) | 6.30 to 11.31 dB (1.31 dB) |
 
-The aim of 3.5 % for each stage's I_C is met in the high range; the S21 aim of 0.7 dB is
-not (signoff/pending, margin_s21_spread): the transistors' own area draw moves their
+Over seeds 1 to 48 (the project's 48-seed rows, same run) S21 at tt reads 2.97 to 9.67 dB
+in the high range (sigma 1.33 dB; four draws under 6 dB) and -0.51 to 5.52 dB in the low
+range, and the supply power 49.46 to 52.87 mW and 27.03 to 29.26 mW. Each stage built of
+Nx 1 units, each its own draw, cut the gain's sigma to 0.37 dB but cost the fast corners'
+K at 1.4 times the base inductance in a fifth of the draws, and was not taken
+(doc/failures.md). The aim of 3.5 % for each stage's I_C is met in the high range; the
+S21 aim of 0.7 dB is not (signoff/pending, margin_s21_spread): the transistors' own area draw moves their
 capacitances and fT with their current, and the regenerative gain magnifies it. The
 plan's 0.09 V of drop would have cut a draw to 2.2 %; it cut it to 6 to 10 %, because the
 kit scales every internal resistance and rth with the drawn area, so the device's slope
@@ -176,7 +194,7 @@ signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S2
 | least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0371 (slow_hot) to 1.0514 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
 | fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 3.68 (high), 20.9 (low), kick zeta_min 0.028 and 0.040; lb_scale 2.0: K -1.10 (high), 2.06 (low), zeta_min 0.015 and 0.028; ring_ratio at most 0.00075 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | yes to 1.6; not to 2.0 |
 | S11 at fast_cold with more than 1.2 dB of margin | -8.95 dB, 2.95 dB under -6; -6.50 dB in the worst of 16 seeds (extracted run above) | yes |
-| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 2.31 to 3.35 %; 1.01 dB (above) | I_C yes; S21 no (signoff/pending) |
+| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 2.31 to 3.35 %; 1.01 dB (above; 1.33 dB over seeds 1 to 48) | I_C yes; S21 no (signoff/pending) |
 | the kick's decay figure above the solver's floor | zeta_min 0.048 / 0.050 / 0.049 / 0.034 (high, x1.4), the least damped mode at 116 to 121 GHz at tt and the slow corners, at 233 GHz at fast_cold, where it falls to 0.028 at x1.6 and 0.015 at x2.0 (runs above) | printed |
 
 ### The cascade model
@@ -200,7 +218,7 @@ amplifier. Each block's S with its noise parameters is written as a Touchstone f
 | transistors' S21 (dB) | 7.84 / -7.51 / -0.18 / 17.82 / 19.11 |
 | model NF (dB) | 13.56 / 21.27 / 17.23 / 10.26 / 10.45 |
 | transistors' NF (dB) | 13.48 / 20.96 / 17.04 / 10.23 / 10.43 |
-| model 3-dB band (GHz) | 37.5 / 38.6 / 36.8 / 37.0 / 23.2 |
+| model 3-dB band (GHz) | 37.4 / 38.6 / 36.8 / 36.9 / 23.6 |
 | largest coupling between blocks outside the cuts, \|S\| (dB) | -28.0 / -30.0 / -29.2 / -26.3 / -25.5 |
 | each block's least mu, 1 to 400 GHz | as before the degenerated bias: above 1 at tt and the slow corners, under 1 at the fast corners (not rerun for this table) |
 
@@ -267,10 +285,11 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
-  installs what it uses (`make setup`) and calls it; on 8 cores it took about 28
-  minutes on a fresh clone (312 tests, both configurations with their faults; the
-  project's mismatch rows at the fast corners, the kick's 16 seeds above all, are most of
-  it). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
+  installs what it uses (`make setup`) and calls it. On 8 cores the sign-off of
+  `signoff/cobia.toml` alone took 27 minutes in the run named under Results (its rows 24,
+  its faults 3): the mismatch rows (48 seeds of the sp bench at tt in both ranges, at
+  the fast corners and at slow_hot; the kick's 16 seeds at fast_cold) are most of it,
+  past the specification's aim of 30 minutes for the whole of CI. Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
   files against, gives NaN for the open Gamma_opt of a series resistor's noise block
   (`tests/cases/series_r50_noise.s2p`), where the file's 0 dB is right.

@@ -25,8 +25,8 @@ run folders it names; the text around them is written by hand from the same runs
 | rfin | RF in, 50 ohm | the antenna or the spectroscopy path; DC at 0 V through the input stub, and DC-blocked on chip (Cin) ahead of stage 1's emitter, so a DC short on it leaves the bias as it is |
 | rfout | RF out, 50 ohm | the mixer; DC-blocked on chip by Co |
 | vcc | supply | 1.425 to 1.575 V; the rail feeds stage 4's tap first; on-chip Cdec (10 pF) with a 10 ohm damping resistor |
-| iref | bias in | a reference current of 1.97 mA from vcc into the pin (benches: a source of 50 kohm in parallel with 50 fF); the pin is the mirror's ladder node at 0.85 to 0.97 V |
-| range | static logic in | 1.2 V logic (1.08 to 1.32 V over the corners) through up to 10 kohm: 1 for the high-gain range, 0 or open for the low-power range (on-chip pull-down of about 100 kohm); a range change settles in about 20 ns |
+| iref | bias in | a reference current of 1.97 mA from vcc into the pin (benches: a source of 50 kohm in parallel with 50 fF); the pin is the mirror's ladder node: it sits one mirror unit's V_BE plus the drop across that unit's R_E (about 0.2 V in the high range) above ground, which leaves a reference source fed from vcc little headroom below vcc at the slow corners (least supply, most V_BE at slow_cold) |
+| range | static logic in | 1.2 V logic (1.08 to 1.32 V over the corners) through up to 10 kohm: 1 for the high-gain range, 0 or open for the low-power range (on-chip pull-down of about 100 kohm); how long the stage currents take to settle after a range change is not characterised (the power bench toggles the pin and judges V_CE alone) |
 | gnd | ground | ground and substrate |
 
 ## Operating conditions
@@ -41,20 +41,43 @@ run folders it names; the text around them is written by hand from the same runs
 
 ## What is met and what is not
 
-At the typical corner COBIA meets every row: 7.84 dB of gain in the high range and
-3.84 dB in the low one, 13.5 dB noise figure, S11 below -12 dB in the band, 51.3 mW and
-28.2 mW. Stability (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and
-1.4 times its value, and the kick bench's ring-down inside the chain), S11 and the model's
-agreement are met at every corner; the power rows and the locked mismatch rows
-(s21_high_mismatch and mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at
-tt alone, are met there. The project's own mismatch rows, 16 seeds each, are met where
-they run: supply power at tt in both ranges, K and the kick at the fast corners with
-1.4 times the base inductance, S11 at fast_cold.
+At the typical corner (tt: typical transistors and passives, 1.5 V, 27 C) COBIA meets
+every row at its nominal point: 7.84 dB of gain in the high range and 3.84 dB in the low
+one, 13.5 dB noise figure, S11 below -12 dB in the band, 51.3 mW and 28.2 mW. Stability
+(K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and 1.4 times its value,
+and the kick bench's ring-down inside the chain), S11 and the model's agreement are met
+at every corner; the power rows and the locked mismatch rows (s21_high_mismatch and
+mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at tt alone, are met
+there. The project's mismatch rows of 16 seeds (the kick at fast_cold with 1.4 times the
+base inductance, S11 at fast_cold) and of 48 seeds (supply power at tt in both ranges)
+are met where they run.
+
+The noise figure here is ngspice's, from its S-parameter noise analysis, which takes the
+source at the circuit's own temperature (the corner's); the usual (IEEE) figure takes the
+source at 290 K, F(290 K) = 1 + (F - 1) T / 290 K, higher where the corner is hotter.
+From a 290 K source the extracted nf_high reads 13.62 dB at tt (27 C), 21.87 dB at
+slow_hot (85 C), 16.79 dB at slow_cold, 10.00 dB at fast_cold and 10.19 dB at
+fastdev_slowpas (0 C), worked out from the run named under Runs.
 
 **Not met, at the slow corners** (extracted, the run named under Runs):
 - s21_high: -7.51 dB at slow_hot and -0.18 dB at slow_cold (at least 6 dB);
 - s21_low: -11.28 dB at slow_hot and -3.67 dB at slow_cold (at least 2 dB);
 - nf_high: 21.0 dB at slow_hot and 17.0 dB at slow_cold (at most 15 dB).
+
+**Not met, with typical silicon at 85 C** (not a locked corner: `signoff sim
+signoff/crossed/cobia_crossed.toml sp --corner hot_high_tt`, extracted, and the same with
+`--at vdd=1.425`): s21_high, s21_low and nf_high are missed at both ends of the supply:
+3.37 and 3.92 dB (high range), -0.89 and -0.46 dB (low range), NF 15.98 and 15.86 dB from
+a 290 K source (15.08 and 14.97 dB as ngspice gives it), at 1.425 and 1.575 V.
+
+**Not met, in the mismatch draws past seed 16** (the project's rows over seeds 1 to 48,
+each stage's transistor one npn13G2 instance and so one 10 % area draw): S21 at tt 2.97 dB
+at worst in the high range (4 draws under 6 dB) and -0.51 dB in the low range (3 under
+2 dB), NF 16.07 dB (one draw), K -0.92 at fast_cold and -1.08 at fastdev_slowpas with
+1.4 times the base inductance (two draws, seeds 41 and 44; mu 0.68 and 0.57), S11 at
+slow_hot in the low range -5.48 dB (three draws). Each stage built of Nx 1 units, each its own draw,
+met the gain's tail and lost the fast corners' K at 1.4 times the base inductance in a
+fifth of the draws; three attempts are in signoff/pending and doc/failures.md.
 
 The analysis: at slow_hot (ss, HBT wcs, 85 C plus about 40 K of self-heating) one
 npn13G2 stage in common base has a maximum available gain near 1 dB at 245 GHz, and the
@@ -70,7 +93,7 @@ are out of reach; until then COBIA is SIGNOFF OPEN, not signed off.
 
 **Stretch rows**: 10 dB of gain is reached only at fast_cold and fastdev_slowpas; the
 model's 3-dB bandwidth (at least 20 GHz) is 36.8 to 38.6 GHz at the four locked corners
-and 23.2 GHz at fastdev_slowpas.
+and 23.6 GHz at fastdev_slowpas.
 
 **Margins (the project's aims)**: the least mu is 1.037 to 1.051 (the aim is 1.05,
 pending as margin_mu); fast_cold stays stable to 1.6 times the base inductance (K 3.68)
@@ -93,11 +116,11 @@ the chain is stable through its neighbours' loading (K 13.7 at 1.4 times the bas
 inductance), so the blocks must be used together, in order.
 
 <!-- generated by python3 -m cobia.datasheet: begin -->
-Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git 9e743af, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
+Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git 936b550-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
 
 ### Rows
 
-Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's (the extracted run's spec/table.md), over every point of a row at the corners it is judged at: every corner but s21_high_typical, power_high and power_low at tt alone; s21_high_mismatch, mu_high_mismatch, power_high_mismatch and power_low_mismatch at tt alone, each over its 16 mismatch samples (fixed seeds); k_high_mismatch_fast at fast_cold, fastdev_slowpas alone, each over its 16 mismatch samples (fixed seeds); s11_high_mismatch_fast and ring_high_mismatch_fast at fast_cold alone, each over its 16 mismatch samples (fixed seeds).  Where a row is not met, the worst and its corner follow its status.
+Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's (the extracted run's spec/table.md), over every point of a row at the corners it is judged at: every corner but s21_high_typical, power_high and power_low at tt alone; s21_high_mismatch and mu_high_mismatch at tt alone, each over its 16 mismatch samples (fixed seeds); power_high_mismatch, power_low_mismatch, s21_high_mismatch_wide, s21_low_mismatch_wide and nf_high_mismatch_wide at tt alone, each over its 48 mismatch samples (fixed seeds); k_high_mismatch_fast and mu_high_mismatch_fast at fast_cold, fastdev_slowpas alone, each over its 48 mismatch samples (fixed seeds); s11_low_mismatch_hot at slow_hot alone, each over its 48 mismatch samples (fixed seeds); s11_high_mismatch_fast and ring_high_mismatch_fast at fast_cold alone, each over its 16 mismatch samples (fixed seeds).  Where a row is not met, the worst and its corner follow its status.
 
 | row | limit | points | tt | slow_hot | slow_cold | fast_cold | fastdev_slowpas | status (extracted; signoff's) |
 |---|---|---|---|---|---|---|---|---|
@@ -119,15 +142,20 @@ Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at eac
 | s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.3289 / not run |  |  |  |  | met |
 | mu_high_mismatch | at least 1 | 16 samples | 1.0436 / not run |  |  |  |  | met |
 | s21_high_stretch (dB), stretch | at least 10 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) | -7.5107 (-8.0196) / -19.499 (-20.794) | -0.17654 (-0.58996) / -14.883 (-16.112) | 17.819 (18.4) / -10.581 (-11.85) | 19.112 (19.491) / -8.8002 (-10.16) | missed (stretch) (worst -7.5107 at slow_hot) |
-| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | 37.451 / not measured | 38.59 / not measured | 36.812 / not measured | 36.955 / not measured | 23.226 / not measured | met (stretch) |
+| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | 37.448 / not measured | 38.573 / not measured | 36.79 / not measured | 36.915 / not measured | 23.617 / not measured | met (stretch) |
 | vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.39 / 1.3899 | 1.2815 / 1.2816 | 1.3132 / 1.3131 | 1.4857 / 1.4856 | 1.4488 / 1.4487 | met |
 | model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.084909 / 0.90095 | 0.30635 / 1.1169 | 0.18615 / 0.96896 | 0.030179 / 0.80373 | 0.028054 / 0.83867 | met |
 | ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 1.813e-09 / not run | -4.0447e-05 / not run | -2.2436e-09 / not run | 2.7504e-09 / not run | -2.431e-09 / not run | met |
 | ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 34.195 / 34.195 | 32.345 / 32.345 | 32.688 / 32.688 | 35.56 / 35.56 | 37.748 / 37.748 | met |
 | ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.809 / 18.809 | 18.623 / 18.623 | 18.429 / 18.429 | 18.946 / 18.946 | 20.643 / 20.643 | met |
-| power_high_mismatch (mW), project's | at most 60 mW | 16 samples | 52.722 / not run |  |  |  |  | met |
-| power_low_mismatch (mW), project's | at most 32 mW | 16 samples | 29.26 / not run |  |  |  |  | met |
-| k_high_mismatch_fast, project's | at least 1 | 16 samples |  |  |  | 1.308 / not run | 1.1425 / not run | met |
+| power_high_mismatch (mW), project's | at most 60 mW | 48 samples | 52.868 / not run |  |  |  |  | met |
+| power_low_mismatch (mW), project's | at most 32 mW | 48 samples | 29.26 / not run |  |  |  |  | met |
+| k_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | -0.91696 / not run | -1.0759 / not run | missed (worst -1.0759 at fastdev_slowpas) |
+| mu_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 0.68233 / not run | 0.56959 / not run | missed (worst 0.56959 at fastdev_slowpas) |
+| s21_high_mismatch_wide (dB), project's | at least 6 dB | 48 samples | 2.9689 / not run |  |  |  |  | missed (worst 2.9689 at tt) |
+| s21_low_mismatch_wide (dB), project's | at least 2 dB | 48 samples | -0.51059 / not run |  |  |  |  | missed (worst -0.51059 at tt) |
+| nf_high_mismatch_wide (dB), project's | at most 15 dB | 48 samples | 16.068 / not run |  |  |  |  | missed (worst 16.068 at tt) |
+| s11_low_mismatch_hot (dB), project's | at most -6 dB | 48 samples |  | -5.4797 / not run |  |  |  | missed (worst -5.4797 at slow_hot) |
 | s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.499 / not run |  | met |
 | ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00099222 / not run |  | met |
 
@@ -142,7 +170,7 @@ With the range pin open the supply power is 28.213 mW (p_mw_open of the high-ran
 
 ### Base-inductance sweep
 
-From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 08:09 UTC); its notes:
+From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 21:34 UTC); its notes:
 
 > made by: make sweep (python3 -m cobia.sweep run, then python3 -m cobia.sweep doc); simulations run 2026-12-20, source git 4a19c0e-dirty
 > LB_total of all four stages = L_ph, lb_scale 1.0; signoff sim signoff/cobia.toml sp, model and kick on the extracted core
@@ -190,9 +218,9 @@ From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 08:09 UTC); its notes:
 
 ### Runs
 
-- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-20 11:31 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
-- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-20 11:36 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
-- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-20 08:09 UTC): the sweep's table and plot.
+- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-21 00:41 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
+- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-21 00:43 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
+- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-20 21:34 UTC): the sweep's table and plot.
 <!-- generated by python3 -m cobia.datasheet: end -->
 
 ## Notes for the receiver designer
