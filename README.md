@@ -103,7 +103,7 @@ says 0.6/1.0/1.4.
 | mu_high_mismatch_fast (project row), lb 1.4, 48 seeds | > 1 at fast_cold, fastdev_slowpas | least 0.68 (fast_cold), 0.57 (fastdev_slowpas), seeds 41 and 44 | | no |
 | s11_high_mismatch_fast (dB, project row), 16 seeds | <= -6 at fast_cold | greatest -6.50 | | yes |
 | ring_high_mismatch_fast (project row), lb 1.4, 16 seeds | <= 0.1 at fast_cold | greatest 0.00099 (zeta_min 0.019 at least) | | yes |
-| s21_high_mismatch_wide (dB, project row), 48 seeds | >= 6 at tt | 2.97 to 9.67 (seeds 33, 35, 39, 40 under 6; sigma 1.33 dB) | | no |
+| s21_high_mismatch_wide (dB, project row), 48 seeds | >= 6 at tt | 2.97 to 9.67 (seeds 33, 35, 39, 40 under 6; sigma 1.35 dB) | | no |
 | s21_low_mismatch_wide (dB, project row), 48 seeds | >= 2 at tt | -0.51 to 5.52 (seeds 35, 39, 40 under 2) | | no |
 | nf_high_mismatch_wide (dB, project row), 48 seeds | <= 15 at tt | 12.75 to 16.07 (seed 35 over 15) | | no |
 | s11_low_mismatch_hot (dB, project row), 48 seeds | <= -6 at slow_hot, low range | greatest -5.48 (seeds 19, 33, 35 over -6) | | no |
@@ -157,7 +157,7 @@ hand, not simulated). Over the 16 fixed seeds at tt
 | S21, least to greatest (sigma) | 6.33 to 9.51 dB (1.01 dB) | 2.39 to 5.38 dB (0.94 dB) | 6.30 to 11.31 dB (1.31 dB) |
 
 Over seeds 1 to 48 (the project's 48-seed rows, same run) S21 at tt reads 2.97 to 9.67 dB
-in the high range (sigma 1.33 dB; four draws under 6 dB) and -0.51 to 5.52 dB in the low
+in the high range (sigma 1.35 dB; four draws under 6 dB) and -0.51 to 5.52 dB in the low
 range, and the supply power 49.46 to 52.87 mW and 27.03 to 29.26 mW. Each stage built of
 Nx 1 units, each its own draw, cut the gain's sigma to 0.37 dB but cost the fast corners'
 K at 1.4 times the base inductance in a fifth of the draws, and was not taken
@@ -194,7 +194,7 @@ signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S2
 | least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0371 (slow_hot) to 1.0514 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
 | fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 3.68 (high), 20.9 (low), kick zeta_min 0.028 and 0.040; lb_scale 2.0: K -1.10 (high), 2.06 (low), zeta_min 0.015 and 0.028; ring_ratio at most 0.00075 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | yes to 1.6; not to 2.0 |
 | S11 at fast_cold with more than 1.2 dB of margin | -8.95 dB, 2.95 dB under -6; -6.50 dB in the worst of 16 seeds (extracted run above) | yes |
-| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 2.31 to 3.35 %; 1.01 dB (above; 1.33 dB over seeds 1 to 48) | I_C yes; S21 no (signoff/pending) |
+| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 2.31 to 3.35 %; 1.01 dB (above; 1.35 dB over seeds 1 to 48) | I_C yes; S21 no (signoff/pending) |
 | the kick's decay figure above the solver's floor | zeta_min 0.048 / 0.050 / 0.049 / 0.034 (high, x1.4), the least damped mode at 116 to 121 GHz at tt and the slow corners, at 233 GHz at fast_cold, where it falls to 0.028 at x1.6 and 0.015 at x2.0 (runs above) | printed |
 
 ### The cascade model

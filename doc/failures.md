@@ -213,7 +213,7 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - Fix: the model bench's grid is every other point of the sp bench's (1, 3, .. 399 GHz, 245 GHz on it): 85 s a run, the same agreement figures to the last digit at tt and fast_cold (0.25244 and 0.58039 dB; NF 0.084909 and 0.030179 dB), the 3-dB band within 0.05 GHz.
 
 ## Mismatch rows that sampled only seeds 1 to 16
-- What failed: draws past the sixteen seeds that every mismatch row ran missed rows that the sixteen held. The sign-off run with the rows over seeds 1 to 48 (extracted core, one npn13G2 a stage): S21 at tt 2.97 dB at worst (high range, seeds 33, 35, 39, 40 under 6 dB; sigma 1.33 dB) and -0.51 dB (low range, seeds 35, 39, 40 under 2 dB); NF 16.07 dB (seed 35); K -0.92 at fast_cold and -1.08 at fastdev_slowpas with the base inductance x1.4 (seeds 41 and 44; mu 0.68 and 0.57); S11 at slow_hot, low range, -5.48 dB (seeds 19, 33, 35).
+- What failed: draws past the sixteen seeds that every mismatch row ran missed rows that the sixteen held. The sign-off run with the rows over seeds 1 to 48 (extracted core, one npn13G2 a stage): S21 at tt 2.97 dB at worst (high range, seeds 33, 35, 39, 40 under 6 dB; sigma 1.35 dB) and -0.51 dB (low range, seeds 35, 39, 40 under 2 dB); NF 16.07 dB (seed 35); K -0.92 at fast_cold and -1.08 at fastdev_slowpas with the base inductance x1.4 (seeds 41 and 44; mu 0.68 and 0.57); S11 at slow_hot, low range, -5.48 dB (seeds 19, 33, 35).
 - Cause: each npn13G2 instance's area draw (10 % sigma whatever its Nx) moves its stage's current by up to 12 % through R_E and its capacitances and fT with it; the regenerative stages magnify both. Stage 4's load line and LB_total had been searched on seeds 1 to 16 at the fast corners, so those seeds no longer sampled the spread.
 - Fix: the rows run 48 seeds (S21 and NF at tt, both ranges; K and mu at the fast corners x1.4; S11 at slow_hot, low range) and stand in signoff/pending until met; the circuit's mend was tried as below and not taken.
 
