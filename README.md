@@ -20,7 +20,7 @@ seeds). It misses, as the table says and `signoff/pending` records: the gain and
 at the slow corners; the gain and noise with typical silicon at 85 C, at both supply ends
 (not a locked corner: s21_high 3.37 and 3.92 dB, s21_low -0.89 and -0.46 dB, NF 15.98
 and 15.86 dB from a 290 K source at 1.425 and 1.575 V); and, over 48 mismatch seeds, the
-gain at tt in a few draws, K and mu at the fast corners with 1.4 times the base
+gain at tt in a few draws and the noise in one, K and mu at the fast corners with 1.4 times the base
 inductance in two, S11 at slow_hot in the low range in three. Noise figures are ngspice's,
 which take the source at the circuit's own temperature; the README and the datasheet give
 the 290 K figure beside them where the corner is far from 290 K. A cascade model of its four blocks agrees
@@ -280,7 +280,9 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
 
 - `make setup` installs the Python packages of `requirements.txt` (once, on a fresh clone).
 - `make` draws the core (`make layout`), runs COBIA at the typical corner (the sp, power
-  and kick benches through `signoff sim ... --corner tt`) and prints their tables.
+  and kick benches through `signoff sim ... --corner tt`, mismatch samples included) and
+  prints their tables; a row missed at tt (today the 48-seed mismatch rows of gain and
+  noise) is shown in the table and does not stop it, a run that fails does.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,

@@ -221,3 +221,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: the mend at the cause, each stage's transistor as three (stage 1) or four units of Nx 1, each its own instance, so that a stage averages three or four area draws. On a copy of the extracted core with the units put in place and nothing retuned, S21 at tt over seeds 1 to 48 read 5.03 to 7.11 dB (sigma 0.49 dB, against 2.97 to 9.67 dB and 1.35 dB), K at fast_cold x1.4 19.8 at least, S11 at slow_hot (low range) -6.48 dB at worst; but S21 at tt fell from 7.84 to 6.37 dB and s21_low at slow_hot from -11.3 to -13.1 dB. Drawn (units 5.8 um apart, each on its neighbour's substrate ring; rows 18.3 and 24.1 um wide; DRC and LVS clean, where the kit's LVS merges the parallel units into one device of their emitters), S21 at tt read 2.71 dB with its peak, 9.33 dB, at 220 GHz, and K at fast_cold x1.4 -0.18 at 207 GHz. The lines and LB_total were then searched on the extracted sp decks (gradient steps over the 19 lengths and inductances at tt, slow_cold, fast_cold x1.0 and x1.4, fastdev_slowpas x1.4 and slow_hot, low range), three times: (1) with K at fast_cold x1.4 held at 3: S21 at tt 7.77 dB, over seeds 1 to 48 6.86 to 8.34 dB (sigma 0.37 dB), NF 14.12 dB at most, but K under 1 in 9 of 48 seeds at fast_cold and 10 at fastdev_slowpas (least -0.87 and -1.31, seed 17; mu -0.88 and -1.11), where one device a stage misses in two; (2) K at fast_cold and fastdev_slowpas x1.4 held at 5.5: K 6.3 and 5.3, S21 at tt 5.86 dB, under the locked s21_high_typical; (3) K held at 8: K 12.6 and 10.5, S21 at tt 4.21 dB. Stage 3 or stage 4 put back as one Nx 4 device on (1)'s lines took K at fast_cold x1.4 from 3.1 to 1.4 and 1.7.
 - Cause: the card's scaling with Nx is not linear (sg13g2_hbt_mod.lib): four Nx 1 units carry 4^0.2 = 1.32 times one Nx 4 device's collector-substrate capacitance CJCP, so the stage bench reads 0.5 dB less U a stage at the same current (3.45 against 3.99 dB at 8.3 mA, tt; MAG at 2.8 pH 4.89 against 5.95 dB). The lines must make that gain up with regeneration, and the fast corners' K at x1.4 pays for it: along the searches, 0.4 to 1.1 dB of S21 at tt for each unit of K at fast_cold x1.4.
 - Fix: not taken: the circuit stays one npn13G2 a stage, since (1) trades a missed gain row for a stability row missed in a fifth of the draws. The rows stand in signoff/pending with these three attempts.
+
+## `make` stopped on the first row missed at tt
+- What failed: `make` on a fresh clone, with the 48-seed rows in: `signoff sim signoff/cobia.toml sp --corner tt` reported s21_high_mismatch_wide, s21_low_mismatch_wide and nf_high_mismatch_wide missed and exited 1, and the target stopped there (make's Error 1), before the power and kick benches and the tables.
+- Cause: the target ran the benches under `set -e`, which took signoff's exit 1 (a row not met) for a failed run; until these rows, every row at tt was met.
+- Fix: the target goes on through exit 1 and says which bench had misses, and stops on exit 2 or more (a run that failed), as `make crossed` does.
