@@ -8,21 +8,36 @@ corners: prints the names of CONFIG's [[corner]] entries, one a line.
 
 thermal: the crossed configuration's command bench (run by `signoff sim`, which
 sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and
-SIGNOFF_TEMP): each CB device's junction temperature and current at the
+SIGNOFF_TEMP): each CB unit's junction temperature and current at the
 operating point of the amplifier, pins driven as in the sp bench, RF ports
-in 50 ohm.  The kit's npn13G2 is VBIC with self-heating: the voltage of its
-thermal node t is the device's rise over ambient (K).  ngspice's wrnodev writes
-every node, so the node is found by its name whether the core is the schematic
-(xdut.xch.xcore.x1.xq.t) or extracted (xdut.xch.xcore.x1_xq.t: signoff names
-an extracted device by its schematic path).  Prints, for each stage n,
-    tjn_c    junction temperature, C (ambient plus the rise)
-    icn_ma   collector current, mA (XLCn's: the collector's only DC path)
-    vcen_v   V_CE at the device's pins, V
-The rise is checked against the device's dissipation: I_C V_CE + I_B V_BE at
-its pins times the card's rth = 3260 K/W x (4/Nx)^0.9 must give the same rise
-within 1 % (at hot_high_tt it does to 1e-5), or the node read is not that
-device's.  Exits 1, with the reason, when the simulation fails or a figure
-can't be read.
+in 50 ohm.  Each stage's transistor is units, npn13G2 instances XQn<letter>
+of spice/cobia_core.spice (the units are read from there).  The kit's npn13G2
+is VBIC with self-heating: the voltage of its thermal node t is the unit's
+rise over ambient (K).  ngspice's wrnodev writes every node, so each unit's
+node is found by its name, xdut.xch.xcore.xq1a.t for XQ1a on the schematic;
+on the extracted core signoff names a device by its schematic path, so the
+same name is taken with '.' or '_' on either side of xqN<letter>
+(xdut.xch.xcore_xq1a_t too).  Every unit of the schematic must have exactly
+one node, and no other unit may.
+
+What is read per stage is its collector current I_C (XLCn's: the collector's
+only DC path), its base current and its V_CE and V_BE at the core's pins, which
+its units share; per unit only the rise.  A unit's dissipation is its rise
+over the card's rth = 3260 K/W x (4/Nx)^0.9 (at DC the thermal node is P x
+rth), and the units' dissipations must add up to the stage's, I_C V_CE +
+I_B V_BE, within 1 % (they do to 2e-5 at hot_high_tt), or the nodes
+read are not that stage's units.  A unit's collector current is then the
+stage's times the unit's share of the dissipation (its units share V_CE and
+V_BE, so each carries current in proportion to the power it dissipates).
+Prints, for each stage n and each of its units u (a, b, ..):
+    tjn_c       the hottest unit's junction temperature, C (ambient plus rise)
+    icn_ma      the stage's collector current, mA
+    icn_unit_ma the largest unit's collector current, mA (the card's 3 mA x Nx
+                holds a device: a unit)
+    vcen_v      V_CE at the stage's pins, V
+    tjnu_c      each unit's junction temperature, C
+    icnu_ma     each unit's collector current, mA
+Exits 1, with the reason, when the simulation fails or a figure can't be read.
 
 doc: for each corner NAME of CONFIG, reads what
 `signoff sim CONFIG ... --corner NAME --out RUNS/NAME` left in RUNS/NAME/spec/:
@@ -46,13 +61,14 @@ import subprocess
 import sys
 import tomllib
 
-from cobia import model
+from cobia import model, stage
 
-# the CB stages' emitter counts (spice/cobia_core.spice) and the card's thermal
-# resistance, K/W, of an Nx = 4 device (sg13g2_hbt_mod.lib: 3260 x (4/Nx)^0.9)
-NX = [3, 4, 4, 4]
+# the card's thermal resistance, K/W, of an Nx = 4 device (sg13g2_hbt_mod.lib:
+# 3260 x (4/Nx)^0.9)
 RTH4 = 3260.0
-RISE_TOL = 0.01                 # the thermal node against dissipation x rth
+RISE_TOL = 0.01                 # the units' rises against the stage's dissipation x rth
+STAGES = 4
+CORE = os.path.join("spice", "cobia_core.spice")
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -246,7 +262,9 @@ def render(config, corners, rows, runs, statuses, command, source):
         f"{', '.join(netlists) if netlists else '(no)'} netlist of cobia_core, one run "
         "folder a corner.  The rows are the project's own in "
         f"{config}, written with the specification's limits and, for T_j and I_C "
-        "of each CB device, the npn13G2 model card's (125 C, 3 mA x Nx); supply power is bound "
+        "of the CB stages (each stage's transistor is units, npn13G2 instances of their own), "
+        "the npn13G2 model card's (125 C at the stage's hottest unit; 3 mA x Nx, Nx the "
+        "emitters of the stage's units together); supply power is bound "
         "by the specification at the typical corner only and is shown here beside "
         "that limit.  The status of each row is signoff's (its table.md); this page "
         "judges nothing itself.",
@@ -301,14 +319,14 @@ def git_source():
 
 # --- The thermal bench -----------------------------------------------------------
 
-def thermal_deck(head):
+def thermal_deck(head, stages=STAGES):
     """The amplifier at its operating point: each stage's pins and currents echoed,
     every node written by wrnodev to nodes.txt."""
     lines = [head + "* RF ports terminated in 50 ohm, as in the power bench",
              "Rin rfin 0 50", "Rout rfout 0 50", "XDUT rfin rfout vcc iref range 0 cobia",
              model.nodeset("xdut.xch").rstrip("\n"),
              ".control", "set num_threads=1", "op"]
-    for n in range(1, len(NX) + 1):
+    for n in range(1, stages + 1):
         # XLCn's current flows from the collector towards vcc, XLSn's from the base
         # to its bank: I_C and I_B are their negatives
         lines += [f"let ic{n}_ma = -l.xdut.xch.xlc{n}.l1#branch*1e3",
@@ -320,36 +338,50 @@ def thermal_deck(head):
     return "\n".join(lines) + "\n"
 
 
-# wrnodev's line for a CB device's thermal node, schematic or extracted
-RISE_LINE = re.compile(r"\.ic v\(xdut\.xch\.xcore\.x(\d+)[._]xq\.t\) = (\S+)", re.I)
+# wrnodev's line for a CB unit's thermal node (XQ1a: xq1a), schematic or extracted
+RISE_LINE = re.compile(r"\.ic v\(xdut\.xch\.xcore[._]xq(\d+)([a-z]+)[._]t\) = (\S+)", re.I)
 PINS = [("ic", "ma"), ("ib", "ma"), ("vce", "v"), ("vbe", "v")]
 
 
-def read_rises(path, stages=len(NX)):
-    """Each CB device's temperature rise (K) from ngspice's wrnodev file: the voltage
-    of the thermal node t of xdut.xch.xcore's instance xN.xq (schematic) or xN_xq
-    (extracted), N = 1 .. stages.  Raises CrossedError for a stage with no such node,
-    or two, or a value that is not a number."""
+def read_units(path):
+    """{stage n: {letter: Nx}} of the schematic's CB units (cobia.stage.cb_units)."""
+    try:
+        units, _ = stage.cb_units(path)
+    except stage.StageError as e:
+        raise CrossedError(str(e)) from None
+    if sorted(units) != list(range(1, len(units) + 1)):
+        raise CrossedError(f"{path}: CB units of stages {sorted(units)}, not 1 to {len(units)}")
+    return units
+
+
+def read_rises(path, units):
+    """Each CB unit's temperature rise (K) from ngspice's wrnodev file: the voltage of
+    its thermal node t (RISE_LINE).  units: {stage n: {letter: Nx}} of the schematic.
+    Returns {stage n: {letter: rise}}.  Raises CrossedError for a unit with no node,
+    or two, a node of a unit that the schematic does not have, or a value that is not a
+    number."""
     found = {}
     with open(path, encoding="utf-8") as f:
         for n, line in enumerate(f, start=1):
             m = RISE_LINE.fullmatch(line.strip())
             if not m:
                 continue
-            stage = int(m[1])
-            if stage in found:
-                raise CrossedError(f"{path}:{n}: a second thermal node for stage {stage}")
+            st, letter = int(m[1]), m[2].lower()
+            name = f"xq{st}{letter}"
+            if letter not in units.get(st, {}):
+                raise CrossedError(f"{path}:{n}: a thermal node for {name}, which the "
+                                   "schematic does not have")
+            if letter in found.setdefault(st, {}):
+                raise CrossedError(f"{path}:{n}: a second thermal node for {name}")
             try:
-                found[stage] = float(m[2])
+                found[st][letter] = float(m[3])
             except ValueError:
-                raise CrossedError(f"{path}:{n}: {m[2]!r} is not a number") from None
-    missing = [k for k in range(1, stages + 1) if k not in found]
+                raise CrossedError(f"{path}:{n}: {m[3]!r} is not a number") from None
+    missing = [f"xq{st}{u}" for st in sorted(units) for u in units[st]
+               if u not in found.get(st, {})]
     if missing:
-        raise CrossedError(f"{path}: no thermal node for stage " + ", ".join(map(str, missing)))
-    extra = sorted(k for k in found if k > stages)
-    if extra:
-        raise CrossedError(f"{path}: thermal nodes for stages {extra}, past {stages}")
-    return [found[k] for k in range(1, stages + 1)]
+        raise CrossedError(f"{path}: no thermal node for unit " + ", ".join(missing))
+    return {st: {u: found[st][u] for u in units[st]} for st in sorted(units)}
 
 
 def rth(nx):
@@ -357,19 +389,31 @@ def rth(nx):
     return RTH4 * (4 / nx) ** 0.9
 
 
-def junction_figures(t_amb, rises, pins):
-    """[(name, value)] for each stage from the ambient (C), the thermal nodes' rises (K)
-    and pins: per stage a dict of ic_ma, ib_ma, vce_v, vbe_v.  Raises CrossedError
-    where a rise is not the stage's dissipation times rth within RISE_TOL."""
+def junction_figures(t_amb, rises, pins, units):
+    """[(name, value)] for each stage and unit from the ambient (C), the units' rises
+    (K; read_rises), pins (per stage a dict of ic_ma, ib_ma, vce_v, vbe_v) and units
+    ({stage n: {letter: Nx}}).  Raises CrossedError where the units' dissipations,
+    rise / rth(Nx), do not add up to the stage's within RISE_TOL."""
+    if sorted(rises) != sorted(units) or len(pins) != len(units):
+        raise CrossedError(f"rises of stages {sorted(rises)}, pins of {len(pins)}, "
+                           f"units of {sorted(units)}")
     out = []
-    for n, (rise, p, nx) in enumerate(zip(rises, pins, NX), start=1):
+    for n, p in zip(sorted(units), pins):
         watts = (p["ic_ma"] * p["vce_v"] + p["ib_ma"] * p["vbe_v"]) * 1e-3
-        expected = watts * rth(nx)
-        if not abs(rise - expected) <= RISE_TOL * abs(expected):
-            raise CrossedError(f"stage {n}: the thermal node rises {rise:.4g} K, its "
-                               f"dissipation {watts * 1e3:.4g} mW x rth {rth(nx):.0f} K/W gives "
-                               f"{expected:.4g} K: not this device's node")
-        out += [(f"tj{n}_c", t_amb + rise), (f"ic{n}_ma", p["ic_ma"]), (f"vce{n}_v", p["vce_v"])]
+        unit_w = {u: rises[n][u] / rth(nx) for u, nx in units[n].items()}
+        total = sum(unit_w.values())
+        if not abs(total - watts) <= RISE_TOL * abs(watts):
+            raise CrossedError(
+                f"stage {n}: the thermal nodes of its {len(unit_w)} units rise "
+                + ", ".join(f"{rises[n][u]:.4g}" for u in unit_w)
+                + f" K, {total * 1e3:.4g} mW at the card's rth; its pins dissipate "
+                f"{watts * 1e3:.4g} mW: not this stage's units")
+        tj = {u: t_amb + rises[n][u] for u in unit_w}
+        ic = {u: p["ic_ma"] * w / total for u, w in unit_w.items()}
+        out += [(f"tj{n}_c", max(tj.values())), (f"ic{n}_ma", p["ic_ma"]),
+                (f"ic{n}_unit_ma", max(ic.values())), (f"vce{n}_v", p["vce_v"])]
+        for u in unit_w:
+            out += [(f"tj{n}{u}_c", tj[u]), (f"ic{n}{u}_ma", ic[u])]
     return out
 
 
@@ -382,20 +426,21 @@ def thermal_bench():
     except (KeyError, ValueError):
         raise CrossedError("SIGNOFF_TEMP is unset or not a number") from None
     root = os.path.abspath(".")
+    units = read_units(os.path.join(root, CORE))
     tables.enter_run_dir()
     head = model._head(f"COBIA junction temperatures, corner {corner}", header, netlist, root)
     try:
-        tables.run_ngspice("thermal.sp", thermal_deck(head), ["nodes.txt"])
+        tables.run_ngspice("thermal.sp", thermal_deck(head, len(units)), ["nodes.txt"])
     except tables.TableError as e:
         raise CrossedError(str(e)) from None
     pins = []
-    for n in range(1, len(NX) + 1):
+    for n in range(1, len(units) + 1):
         try:
             pins.append({f"{name}_{unit}": model._printed("thermal.log", f"{name}{n}_{unit}")
                          for name, unit in PINS})
         except model.ModelError as e:
             raise CrossedError(str(e)) from None
-    for name, value in junction_figures(t_amb, read_rises("nodes.txt"), pins):
+    for name, value in junction_figures(t_amb, read_rises("nodes.txt", units), pins, units):
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -12,7 +12,8 @@ a negative line length without a word):
   not negative: each stage's runs, Co's and Cin's plates and runs, the output
   termination's.
 * Lines.  No line length is negative, and no single tline instance exceeds
-  the 140 um that its twelve sections resolve at 400 GHz.
+  the 140 um that its twelve sections resolve at 400 GHz (each emitter stub
+  TLsh n is two instances of half its length in spice/cobia.spice).
 * Floorplan.  A line that joins two pins of the drawn core is at least as
   long as the distance between them (cb_d*, from the layout script): TLser n
   from k(n-1) to e(n), TLload n from c(n) to tap(n), the emitter stub TLsh n
@@ -30,6 +31,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9, "t": 1e12}
 LB_SCALES = (0.6, 1.0, 1.4)
 TLINE_MAX_M = 140e-6
+SH_INSTANCES = 2     # each emitter stub TLsh n: two tline halves in series (spice/cobia.spice)
 
 
 class NetlistError(Exception):
@@ -108,16 +110,16 @@ def check(params, stages=4):
             if lbn < 0:
                 faults.append(f"LB{n} = {lbn*1e12:.3f} pH at lb_scale {scale}: the fixed part "
                               f"({fixed*1e12:.2f} pH) exceeds {scale} x LB_total ({scale*lbt*1e12:.2f} pH)")
-    lines = []
+    lines = []          # (name, length, tline instances it is drawn as)
     for n in range(1, stages + 1):
-        lines.append((f"TLsh{n}", get(f"cb_sh{n}")))
-        lines.append((f"TLload{n}", get(f"cb_ld{n}")))
+        lines.append((f"TLsh{n}", get(f"cb_sh{n}"), SH_INSTANCES))
+        lines.append((f"TLload{n}", get(f"cb_ld{n}"), 1))
     for n in range(2, stages + 1):
-        lines.append((f"TLser{n}", get(f"cb_ser{n}")))
+        lines.append((f"TLser{n}", get(f"cb_ser{n}"), 1))
     for n in range(1, stages + 1):
-        lines.append((f"rail{n}", get(f"cb_rail{n}")))
+        lines.append((f"rail{n}", get(f"cb_rail{n}"), 1))
     for name in ("cb_inser", "cb_instub", "cb_outser", "cb_outstub"):
-        lines.append((name[3:], get(name)))
+        lines.append((name[3:], get(name), 1))
     spans = [(f"TLser{n}", f"cb_ser{n}", f"cb_dser{n}") for n in range(2, stages + 1)]
     spans += [(f"TLload{n}", f"cb_ld{n}", f"cb_dld{n}") for n in range(1, stages + 1)]
     spans += [(f"TLsh{n}", f"cb_sh{n}", f"cb_dsh{n}") for n in range(1, stages + 1)]
@@ -127,13 +129,13 @@ def check(params, stages=4):
         if get(line) < get(dist):
             faults.append(f"{name}: {get(line)*1e6:.1f} um is shorter than the "
                           f"{get(dist)*1e6:.1f} um between its pins in the drawn core")
-    for name, length in lines:
+    for name, length, instances in lines:
         rows.append((f"{name} lumped length", length))
         if length < 0:
             faults.append(f"{name}: negative length ({length*1e6:.1f} um)")
-        if length > TLINE_MAX_M:
-            faults.append(f"{name}: {length*1e6:.1f} um is over the {TLINE_MAX_M*1e6:.0f} um "
-                          "that one tline instance resolves")
+        if length / instances > TLINE_MAX_M:
+            faults.append(f"{name}: {length*1e6:.1f} um in {instances} tline instance(s) is over "
+                          f"the {TLINE_MAX_M*1e6:.0f} um that one instance resolves")
     return rows, faults
 
 

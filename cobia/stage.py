@@ -4,15 +4,17 @@
     python3 -m cobia.stage bound --out doc/   every corner through 'signoff sim'; writes
                                               OUT/stage_bound.md and OUT/stage_bound.csv
 
-The stage, in the connection the circuit uses: npn13G2 with the emitter as port 1 and
-the collector as port 2; the base to its RF ground through LB_total, an lq of
-spice/lumped.spice (Q = 10 at 245 GHz); the substrate on that RF ground (ground). It
-sits at the circuit's DC: the emitter's DC return through the stage's own R_E (the kit's
-rsil, its width a emitter and its length read from the schematic's X2 of
-spice/cobia_core.spice, so R_E x Nx is the circuit's), so that V_CE is the circuit's
+The stage, in the connection the circuit uses: its transistor as the circuit has it,
+the units of stage 2 in spice/cobia_core.spice (XQ2a.., their count and Nx), each its
+own npn13G2 instance on one set of nodes, with the emitter as port 1 and the collector
+as port 2; the base to its RF ground through LB_total, an lq of spice/lumped.spice
+(Q = 10 at 245 GHz); the substrate on that RF ground (ground). It sits at the circuit's
+DC: the emitter's DC return through the stage's own R_E (the kit's rsil, its width and
+length read from the schematic's X2 of spice/cobia_core.spice, its width scaled with
+the fixture's emitters, so R_E x Nx is the circuit's), so that V_CE is the circuit's
 (about 0.2 V under {vdd} in the high range), the collector at {vdd} of the corner (the
 bond wire's 17 mV drop is left out), base at the V_B that gives the stage current (a DC
-sweep of V_B finds it, self-heating on).
+sweep of V_B finds it, self-heating on). dT is the hottest unit's self-heating.
 
 Fixture parts of the bench, not of the IP: an ideal DC source holds the base's bias
 (so it is an ideal RF ground), 1 H ideal chokes feed the emitter (to ground) and the
@@ -74,28 +76,32 @@ Q_LINE_FIRST = 20                        # line Q at 245 GHz of the first circui
 Z0_LINE = 50                             # ohm, the emitter shunt and collector load lines
 TLINE_HALF_MAX_M = 140e-6                # each line is two tline halves of at most 140 um
 STAGES = 4
+STAGE_READ = 2                           # the stage of cobia_core whose device is built
+NX_MAX = 10                              # the card's largest Nx
 CONFIG = "signoff/cobia.toml"
 LIMITS = "signoff/cobia.limits.toml"
 BENCH = "stage"
 CORNER_STABLE = "fast_cold"
 CORNER_NF = "slow_hot"
 
-# name: (Nx, I_C in A). high and low: the first circuit's currents a stage (power bench,
-# tt); *_pmax: the current at which the typical power rows (60 and 32 mW) would be
-# reached, scaled from that run (52.4 mW at 8.3 mA, 28.0 mW at 4.2 mA with the mirror's
-# share held); high_nx6: Nx = 6 at the high range's current density, 1.5 x the current.
+# name: (size, I_C in A); size is the fixture's device against the circuit's stage (1:
+# its units as listed; 1.5: half as many units again, R_E as wide). high and low: the
+# first circuit's currents a stage (power bench, tt); *_pmax: the current at which the
+# typical power rows (60 and 32 mW) would be reached, scaled from that run (52.4 mW at
+# 8.3 mA, 28.0 mW at 4.2 mA with the mirror's share held); high_nx6: six units of Nx 1
+# at the high range's current density, 1.5 x the current.
 BIASES = {
-    "high": (4, 8.3e-3),
-    "low": (4, 4.2e-3),
-    "high_pmax": (4, 9.5e-3),
-    "low_pmax": (4, 4.85e-3),
-    "high_nx6": (6, 12.45e-3),
+    "high": (1, 8.3e-3),
+    "low": (1, 4.2e-3),
+    "high_pmax": (1, 9.5e-3),
+    "low_pmax": (1, 4.85e-3),
+    "high_nx6": (1.5, 12.45e-3),
 }
 RANGES = {"high": ["high", "high_pmax", "high_nx6"], "low": ["low", "low_pmax"]}
 LB_BASE_PH = (0, 1, 2, 3, 4, 6, 8)
 LB_GRID_PH = tuple(sorted(set(LB_BASE_PH) | {round(LB_STABLE_SCALE * x, 6)
                                              for x in LB_BASE_PH[1:-1]}))
-COLUMNS = ["corner", "variant", "bias", "nx", "ic_ma", "vbe_v", "vce_v", "dt_k", "lb_ph",
+COLUMNS = ["corner", "variant", "bias", "nx", "units", "ic_ma", "vbe_v", "vce_v", "dt_k", "lb_ph",
            "q_lb", "sh_um", "ld_um", "q_line", "u_db", "mag_db", "is_mag", "k_245", "k_min",
            "k_min_ghz", "nfmin_db"]
 
@@ -109,33 +115,125 @@ class StageError(RuntimeError):
 ROOT_SPICE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice")
 
 
-def emitter_resistor(path):
-    """(width a emitter, length) of R_E in um, from stage 2's instance X2 in
-    spice/cobia_core.spice (rew / nx and rel): the stage bench's R_E is the circuit's."""
+CORE = os.path.join(ROOT_SPICE, "cobia_core.spice")
+
+
+def _read(path):
     try:
         with open(path) as fh:
-            text = fh.read()
+            return fh.read()
     except OSError as e:
         raise StageError(f"{path}: {e}")
-    m = re.search(r"^X2\s.*\bcobia_stage\b(.*)$", text, re.M | re.I)
+
+
+UNIT_LINE = re.compile(r"XQ(\d+)([a-z]+)(\s.*)?$", re.I)
+
+
+def cb_units(path):
+    """Every CB stage's units in spice/cobia_core.spice: {stage n: {letter: Nx}}, from the
+    npn13G2 instances XQn<letter> (lower-case letters, file order), each as
+    'XQn<letter> c b e sub npn13G2 Nx=..'; also {stage n: {(c, b, e, sub), ..}}, the
+    node sets its units sit on. A unit's line that can't be read, a unit with no
+    readable Nx (a whole 1 to NX_MAX), a name twice, or no unit at all fail with
+    StageError."""
+    text = _read(path)
+    units, nodes = {}, {}
+    for line in text.splitlines():
+        m = UNIT_LINE.match(line.strip())
+        if not m:
+            continue
+        n, letter, fields = int(m.group(1)), m.group(2).lower(), line.split()
+        name = fields[0]
+        if len(fields) < 6 or fields[5].lower() != "npn13g2":
+            raise StageError(f"{path}: {name} is not 'name c b e sub npn13G2 Nx=..': "
+                             f"{line.strip()!r}")
+        params = dict((k.lower(), v) for k, v in
+                      re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(fields[6:])))
+        try:
+            nx = netlist.number(params["nx"])
+        except (KeyError, netlist.NetlistError) as e:
+            raise StageError(f"{path}: {name} lacks a readable Nx ({e})")
+        if nx != int(nx) or not 1 <= nx <= NX_MAX:
+            raise StageError(f"{path}: {name} has Nx = {nx:g}, not a whole 1 to {NX_MAX}")
+        if letter in units.get(n, {}):
+            raise StageError(f"{path}: {name} twice")
+        units.setdefault(n, {})[letter] = int(nx)
+        nodes.setdefault(n, set()).add(tuple(x.lower() for x in fields[1:5]))
+    if not units:
+        raise StageError(f"{path}: no CB unit XQn<letter>")
+    return units, nodes
+
+
+def stage_units(path, n=STAGE_READ):
+    """(count, Nx) of stage n's transistor in spice/cobia_core.spice: its units, the
+    npn13G2 instances XQn<letter> (cb_units), each its own instance, all of one Nx and
+    on one set of nodes; else StageError."""
+    units, nodes = cb_units(path)
+    if n not in units:
+        raise StageError(f"{path}: no unit XQ{n}<letter> of stage {n}'s transistor")
+    if len(set(units[n].values())) != 1:
+        raise StageError(f"{path}: stage {n}'s units have unequal Nx: {units[n]}")
+    if len(nodes[n]) != 1:
+        raise StageError(f"{path}: stage {n}'s units are not on one set of nodes: "
+                         f"{sorted(nodes[n])}")
+    return len(units[n]), next(iter(units[n].values()))
+
+
+def emitter_resistor(path, n=STAGE_READ):
+    """(width, length) of R_E in um, rew and rel of stage n's instance Xn of cobia_stage
+    in spice/cobia_core.spice: the stage bench's R_E is the circuit's."""
+    text = _read(path)
+    m = re.search(rf"^X{n}\s.*\bcobia_stage\b(.*)$", text, re.M | re.I)
     if not m:
-        raise StageError(f"{path}: no stage instance X2 of cobia_stage")
+        raise StageError(f"{path}: no stage instance X{n} of cobia_stage")
     params = dict((k.lower(), v) for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", m.group(1)))
     try:
-        nx, rew, rel = (netlist.number(params[k]) for k in ("nx", "rew", "rel"))
+        rew, rel = (netlist.number(params[k]) for k in ("rew", "rel"))
     except (KeyError, netlist.NetlistError) as e:
-        raise StageError(f"{path}: X2 lacks a readable nx, rew or rel ({e})")
-    if nx <= 0 or rew <= 0 or rel <= 0:
-        raise StageError(f"{path}: X2's nx, rew and rel must be positive")
-    return rew / nx * 1e6, rel * 1e6
+        raise StageError(f"{path}: X{n} lacks a readable rew or rel ({e})")
+    if rew <= 0 or rel <= 0:
+        raise StageError(f"{path}: X{n}'s rew and rel must be positive")
+    return rew * 1e6, rel * 1e6
 
 
-def emitter_resistor_line():
+def circuit_stage(path=CORE):
+    """The device the circuit has in stage STAGE_READ: its units and R_E (um)."""
+    count, nx = stage_units(path)
+    rew, rel = emitter_resistor(path)
+    return {"units": count, "unit_nx": nx, "re_w_um": rew, "re_l_um": rel}
+
+
+def fixture(stage, size):
+    """The bench's device of `size` x the circuit's stage: size x its units (a whole
+    number), of its Nx, and R_E as many times as wide (R_E x Nx held)."""
+    units = stage["units"] * size
+    if abs(units - round(units)) > 1e-9 or round(units) < 1:
+        raise StageError(f"{size:g} x {stage['units']} units is not a whole number of units")
+    units = int(round(units))
+    if units > 26:
+        raise StageError(f"{units} units: more than the letters a to z name")
+    return {"units": units, "unit_nx": stage["unit_nx"], "nx": units * stage["unit_nx"],
+            "re_w_um": round(stage["re_w_um"] * size, 6), "re_l_um": stage["re_l_um"]}
+
+
+def unit_names(device):
+    """The fixture's units: xqa, xqb, ..."""
+    return [f"xq{chr(ord('a') + k)}" for k in range(device["units"])]
+
+
+def transistor_lines(device):
+    """The fixture's transistor: each unit its own npn13G2 instance, as in the circuit."""
+    lines = [f"* the transistor as the circuit has it: {device['units']} units of npn13G2 "
+             f"Nx = {device['unit_nx']},",
+             "* each its own instance (its own area draw and thermal node) on one set of nodes"]
+    lines += [f"{q} c b e 0 npn13G2 Nx={device['unit_nx']}" for q in unit_names(device)]
+    return "\n".join(lines) + "\n"
+
+
+def emitter_resistor_line(device):
     """The rest of the fixture's R_E instance after its first node: the circuit's rsil,
-    to ground, its width scaled with the deck's nx (one reading of the schematic for
-    both connections' decks)."""
-    w_per_nx, length = emitter_resistor(os.path.join(ROOT_SPICE, "cobia_core.spice"))
-    return f"0 0 rsil w={{{w_per_nx}e-6*nx}} l={length}e-6 b=0"
+    to ground, its width the circuit's scaled with the fixture's emitters."""
+    return f"0 0 rsil w={device['re_w_um']:g}e-6 l={device['re_l_um']:g}e-6 b=0"
 
 
 def lb_tag(lb_ph):
@@ -143,14 +241,13 @@ def lb_tag(lb_ph):
     return "lb" + f"{lb_ph:.1f}".replace(".", "p")
 
 
-def _deck_head(title, header, netlist_path, lumped):
-    re_line = emitter_resistor_line()
+def _deck_head(title, header, netlist_path, lumped, device):
     return f"""\
 * {title}
 .include {header}
 .include {netlist_path}
 .include {lumped}
-.param nx = 4 vbset = 0.9 lbt = 0 qb = {Q_LB} lsh = 100u lld = 100u qline = {Q_LINE_FIRST}
+.param vbset = 0.9 lbt = 0 qb = {Q_LB} lsh = 100u lld = 100u qline = {Q_LINE_FIRST}
 * fixture, of the bench only: the base's bias from an ideal source (its RF
 * ground), 1 H chokes to the emitter and the collector (open from 1 GHz up)
 vbb g 0 dc {{vbset}}
@@ -159,10 +256,10 @@ lfc c vc 1
 vcc vc 0 dc {{vdd}}
 * the stage's DC emitter degeneration R_E, as the circuit has it (rsil, 3 um an
 * emitter wide); its RF short is the choke's far end, so only its DC counts
-xre ere {re_line}
+xre ere {emitter_resistor_line(device)}
 * the stage: base to its RF ground through LB_total, substrate on ground
 xlb b g lq l={{lbt}} q={{qb}}
-xq c b e 0 npn13G2 Nx={{nx}}
+{transistor_lines(device)}\
 * ports at the emitter and the collector through 1 uF DC blocks
 cb1 e p1 1u
 cb2 c p2 1u
@@ -171,17 +268,16 @@ v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 """
 
 
-def ce_deck_head(title, header, netlist_path, lumped):
+def ce_deck_head(title, header, netlist_path, lumped, device):
     """The same device in common emitter with the substrate on the emitter's ground
     (base port 1, collector port 2), at the same DC (the same R_E in the emitter's DC
     return, shorted for RF by a fixture capacitor); the tables' first connection."""
-    re_line = emitter_resistor_line()
     return f"""\
 * {title}
 .include {header}
 .include {netlist_path}
 .include {lumped}
-.param nx = 4 vbset = 0.9 lbt = 0 qb = {Q_LB} lsh = 100u lld = 100u qline = {Q_LINE_FIRST}
+.param vbset = 0.9 lbt = 0 qb = {Q_LB} lsh = 100u lld = 100u qline = {Q_LINE_FIRST}
 * fixture, of the bench only: 1 H chokes feed the base and the collector
 vbb g 0 dc {{vbset}}
 lfb b g 1
@@ -189,9 +285,9 @@ lfc c vc 1
 vcc vc 0 dc {{vdd}}
 * the emitter's DC return through R_E as in the CB connection, an RF ground
 * through a 1 uF fixture capacitor; the substrate on ground
-xre e {re_line}
+xre e {emitter_resistor_line(device)}
 cse e 0 1u
-xq c b e 0 npn13G2 Nx={{nx}}
+{transistor_lines(device)}\
 * ports at the base and the collector through 1 uF DC blocks
 cb1 b p1 1u
 cb2 c p2 1u
@@ -215,30 +311,40 @@ def embedded_lines():
             + _line("xld", "c", "cld", "lld") + "cld cld 0 1u\n")
 
 
-def dc_deck(head, nxs):
-    """A DC sweep of V_B at LB_total = 0 for each Nx; writes dc_nxN.txt: V_B, V_BE, I_C."""
+def dc_deck(head, out):
+    """A DC sweep of V_B at LB_total = 0 of the head's device; writes OUT: V_B, V_BE, I_C."""
     start, stop, step = VB_SWEEP
-    body = ""
-    for nx in nxs:
-        body += f"""\
-alterparam nx = {nx}
-reset
+    return head + f"""\
+.control
+set wr_singlescale
 dc vbb {start} {stop} {step}
 let vbe = v(b) - v(e)
 let ic = -i(vcc)
-wrdata dc_nx{nx}.txt vbe ic
+wrdata {out} vbe ic
+.endc
+.end
 """
-    return head + ".control\nset wr_singlescale\n" + body + ".endc\n.end\n"
 
 
-def sp_deck(head, runs):
-    """One op and one sp a run; appends op.txt (V_BE, V_CE, I_C, dT) and sp.txt
-    (f, S11, S12, S21, S22, NFmin, each as re im)."""
+def hottest_rise(device):
+    """Control lines that set dt to the hottest unit's rise (K), the largest of the units'
+    thermal nodes, as max(a, b) = (a + b + |a - b|) / 2 taken one unit at a time."""
+    names = unit_names(device)
+    lines = [f"let dt = v({names[0]}.t)"]
+    lines += [f"let dt = (dt + v({q}.t) + abs(dt - v({q}.t))) / 2" for q in names[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def sp_deck(head, runs, device):
+    """One op and one sp a run, every run on the head's device; appends op.txt (V_BE,
+    V_CE, I_C, the hottest unit's dT) and sp.txt (f, S11, S12, S21, S22, NFmin, each as
+    re im)."""
     n, f1, f2 = F_SP
     body = ""
     for r in runs:
+        if (r["units"], r["nx"]) != (device["units"], device["nx"]):
+            raise StageError(f"a run of {r['units']} units in a deck of {device['units']}")
         body += f"""\
-alterparam nx = {r['nx']}
 alterparam vbset = {r['vb']:.6f}
 alterparam lbt = {r['lb_ph']:g}p
 alterparam qb = {r['q_lb']:g}
@@ -250,7 +356,7 @@ op
 let vbe = v(b) - v(e)
 let vce = v(c) - v(e)
 let ic = -i(vcc)
-let dt = v(xq.t)
+{hottest_rise(device)}\
 wrdata op.txt vbe vce ic dt
 sp lin {n} {f1} {f2} 1
 wrdata sp.txt S_1_1 S_1_2 S_2_1 S_2_2 NFmin
@@ -294,18 +400,28 @@ def embedded(n, q_line):
     return f"stage{n}_q{q_line:g}"
 
 
-def plan_runs(vb, lengths, line_qs):
+def devices(stage):
+    """The fixture's device of each bias: {bias: fixture(stage, size)}."""
+    return {bias: fixture(stage, size) for bias, (size, _) in BIASES.items()}
+
+
+def plan_runs(vb, lengths, line_qs, devs):
     """Every run of the bench: bare at each bias and LB_total of LB_GRID_PH; ideal_lb and
-    each stage in its lines (at each line Q) at each LB_total of LB_BASE_PH; ce at each bias."""
+    each stage in its lines (at each line Q) at each LB_total of LB_BASE_PH; ce at each bias.
+    vb: V_B of each bias to run (a bias not in it is left out); devs: each bias's device
+    (devices())."""
     runs = []
-    fixture = {"sh_um": 100, "ld_um": 100, "q_line": 0}
-    for bias, (nx, ic) in BIASES.items():
-        common = {"bias": bias, "nx": nx, "ic_target": ic, "vb": vb[bias]}
-        runs.append(dict(common, **fixture, variant="ce", lb_ph=0, q_lb=Q_LB))
+    bare = {"sh_um": 100, "ld_um": 100, "q_line": 0}
+    for bias, (_, ic) in BIASES.items():
+        if bias not in vb:
+            continue
+        common = {"bias": bias, "nx": devs[bias]["nx"], "units": devs[bias]["units"],
+                  "ic_target": ic, "vb": vb[bias]}
+        runs.append(dict(common, **bare, variant="ce", lb_ph=0, q_lb=Q_LB))
         for lb in LB_GRID_PH:
-            runs.append(dict(common, **fixture, variant="bare", lb_ph=lb, q_lb=Q_LB))
+            runs.append(dict(common, **bare, variant="bare", lb_ph=lb, q_lb=Q_LB))
         for lb in LB_BASE_PH:
-            runs.append(dict(common, **fixture, variant="ideal_lb", lb_ph=lb, q_lb=Q_LB_IDEAL))
+            runs.append(dict(common, **bare, variant="ideal_lb", lb_ph=lb, q_lb=Q_LB_IDEAL))
             for q in line_qs:
                 for n in range(1, STAGES + 1):
                     runs.append(dict(common, variant=embedded(n, q), lb_ph=lb, q_lb=Q_LB,
@@ -365,7 +481,8 @@ def results(runs, op, sp, corner):
                              f"{r['ic_target'] * 1e3:.3f} mA")
         f, s, nfmin = two_port(sp[k * n:(k + 1) * n])
         rows.append(dict(
-            corner=corner, variant=r["variant"], bias=r["bias"], nx=r["nx"], ic_ma=ic * 1e3,
+            corner=corner, variant=r["variant"], bias=r["bias"], nx=r["nx"], units=r["units"],
+            ic_ma=ic * 1e3,
             vbe_v=vbe, vce_v=vce, dt_k=dt, lb_ph=r["lb_ph"], q_lb=r["q_lb"],
             sh_um=r["sh_um"] if r["q_line"] else 0, ld_um=r["ld_um"] if r["q_line"] else 0,
             q_line=r["q_line"],
@@ -396,33 +513,39 @@ def bench():
     lengths = line_lengths(os.path.join("spice", "cobia.spice"))
     stated_q, eeff = tline_default(lumped, "q"), tline_default(lumped, "eeff")
     line_qs = sorted({Q_LINE_FIRST, stated_q})
+    stage = circuit_stage()
+    devs = devices(stage)
     tables.enter_run_dir()
 
-    head = _deck_head("one COBIA CB stage as a two-port", header, netlist_path, lumped)
-    nxs = sorted({nx for nx, _ in BIASES.values()})
-    run_ngspice("stage_dc.sp", dc_deck(head, nxs), [f"dc_nx{nx}.txt" for nx in nxs])
-    vb = {}
-    for nx in nxs:
-        dc = read_columns(f"dc_nx{nx}.txt", 3)
-        names = [b for b, (n, _) in BIASES.items() if n == nx]
+    rows = []
+    for units in sorted({d["units"] for d in devs.values()}):
+        # one set of decks a device: its units are instances, not a parameter
+        names = [b for b in BIASES if devs[b]["units"] == units]
+        device = devs[names[0]]
+        head = _deck_head(f"one COBIA CB stage as a two-port, {units} units", header,
+                          netlist_path, lumped, device)
+        dc = f"dc_u{units}.txt"
+        run_ngspice(f"stage_dc_u{units}.sp", dc_deck(head, dc), [dc])
+        dc = read_columns(dc, 3)
         targets = np.array([BIASES[b][1] for b in names])
         order = np.argsort(targets)
         vbes = vbe_for_currents(dc[:, 0], dc[:, 2], targets[order])   # V_B set, I_C
-        vb.update({names[j]: v for j, v in zip(order, vbes)})
-
-    ce_head = ce_deck_head("npn13G2 in common emitter, substrate on the emitter's ground",
-                           header, netlist_path, lumped)
-    decks = [("stage_bare.sp", head, ("bare", "ideal_lb")),
-             ("stage_embedded.sp", head + embedded_lines(),
-              tuple(embedded(n, q) for n in range(1, STAGES + 1) for q in line_qs)),
-             ("stage_ce.sp", ce_head, ("ce",))]
-    rows = []
-    for deck, text, variants in decks:
-        runs = [r for r in plan_runs(vb, lengths, line_qs) if r["variant"] in variants]
-        run_ngspice(deck, sp_deck(text, runs), ["op.txt", "sp.txt"])
-        rows += results(runs, read_columns("op.txt", 5), read_columns("sp.txt", 11), corner)
+        vb = {names[j]: v for j, v in zip(order, vbes)}
+        ce_head = ce_deck_head("npn13G2 in common emitter, substrate on the emitter's ground, "
+                               f"{units} units", header, netlist_path, lumped, device)
+        decks = [(f"stage_bare_u{units}.sp", head, ("bare", "ideal_lb")),
+                 (f"stage_embedded_u{units}.sp", head + embedded_lines(),
+                  tuple(embedded(n, q) for n in range(1, STAGES + 1) for q in line_qs)),
+                 (f"stage_ce_u{units}.sp", ce_head, ("ce",))]
+        for deck, text, variants in decks:
+            runs = [r for r in plan_runs(vb, lengths, line_qs, devs) if r["variant"] in variants]
+            run_ngspice(deck, sp_deck(text, runs, device), ["op.txt", "sp.txt"])
+            rows += results(runs, read_columns("op.txt", 5), read_columns("sp.txt", 11), corner)
     out = f"stage_{corner}.csv"
     write_csv(out, rows, [f"one CB stage, corner {corner}; made by: python3 -m cobia.stage bench",
+                          f"the device: stage {STAGE_READ}'s {stage['units']} units of npn13G2 "
+                          f"Nx = {stage['unit_nx']} and R_E {stage['re_w_um']:g} x "
+                          f"{stage['re_l_um']:g} um from spice/cobia_core.spice",
                           "line lengths (um) from spice/cobia.spice: " +
                           " ".join(f"{k} = {v:g}" for k, v in lengths.items()),
                           f"stated line Q from spice/lumped.spice: {stated_q:g}",
@@ -527,7 +650,8 @@ def bound(rows, corners):
             ideal = pick(rows, c, "ideal_lb", bias, lb)
             zero = pick(rows, c, "bare", bias, 0)
             b = {
-                "corner": c, "bias": bias, "nx": bare["nx"], "ic_ma": bare["ic_ma"], "lb_ph": lb,
+                "corner": c, "bias": bias, "nx": bare["nx"], "units": bare["units"],
+                "ic_ma": bare["ic_ma"], "lb_ph": lb,
                 "stage_mag_db": bare["mag_db"], "stage_is_mag": bare["is_mag"],
                 "stage_k_245": bare["k_245"], "stage_mag0_db": zero["mag_db"],
                 "stage_ideal_mag_db": ideal["mag_db"], "stage_nfmin_db": bare["nfmin_db"],
@@ -584,12 +708,21 @@ def connection_rows(rows, trows, corners):
     """U of the ce and the bare (LB_total 0) runs, and of the tables, per corner and bias."""
     out = []
     for c in corners:
-        for b, (nx, _) in BIASES.items():
+        for b in BIASES:
             ce, cb = pick(rows, c, "ce", b, 0), pick(rows, c, "bare", b, 0)
-            tab = tables_u_db(trows, c, cb["ic_ma"]) if nx == 4 else None
+            tab = tables_u_db(trows, c, cb["ic_ma"]) if cb["nx"] == tables.NX else None
             out.append({"corner": c, "bias": b, "ce": ce["u_db"], "cb": cb["u_db"],
                         "tables": tab})
     return out
+
+
+def device_text(rows, bias):
+    """'4 units of Nx 1' for a bias, from its rows (one device a bias)."""
+    got = {(r["units"], r["nx"]) for r in rows if r["bias"] == bias}
+    if len(got) != 1:
+        raise StageError(f"{bias}: rows of {len(got)} devices, expected one")
+    units, nx = got.pop()
+    return f"{units:g} units of Nx {nx / units:g}"
 
 
 def record(rows, brows, corners, notes, limits, command, crows):
@@ -605,14 +738,17 @@ def record(rows, brows, corners, notes, limits, command, crows):
         "no layout). Every variant, bias and LB_total: the runs' stage_CORNER.csv; the bound: "
         "stage_bound.csv beside this file.",
         "",
-        "The stage: npn13G2 in common base, emitter port 1, collector port 2, base to its RF "
+        f"The stage: its transistor as stage {STAGE_READ} of spice/cobia_core.spice has it, "
+        "units of npn13G2 each its own instance, in common base, emitter port 1, collector "
+        "port 2, base to its RF "
         f"ground through LB_total (lq, Q = {Q_LB} at 245 GHz; `ideal` is Q = {Q_LB_IDEAL:g}), "
-        "substrate on that ground; emitter at 0 V, collector at the corner's vdd, self-heating "
-        "on; the same current a stage at every corner: " + ", ".join(
-            f"{b} {ic * 1e3:g} mA (Nx = {nx})" for b, (nx, ic) in BIASES.items()) + ". "
-        "high and low are the first circuit's currents; high_pmax and low_pmax are about "
+        "substrate on that ground; the emitter's DC return through the circuit's R_E, "
+        "collector at the corner's vdd, self-heating on (dT: the hottest unit's rise); the "
+        "same current a stage at every corner: " + ", ".join(
+            f"{b} {ic * 1e3:g} mA ({device_text(rows, b)})" for b, (_, ic) in BIASES.items())
+        + ". high and low are the first circuit's currents; high_pmax and low_pmax are about "
         "where the typical power rows (60 and 32 mW) would be reached; high_nx6 is 1.5 x the "
-        "high range's current at its density.",
+        "high range's current and units, at its density.",
         "",
         "With passives: each stage n embedded in its emitter shunt line TLsh n (emitter to "
         "ground) and its collector load line TLload n (collector to an ideal RF short), both "
@@ -669,7 +805,8 @@ def record(rows, brows, corners, notes, limits, command, crows):
               "tables; `cb` is the bare stage at LB_total = 0 (common base, substrate on the "
               "base's RF ground); `tables` is doc/npn13g2_tables.csv, now made in common base "
               "(at V_CE 1.5 V at every corner, where the bench has the corner's vdd), at the "
-              "same I_C.", ""]
+              f"same I_C, of one Nx = {tables.NX} device (given where the stage has as many "
+              "emitters).", ""]
     lines += _md_table(["corner", "bias", "U ce", "U cb", "ce - cb", "U tables (cb)"],
                        [[r["corner"], r["bias"], _g(r["ce"]), _g(r["cb"]),
                          _g(r["ce"] - r["cb"]), _g(r["tables"])] for r in crows])
@@ -798,7 +935,7 @@ def slow_hot_lb(rows, limits, bias="high_pmax"):
 
 
 def write_bound_csv(path, brows, comments):
-    keys = ["corner", "bias", "nx", "ic_ma", "lb_ph", "stage_k_245", "stage_mag_db",
+    keys = ["corner", "bias", "nx", "units", "ic_ma", "lb_ph", "stage_k_245", "stage_mag_db",
             "stage_is_mag", "stage_mag0_db", "stage_ideal_mag_db", "stage_nfmin_db",
             "lossless_lb0_db", "lossless_db", "lossless_ideal_lb_db", "nf_lossless_db"]
     keys += sorted({k for b in brows for k in b if k.startswith(("passives_", "nf_passives_"))})

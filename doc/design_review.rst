@@ -303,7 +303,7 @@ the extracted core unless it names another run.
        the fast corners' seeds at x1.4 (doc/failures.md).
      - rows k_high_mismatch_fast (fast_cold and fastdev_slowpas, x1.4),
        s11_high_mismatch_fast (fast_cold, x1.0), ring_high_mismatch_fast
-       (fast_cold, x1.4): K's least over seeds 1 to 16 1.31 (fast_cold) and 1.14 (fastdev_slowpas), over seeds 1 to 48 (the row now) -0.92 and -1.08 (seed 44; G1), S11's greatest -6.50 dB, ring_ratio's greatest 0.00099 with zeta_min 0.019 at least; the chosen point's K at x1.4 13.7 (fast_cold), 11.7 (fastdev_slowpas)
+       (fast_cold, x1.4): K's least over seeds 1 to 48 1.56 (fastdev_slowpas; with one device a stage -1.08, G1), S11's greatest -6.73 dB, ring_ratio's greatest 0.00067 with zeta_min 0.019 at least; the chosen point's K at x1.4 3.84 (fast_cold), 3.07 (fastdev_slowpas)
    * - E2
      - high
      - One Nx 1 diode sets every stage and the kit draws each instance's
@@ -315,13 +315,13 @@ the extracted core unless it names another run.
        mirror's own draws average (doc/failures.md).
      - rows power_high_mismatch and power_low_mismatch (tt, 48 seeds);
        s21_high_mismatch; the README's spread of I_C and S21 over the seeds:
-       each stage's I_C sigma 2.31 to 3.35 % (high range), supply power 49.46 to 52.87 mW and 27.03 to 29.26 mW over 48 seeds, S21 6.33 to 9.51 dB over seeds 1 to 16 (sigma 1.01 dB, over the 0.7 dB aim: pending as margin_s21_spread) and 2.97 dB at worst over 48 (G1)
+       each stage's I_C sigma 1.43 to 2.44 % (high range), supply power 49.58 to 52.69 mW and 27.07 to 28.86 mW over 48 seeds, S21 6.77 to 7.78 dB over seeds 1 to 16 (sigma 0.30 dB, within the 0.7 dB aim) and 6.77 dB at worst over 48 (G1)
    * - E3
      - medium
      - The lines' Q of 40 is an estimate with smooth metal and no dielectric
        loss; at Q 30 S21 at tt fell 0.75 dB.
      - the gain rows' sensitivity to Q 30 recorded.
-     - one sp run at line Q 30 at tt with its mismatch seeds (README): at Q 30, S21 at tt 7.13 dB against 7.84 dB, four of 16 seeds under 6 dB (5.66 dB the worst)
+     - one sp run at line Q 30 at tt with its mismatch seeds (README; one device a stage): at Q 30, S21 at tt 7.13 dB against 7.84 dB, four of 16 seeds under 6 dB (5.66 dB the worst)
    * - E4
      - medium
      - Junction temperature at 85 C and 1.575 V about 128 C, past the
@@ -386,7 +386,7 @@ the extracted core unless it names another run.
      - high
      - Draws past the 16 seeds miss S21 at tt (2.97 dB), K at fast_cold
        x1.4 (-0.92) and S11 at slow_hot.
-     - 48-seed rows; Nx 1 units tried: gain's tail met, fast corners' K
-       lost; not taken.
-     - pending: \*_mismatch_wide, k_high_mismatch_fast,
-       s11_low_mismatch_hot (doc/failures.md)
+     - 48-seed rows; each stage as Nx 1 units, lines searched with K
+       held over draws outside the rows' seeds.
+     - rows met but s21_low_mismatch_wide (1.70 dB, pending;
+       doc/failures.md)

@@ -14,7 +14,9 @@ pin-to-pin distances that the lines outside the core must span.
 
 The devices and their sizes are read from the schematic (spice/cobia_core.spice,
 cobia_stage.spice, cobia_bias.spice), so the layout follows a changed size:
-Nx of each Q, the plate counts of the banks, the coupling caps, the input DC
+each stage's transistor units (XQ1a.., XQ2a.., one npn13G2 instance each, all of
+one Nx, in parallel on the stage's c, b and e; anything else is refused), the
+plate counts of the banks, the coupling caps, the input DC
 block, R_E, the mirror's units (XQDa.., XQD2a..) and each one's emitter resistor,
 and which plate of the base bank
 (cap_rfcmim's PLUS, its TopMetal1 top) the base takes.
@@ -24,9 +26,9 @@ via stacks, sheets, rings, pins) is drawn here with gdstk.
 
 Floorplan.  The RF pins are TopMetal2 shapes on the north edge, where the lines
 start.  Each stage, west to east along that edge: the emitter's climb (pin e),
-Q with its collector climbing straight up (pin c; the two climbs EC_GAP apart,
-as their side walls are the emitter-collector capacitance, a feedback path round
-the CB stage), the coupling cap Cc (Co at stage 4) with pin ci on its top
+Q, the stage's units in one row in one orientation, with its collector climbing
+straight up (pin c; the two climbs EC_GAP apart, as their side walls are the
+emitter-collector capacitance, a feedback path round the CB stage), the coupling cap Cc (Co at stage 4) with pin ci on its top
 plate's corner beside pin c and pin k on its bottom plate's climb, then the
 stage's tap bank Cd (pin tap), then the next stage's emitter.  Under each Q its
 base bank: a stack from the base strip up to the bank's plate metal (pin b; pin
@@ -35,7 +37,16 @@ plates spread west and east of that feed, under Cc too where the cap leaves room
 (the column grid and a drop of the rows below Cc are chosen for the least summed
 distance from the feed).  A bank has one PWell block and a ptap ring wherever it
 fits, shared with the bank beside it; Cc has a block of its own (the substrate
-is one node, gnd).  Each Rn is under its bank; the ladder (Metal2, pin iref on
+is one node, gnd).  Q's units share their substrate ties: the kit's npn13G2 cell rings TRANS with a
+pSD ring 0.9 um wide (its Activ, 0.5 um, without contacts) whose hole must hold
+TRANS alone, so units whose rings coincide stand TRANS width + ring apart (5.8 um
+at Nx = 1), each TRANS in its own hole, the least pitch the rules allow without
+cutting the cell (the mirror's cells, a pSD space apart, stand 9.0 um apart).  The
+units' emitter bars are one Metal2 bar with Metal3 over it on Via2, fed from its
+west end by a link from the emitter climb; their base strips one Metal1 strip
+with the base stack (Metal1 to the plate metal, pin b) under it the row long;
+their collector strips one Metal1 strip widened north into the collector climb,
+which spans the row from EC_GAP east of the emitter climb.  Each Rn is under its bank; the ladder (Metal2, pin iref on
 the west edge) and a ground bar (Metal1, a pin gnd on the west edge) under them,
 each bank's ring strapped to the bar; under the bar the bias.  The mirror's
 units (QD's and QD2's, each its own npn13G2) stand in one row just under the bar,
@@ -109,8 +120,13 @@ Inductances (H), printed as .param lines for spice/cobia.spice:
   Z0_air/c (cobia.lines.z0_air, Hammerstad and Jensen, thickness folded into the
   width: Z0 sqrt(eeff)/c, so eeff drops out) with each wall receded by half its
   skin depth at 245 GHz (Wheeler's incremental inductance: the metal's own
-  inductance is counted).  A strip that feeds loads spread evenly along it
-  counts a third of its loaded length.
+  inductance is counted).  A strip of several metals on one footprint (the
+  emitter bar, Metal2 and Metal3) is one strip from the lowest one's bottom to the
+  highest one's top.  A strip that feeds loads spread evenly along it counts a
+  third of its loaded length; one that feeds n equal point loads (the emitter bar,
+  the units' emitters) counts each gap between loads k and k + 1 at ((n - k)/n)^2.
+  The emitter bar lies over the units and the substrate, with no metal of another
+  net under it: its plane is the substrate's Activ.
 * A sheet that feeds plates (a bank's TopMetal1 over its Metal5 ground, or its
   Metal5 between TopMetal1 and Metal4 grounds): the energy of the current in the
   drawn sheet, fed uniformly over the feed (the 0.4 um of the sheet's edge that
@@ -159,7 +175,7 @@ its inductance:
 * A strip: squares (length / width, the same length the inductance takes: a
   third of the loaded length of a strip that feeds loads along it) times its
   metal's Rsq with the current on both faces (a = 1/2), uniform across its
-  width.  The return current's loss in the plane under a strip is not counted:
+  width; a strip of several metals, their Rsq in parallel.  The return current's loss in the plane under a strip is not counted:
   it spreads wider than the strip, and under most strips it is the substrate.
 * A sheet: the squares of the same potential flow the inductance solves for,
   each cell at its own Rsq.  The sheet carries a cell's current on its face
@@ -289,11 +305,20 @@ def rfmim_plate_l(l):
     return (0.353 * l / UM + 0.49) * 1e-12
 
 
-def fed_strip_l(lprime, approach, loaded):
+def fed_strip_l(lprime, approach, loaded, loads=None):
     """A strip that runs `approach` to its first load, then feeds loads spread evenly
     over `loaded`: the current falls linearly there, which counts a third (of its
-    energy and of its loss alike: lprime may be a resistance per length)."""
-    return lprime * (approach + loaded / 3)
+    energy and of its loss alike: lprime may be a resistance per length).  With
+    `loads`, n equal loads at points, the first at the start of `loaded` and the last
+    at its end: between load k and k + 1 the strip carries (n - k)/n of the current,
+    so `loaded` counts sum_k ((n - k)/n)^2 / (n - 1) of itself, which falls to a third
+    as n grows (a row of transistor units fed from one end)."""
+    if loads is None:
+        return lprime * (approach + loaded / 3)
+    if loads < 2:
+        return lprime * approach
+    share = sum(((loads - k) / loads) ** 2 for k in range(1, loads)) / (loads - 1)
+    return lprime * (approach + loaded * share)
 
 
 # ---------------------------------------------------------------- resistance
@@ -494,6 +519,42 @@ def read_subckts(text):
     return subs
 
 
+def stage_units(core, n, stage_pins):
+    """Stage n's transistor units in cobia_core: the npn13G2 instances XQ<n><letter>,
+    [(name, Nx)] by name.  The layout draws them as one row of one cell, so every
+    unit has the same Nx and joins the same collector, base and emitter: pins c<n>,
+    the stage's base pin (stage_pins["b"]) and e<n>, its substrate on the core's
+    ground.  Anything else is refused."""
+    gnd = core["pins"][-1]
+    found = []
+    for name, (nodes, model, params) in core["devices"].items():
+        if not re.fullmatch(rf"XQ{n}[a-z]", name):
+            if re.fullmatch(rf"XQ{n}\w*", name, flags=re.I) and model.lower().startswith("npn"):
+                raise ValueError(f"{name}: a stage {n} unit is named XQ{n} and one lower-case letter")
+            continue
+        if model != "npn13G2":
+            raise ValueError(f"{name} is a {model}, not an npn13G2")
+        if len(nodes) != 4:
+            raise ValueError(f"{name}: {len(nodes)} nodes, an npn13G2 has c b e sub")
+        want = [f"c{n}", stage_pins["b"], f"e{n}", gnd]
+        if nodes != want:
+            raise ValueError(f"{name} joins {' '.join(nodes)}: the layout draws the units of stage {n} "
+                             f"in parallel on {' '.join(want)}")
+        extra = set(params) - {"Nx"}
+        if extra:
+            raise ValueError(f"{name}: parameters {sorted(extra)} the layout does not draw")
+        nx = params.get("Nx", "1")
+        if not re.fullmatch(r"\d+", nx) or not 1 <= int(nx) <= 10:
+            raise ValueError(f"{name}: Nx={nx}, the kit's npn13G2 takes Nx 1 to 10")
+        found.append((name, int(nx)))
+    if not found:
+        raise ValueError(f"no transistor unit XQ{n}a.. for stage {n} in cobia_core")
+    found.sort()
+    if len({nx for _, nx in found}) != 1:
+        raise ValueError(f"stage {n}'s units have Nx {[nx for _, nx in found]}: the layout draws one row of one cell")
+    return found
+
+
 def schematic(folder=None):
     """The core's pins and every device's sizes (um, counts), from spice/ (or folder)."""
     folder = pathlib.Path(folder) if folder else ROOT / "spice"
@@ -519,14 +580,20 @@ def schematic(folder=None):
     else:
         raise ValueError(f"XCb joins {cb_nodes}: the layout draws bp on one plate, gnd on the other")
     out = {"pins": core["pins"], "stages": [], "base_on": base_on}
+    if any(m == "npn13G2" for _, m, _ in stage["devices"].values()):
+        raise ValueError("cobia_stage holds an npn13G2: the layout draws each stage's transistor "
+                         "from its units in cobia_core (XQ<n>a, XQ<n>b, ...)")
     for n in range(1, 5):
         nodes, model, params = core["devices"][f"X{n}"]
         assert model == "cobia_stage"
         env = dict(stage["defaults"])
         env.update(params)
         dev = stage["devices"]
+        units = stage_units(core, n, dict(zip(stage["pins"], nodes)))
         out["stages"].append({
-            "nx": int(size(dev["XQ"][2], "Nx", env)),
+            "units": [name for name, _ in units],
+            "unit_nx": units[0][1],
+            "nx": sum(nx for _, nx in units),
             "nb": int(size(dev["XCb"][2], "m", env)),
             "nd": int(size(dev["XCd"][2], "m", env)),
             "cb": (um(dev["XCb"][2], "w", env), um(dev["XCb"][2], "l", env)),
@@ -868,11 +935,32 @@ class Layout:
         t = self.z[metal][1] - self.z[metal][0]
         return strip_lprime(width * UM, h * UM, t * UM, self.skin(metal), self.skin(ground))
 
-    def strip(self, name, metal, ground, width, length, what="run"):
-        """A strip `width` x `length` um: L' x length; its squares x Rsq on both faces."""
-        henry = self.lprime(metal, ground, width) * length * UM
-        ohm = self.rsq(metal) * length / width
-        self.add(name, f"{what} {metal} over {ground} {width:.2f} um x {length:.2f} um", henry, ohm)
+    def strip(self, name, metal, ground, width, length, what="run", top=None):
+        """A strip `width` x `length` um: L' x length; its squares x Rsq on both faces.
+        With `top`, the strip is every metal from `metal` up to `top` on one footprint,
+        joined by via arrays (bar_lprime, bar_rsq)."""
+        if top is None:
+            henry = self.lprime(metal, ground, width) * length * UM
+            ohm = self.rsq(metal) * length / width
+            self.add(name, f"{what} {metal} over {ground} {width:.2f} um x {length:.2f} um", henry, ohm)
+        else:
+            henry = self.bar_lprime(metal, top, ground, width) * length * UM
+            ohm = self.bar_rsq(metal, top) * length / width
+            self.add(name, f"{what} {metal} to {top} over {ground} {width:.2f} um x {length:.2f} um", henry, ohm)
+
+    def bar_lprime(self, lo, hi, ground, width):
+        """L' (H/m) of a strip of `width` um made of every metal from lo to hi on one
+        footprint (via arrays between): one strip from lo's bottom to hi's top, its
+        walls receded by half lo's skin depth (the face toward the ground)."""
+        h = self.z[lo][0] - self.z[ground][1]
+        t = self.z[hi][1] - self.z[lo][0]
+        return strip_lprime(width * UM, h * UM, t * UM, self.skin(lo), self.skin(ground))
+
+    def bar_rsq(self, lo, hi):
+        """Sheet resistance (ohm) at 245 GHz of the metals lo to hi in parallel, each
+        with its current on both faces."""
+        i0, i1 = METALS.index(lo), METALS.index(hi)
+        return 1.0 / sum(1.0 / self.rsq(METALS[i]) for i in range(i0, i1 + 1))
 
     def height(self, metal, plane):
         """Height (m) of `metal` over or under `plane`, each wall receded by half its
@@ -1093,19 +1181,45 @@ def side_gap(metal, run):
     return 0.3 if run < 9.5 else 0.65
 
 
-def row(L, n, xq, st, sch):
-    """Stage n's Q at (xq, 0), its emitter, base and collector climbs, its coupling cap
-    and their pins.  Returns the geometry the banks need."""
-    nx = st["nx"]
+def unit_cell(L, st):
+    """The kit's npn13G2 cell of a stage's units, its terminals and the units' pitch.
+    The cell's substrate tie is a pSD ring round TRANS (0.9 um wide, its Activ 0.5 um
+    inside it, no contacts) whose hole must hold TRANS alone (npnG2.b, .c, .d); units
+    placed TRANS width + ring width apart share that ring, each TRANS in its own hole,
+    which is the least pitch the rules allow without cutting the kit's cell (5.8 um at
+    Nx = 1, against 9.0 um for cells a pSD space apart as the mirror's)."""
+    nx = st["unit_nx"]
     npn = L.pcell("npn13G2", {"Nx": nx, "le": "0.9u", "we": "0.07u"}, f"npn13G2_nx{nx}")
-    t = {k: v.moved(xq, 0) for k, v in npn_terminals(npn).items()}
-    L.place(npn, xq, 0)
+    t = npn_terminals(npn)
+    ring = t["outline"].x1 - t["trans"].x1
+    if abs((t["trans"].x0 - t["outline"].x0) - ring) > 1e-6:
+        raise RuntimeError("the npn13G2 cell's ring is not the same on both sides: units cannot share it")
+    return npn, t, snap(t["trans"].w + ring)
+
+
+def row_terminals(t, pitch, count, x0=0.0):
+    """Each unit's terminals and the row's (each box from the first unit's west edge
+    to the last one's east edge), for `count` units from x0 on."""
+    units = [{k: v.moved(x0 + i * pitch, 0) for k, v in t.items()} for i in range(count)]
+    row_ = {k: Box(units[0][k].x0, units[0][k].y0, units[-1][k].x1, units[-1][k].y1) for k in t}
+    return units, row_
+
+
+def row(L, n, xq, st, sch):
+    """Stage n's transistor at (xq, 0), one row of its units, west to east in one
+    orientation; its emitter, base and collector climbs, its coupling cap and their
+    pins.  Returns the geometry the banks need."""
+    npn, t1, pitch = unit_cell(L, st)
+    count = len(st["units"])
+    units, t = row_terminals(t1, pitch, count, xq)
+    for u in units:
+        L.place(npn, u["outline"].x0 - t1["outline"].x0, 0)
     B, E, C = t["b"], t["e"], t["c"]
     base_on = sch["base_on"]
-    g = {"t": t, "n": n}
-    # base: a stack the length of the base strip, Metal1 to the bank's plate metal (pin b)
-    # (its Metal1 takes the strip; the metals above start a little south of it, away
-    # from the emitter bar: the base-emitter capacitance)
+    g = {"t": t, "n": n, "units": units, "pitch": pitch}
+    # base: a stack the row long under the units' base strips, Metal1 to the bank's
+    # plate metal (pin b); its Metal1 joins the strips (the metals above start a
+    # little south of them, away from the emitter bar: the base-emitter capacitance)
     fpb = Box(B.x0, E.y0 - 0.21 - BASE_STACK_H, B.x1, B.y0)
     L.rect("Metal1", Box(B.x0, fpb.y0, B.x1, E.y0 - 0.21))
     L.stack(fpb, "Metal1", base_on)
@@ -1114,22 +1228,29 @@ def row(L, n, xq, st, sch):
     g["fpb"] = fpb
     gap = side_gap(base_on, fpb.w)      # pin b to pin bp
     g["y_bp"] = fpb.y0 - gap
-    # emitter: the Metal2 bar out west to a stack up to TopMetal2 (pin e)
+    # emitter: the units' Metal2 bars joined into one bar, Metal3 over it on Via2 (the
+    # pair lowers both L and R), out west on a link to a stack up to TopMetal2 (pin e)
     fpe = Box(B.x0 - 1.64 - EMIT_W, EMIT_Y0, B.x0 - 1.64, EDGE)
     link = Box(fpe.x1 - 0.1, E.y0 - 0.6, B.x0 - 0.26, E.y1 + 1.0)
-    L.rect("Metal2", Box(link.x1 - 0.1, E.y0, E.x0 + 0.1, E.y1))
-    L.rect("Metal2", link)
+    bar = Box(link.x1 - 0.1, E.y0, E.x1, E.y1)
     L.stack(fpe, "Metal2", "TopMetal2")
+    for metal in ("Metal2", "Metal3"):
+        L.rect(metal, link)
+    # Via2 off fpe's own array by its space
+    L.stack_in(union([Box(fpe.x1 + 0.25, link.y0, link.x1, link.y1), bar]), "Metal2", "Metal3")
     L.pin("TopMetal2", Box(fpe.x0, EDGE - 2.4, fpe.x1, EDGE), f"e{n}")
-    L.add(f"cb_le{n}", f"emitter bar Metal2 over Metal1 {E.h:.2f} um, {E.x0 - link.x1:.2f} um to the "
-          f"link, fingers along {E.w:.2f} um (a third)",
-          fed_strip_l(L.lprime("Metal2", "Metal1", E.h), (E.x0 - link.x1) * UM, E.w * UM),
-          fed_strip_l(L.rsq("Metal2") / E.h, E.x0 - link.x1, E.w))
-    L.strip(f"cb_le{n}", "Metal2", "Activ", link.h, link.x1 - fpe.x1, "link to the stack")
+    first = units[0]["e"].cx
+    L.add(f"cb_le{n}", f"emitter bar Metal2 to Metal3 over Activ {E.h:.2f} um, {first - link.x1:.2f} um to the "
+          f"first unit, {count} units {pitch:.2f} um apart along {first - link.x1 + (count - 1) * pitch:.2f} um",
+          fed_strip_l(L.bar_lprime("Metal2", "Metal3", "Activ", E.h), (first - link.x1) * UM,
+                      (count - 1) * pitch * UM, count),
+          fed_strip_l(L.bar_rsq("Metal2", "Metal3") / E.h, first - link.x1, (count - 1) * pitch, count))
+    L.strip(f"cb_le{n}", "Metal2", "Activ", link.h, link.x1 - fpe.x1, "link to the stack", top="Metal3")
     L.strip(f"cb_le{n}", "Metal2", "Activ", fpe.h, fpe.w / 2, "into the stack's middle")
     L.climb(f"cb_le{n}", fpe, "Metal2", "TopMetal2")
     g["fpe"] = fpe
-    # collector: the Metal1 strip widened north to a stack up to TopMetal2 (pin c)
+    # collector: the units' Metal1 strips joined and widened north to a stack the row
+    # long up to TopMetal2 (pin c)
     cx0 = max(C.x0, fpe.x1 + EC_GAP)
     fpc = Box(cx0, E.y1 + COLL_Y0, max(C.x1, cx0 + 3.0), EDGE)
     L.rect("Metal1", Box(min(C.x0, fpc.x0), C.y0, max(C.x1, fpc.x1), fpc.y0 + 0.2))
@@ -1451,6 +1572,8 @@ def mos(L, kind, w, l, ng, x, y):
 # ---------------------------------------------------------------- the core
 
 WEST_ROOM = 2.0       # base bank columns west of the feed that the floorplan leaves room for
+EMIT_ROOM = 1.0       # the emitter climb off the previous tap bank's ring (its Metal5
+                      # ground ends there; Metal5 space 0.6 for wide metal)
 # Each stage's emitter-stub short Ce (with R_E under it) sits at an end of the core,
 # so that no stage and no distance between stages changes: the gaps k(n-1) to e(n)
 # hold one tap bank each and TLser is cut to them.  Stage 1's and 2's west of Cin
@@ -1500,11 +1623,14 @@ def draw_core(sch):
     geo, banks, taps = [], [], []
     x_west = 0.0
     for n, st in enumerate(stages, 1):
-        # Q far enough east of the previous tap bank for WEST_ROOM columns of its bank
-        npn = L.pcell("npn13G2", {"Nx": st["nx"], "le": "0.9u", "we": "0.07u"}, f"npn13G2_nx{st['nx']}")
-        xf_rel = npn_terminals(npn)["b"].cx
+        # the units far enough east of the previous tap bank for WEST_ROOM columns of
+        # its bank west of the feed, and the emitter climb (EMIT_W west of the row's
+        # base strip) EMIT_ROOM east of that bank's ring
+        _, t1, pitch = unit_cell(L, st)
+        b_rel = row_terminals(t1, pitch, len(st["units"]))[1]["b"]
         reach = BLOCK_MARGIN + RING_GAP + RING_W
-        xq = snap(x_west + reach + WEST_ROOM * PLATE_PITCH + 0.3 - xf_rel)
+        xq = snap(max(x_west + reach + WEST_ROOM * PLATE_PITCH + 0.3 - b_rel.cx,
+                      x_west + RING_W + EMIT_ROOM + 1.64 + EMIT_W - b_rel.x0))
         g = row(L, n, xq, st, sch)
         bank, feed = base_bank(L, g, st, signal, x_west, g["east"] + SIDE + 0.3)
         geo.append(g)
@@ -1888,11 +2014,11 @@ def picture(gds, png):
     subprocess.run([exe, "-c", PNG_SCRIPT, gds, png, str(lyp)], check=True)
 
 
-PARAM_ROWS = [("cb_lstk", "base: the via stack from the base strip (Metal1) to pin bN"),
+PARAM_ROWS = [("cb_lstk", "base: the via stack from the units' base strip (Metal1) to pin bN"),
               ("cb_lgrid", "base bank: its sheet from pin bpN to the plates, beyond the kit model"),
               ("cb_lbank", "base bank: the kit model's inductance of its plates in parallel (the model carries it)"),
-              ("cb_le", "emitter: Metal2 bar, its climb to TopMetal2 at pin eN"),
-              ("cb_lc", "collector: its climb from Metal1 to TopMetal2 at pin cN"),
+              ("cb_le", "emitter: the units' Metal2 and Metal3 bar, its climb to TopMetal2 at pin eN"),
+              ("cb_lc", "collector: the units' Metal1 strip, its climb to TopMetal2 at pin cN"),
               ("cb_lci", "coupling cap's input plate to pin ciN"),
               ("cb_lk", "coupling cap's output plate to pin kN"),
               ("cb_ltap", "tap bank: from pin tapN to its plates"),
@@ -1992,7 +2118,7 @@ def report(L, sch):
     for n in range(1, 5):
         parts = [L.total(f"{k}{n}") * 1e12 for k in ("cb_lstk", "cb_lgrid", "cb_lbank")]
         st = sch["stages"][n - 1]
-        out.append(f"  stage {n} (nx {st['nx']}, nb {st['nb']}): {sum(parts):.3f} = "
+        out.append(f"  stage {n} ({len(st['units'])} units of nx {st['unit_nx']}, nb {st['nb']}): {sum(parts):.3f} = "
                    + " + ".join(f"{p:.3f}" for p in parts))
     out.append("")
     out.append("distances, Manhattan between pin centres, um:")

@@ -21,23 +21,25 @@
 * over every length below, the coupling caps, LB_total and I_REF), with the
 * core's extracted wiring capacitance, K >= 1.2 and mu >= 1.02 held at
 * fast_cold x0.6, x1.0, x1.4 and at fast transistors with slow passives,
-* S11 <= -7.5 dB asked at every corner; doc/stability.md says why.  Then, with
-* the degenerated bias and the input DC block drawn (search runs on the
-* extracted core): the input match (cb_inser, cb_instub) for S11 over the
-* corners and the fast_cold mismatch seeds; stage 4's load line and LB_total
-* (cb_ld4 63.4 -> 53.4 um, cb_lbt4 2.99 -> 2.90 pH, its floor) so that the
-* mismatch seeds that drew stage 4's output unstable at 230 GHz at the fast
-* corners x1.4 (K down to -0.11) hold K above 1, for 0.6 dB of S21 at tt.
+* S11 <= -7.5 dB asked at every corner; doc/stability.md says why.  With the
+* stages drawn as units of Nx 1 (search runs on the extracted core, outside
+* the project): gradient steps over the 19 values below, S21 at tt most
+* wanted, S11 held at every corner, and K at fastdev_slowpas x1.4 held over
+* 16 mismatch draws (seeds 49 to 64; least K and its mean less 2.5 sigma)
+* rather than at the nominal point alone, since a search that held only the
+* nominal K left a fifth of the draws unstable; seeds 1 to 48, the rows'
+* draws, were kept out of the search and judged after it (doc/failures.md).
 * LB_total per stage (H): at or just above the drawn fixed part / 0.6
-.param cb_lbt1 = 3.36p cb_lbt2 = 3.00p cb_lbt3 = 2.87p cb_lbt4 = 2.90p
-* line lengths (m), from the core's edge
-.param cb_sh1 = 140.0u cb_sh2 = 95.5u cb_sh3 = 119.6u cb_sh4 = 97.8u
-.param cb_ld1 = 65.9u cb_ld2 = 68.4u cb_ld3 = 67.3u cb_ld4 = 53.4u
-.param cb_ser2 = 29.9u cb_ser3 = 52.7u cb_ser4 = 31.6u
-.param cb_inser = 9.0u cb_instub = 107.0u cb_outser = 56.1u cb_outstub = 30.2u
+.param cb_lbt1 = 2.40p cb_lbt2 = 2.70p cb_lbt3 = 2.51p cb_lbt4 = 2.58p
+* line lengths (m), from the core's edge; each emitter stub TLsh is two tline
+* halves in series (a stub can pass the 140 um that one instance resolves)
+.param cb_sh1 = 122.3u cb_sh2 = 117.6u cb_sh3 = 165.8u cb_sh4 = 91.5u
+.param cb_ld1 = 69.6u cb_ld2 = 59.7u cb_ld3 = 45.3u cb_ld4 = 39.1u
+.param cb_ser2 = 26.0u cb_ser3 = 45.4u cb_ser4 = 30.1u
+.param cb_inser = 9.7u cb_instub = 90.9u cb_outser = 53.5u cb_outstub = 27.6u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
-.param cb_rail1 = 62.3u cb_rail2 = 58.0u cb_rail3 = 53.7u cb_rail4 = 66.4u
+.param cb_rail1 = 66.8u cb_rail2 = 63.3u cb_rail3 = 59.2u cb_rail4 = 66.4u
 
 .subckt cobia_chain rfin rfout vcc iref range gnd k1o e2i k2o e3i k3o e4i
 XCORE ib ob e1 b1 bp1 c1 ci1 k1 tap1 sg1 e2 b2 bp2 c2 ci2 k2 tap2 sg2
@@ -50,7 +52,8 @@ XLIB ibj ib lq l={cb_lib} q={cb_qlib}
 XLOB ob ej1 lq l={cb_lob+cb_lcin} q={cb_qlob*(cb_lob+cb_lcin)/cb_lob}
 * ---- stage 1 ----
 XLE1 e1 ej1 lq l={cb_le1} q={cb_qle1}
-XSH1 ej1 sgj1 gnd tline z0=50 len={cb_sh1}
+XSH1a ej1 shm1 gnd tline z0=50 len={cb_sh1/2}
+XSH1b shm1 sgj1 gnd tline z0=50 len={cb_sh1/2}
 * the stub ends on pin sg1: R_E1 and its RF-short bank
 XLSG1 sgj1 sg1 lq l={cb_lsg1} q={cb_qlsg1}
 XLS1 b1 bs1 lq l={cb_lstk1} q={cb_qlstk1}
@@ -64,7 +67,8 @@ XLK1 k1 k1o lq l={cb_lk1} q={cb_qlk1}
 * ---- stage 2 ----
 XSER2 e2i ej2 gnd tline z0=50 len={cb_ser2}
 XLE2 e2 ej2 lq l={cb_le2} q={cb_qle2}
-XSH2 ej2 sgj2 gnd tline z0=50 len={cb_sh2}
+XSH2a ej2 shm2 gnd tline z0=50 len={cb_sh2/2}
+XSH2b shm2 sgj2 gnd tline z0=50 len={cb_sh2/2}
 * the stub ends on pin sg2: R_E2 and its RF-short bank
 XLSG2 sgj2 sg2 lq l={cb_lsg2} q={cb_qlsg2}
 XLS2 b2 bs2 lq l={cb_lstk2} q={cb_qlstk2}
@@ -78,7 +82,8 @@ XLK2 k2 k2o lq l={cb_lk2} q={cb_qlk2}
 * ---- stage 3 ----
 XSER3 e3i ej3 gnd tline z0=50 len={cb_ser3}
 XLE3 e3 ej3 lq l={cb_le3} q={cb_qle3}
-XSH3 ej3 sgj3 gnd tline z0=50 len={cb_sh3}
+XSH3a ej3 shm3 gnd tline z0=50 len={cb_sh3/2}
+XSH3b shm3 sgj3 gnd tline z0=50 len={cb_sh3/2}
 * the stub ends on pin sg3: R_E3 and its RF-short bank
 XLSG3 sgj3 sg3 lq l={cb_lsg3} q={cb_qlsg3}
 XLS3 b3 bs3 lq l={cb_lstk3} q={cb_qlstk3}
@@ -92,7 +97,8 @@ XLK3 k3 k3o lq l={cb_lk3} q={cb_qlk3}
 * ---- stage 4 ----
 XSER4 e4i ej4 gnd tline z0=50 len={cb_ser4}
 XLE4 e4 ej4 lq l={cb_le4} q={cb_qle4}
-XSH4 ej4 sgj4 gnd tline z0=50 len={cb_sh4}
+XSH4a ej4 shm4 gnd tline z0=50 len={cb_sh4/2}
+XSH4b shm4 sgj4 gnd tline z0=50 len={cb_sh4/2}
 * the stub ends on pin sg4: R_E4 and its RF-short bank
 XLSG4 sgj4 sg4 lq l={cb_lsg4} q={cb_qlsg4}
 XLS4 b4 bs4 lq l={cb_lstk4} q={cb_qlstk4}

@@ -14,16 +14,45 @@
 
 .subckt cobia_core ib ob e1 b1 bp1 c1 ci1 k1 tap1 sg1 e2 b2 bp2 c2 ci2 k2 tap2 sg2
 + e3 b3 bp3 c3 ci3 k3 tap3 sg3 e4 b4 bp4 c4 ci4 k4 tap4 sg4 ot vcc iref range gnd
-* stages: Nx 3 at the input (a smaller device sees its base inductance as a
-* smaller share of its impedance: S11 at fast_cold -7.6 dB where Nx 4 gave
-* -5.2 dB; 6.75 mA at tt), Nx 4 after it (8.9 mA); nb = 24 base plates (the
-* drawn fixed part 1.70 to 1.84 pH), nd = 8 tap plates (0.6 pF beside a
-* 50 ohm load line); Rn 340 ohm isolates each bank from the ladder node;
-* R_E 3 um wide an emitter at one length, so R_E x Nx is one figure
-X1 e1 b1 bp1 c1 tap1 sg1 iref gnd cobia_stage nx=3 nb=24 nd=8 ne=4 rnl=24u rew=9u rel=37.3u
-X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
-X3 e3 b3 bp3 c3 tap3 sg3 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
-X4 e4 b4 bp4 c4 tap4 sg4 iref gnd cobia_stage nx=4 nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+* stages: three units at the input (a smaller device sees its base
+* inductance as a smaller share of its impedance: S11 at fast_cold -7.6 dB
+* where Nx 4 gave -5.2 dB; 6.75 mA at tt), four after it (8.9 mA); nb = 24
+* base plates (the drawn fixed part 1.19 to 1.41 pH), nd = 8 tap plates
+* (0.6 pF beside a 50 ohm load line); Rn 340 ohm isolates each bank from the
+* ladder node; R_E 3 um wide an emitter at one length, so R_E x Nx is one
+* figure
+X1 b1 bp1 tap1 sg1 iref gnd cobia_stage nb=24 nd=8 ne=4 rnl=24u rew=9u rel=37.3u
+X2 b2 bp2 tap2 sg2 iref gnd cobia_stage nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+X3 b3 bp3 tap3 sg3 iref gnd cobia_stage nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+X4 b4 bp4 tap4 sg4 iref gnd cobia_stage nb=24 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
+* Each stage's transistor as units of Nx = 1, each its own instance: the kit
+* draws each npn13G2 instance's area (IS, junction caps, resistances, rth)
+* with 10 % sigma whatever its Nx, and that draw moves the stage's current,
+* capacitances and fT together, which the regenerative stages magnify.  Four
+* units average four draws: 5 % a stage, where one Nx = 4 device drew 10 %
+* (S21 at tt over seeds 1 to 48: sigma 1.35 dB as one device a stage, 0.49 dB
+* as units, on the same extracted wiring; doc/failures.md).  8.5 mA in four
+* units (high range) is J_C = 34 mA/um^2, where one Nx 4 device sits within
+* 0.1 dB of its peak U at 245 GHz at tt and slow_hot (doc/npn13g2_tables.csv)
+* for 25 % less current than the peak; the four units give 0.5 dB less U
+* than that device at the same current (collector-substrate capacitance
+* 1.32 x, the card's Nx^0.8 scaling; stage bench, tt), which the lines'
+* search pays back.  ic < 3 mA x Nx holds in every unit.
+XQ1a c1 b1 e1 gnd npn13G2 Nx=1
+XQ1b c1 b1 e1 gnd npn13G2 Nx=1
+XQ1c c1 b1 e1 gnd npn13G2 Nx=1
+XQ2a c2 b2 e2 gnd npn13G2 Nx=1
+XQ2b c2 b2 e2 gnd npn13G2 Nx=1
+XQ2c c2 b2 e2 gnd npn13G2 Nx=1
+XQ2d c2 b2 e2 gnd npn13G2 Nx=1
+XQ3a c3 b3 e3 gnd npn13G2 Nx=1
+XQ3b c3 b3 e3 gnd npn13G2 Nx=1
+XQ3c c3 b3 e3 gnd npn13G2 Nx=1
+XQ3d c3 b3 e3 gnd npn13G2 Nx=1
+XQ4a c4 b4 e4 gnd npn13G2 Nx=1
+XQ4b c4 b4 e4 gnd npn13G2 Nx=1
+XQ4c c4 b4 e4 gnd npn13G2 Nx=1
+XQ4d c4 b4 e4 gnd npn13G2 Nx=1
 * Cin: the input's DC block ahead of stage 1's emitter: an antenna or port
 * that holds rfin at 0 V DC would otherwise lie across R_E1 (through the
 * input match's stub) and let stage 1 run away.  cap_cmim, like Co, with its

@@ -1,16 +1,14 @@
-* cobia_stage: one common-base stage of COBIA, its kit devices only: the
-* transistor, its base feed and its two RF-short banks.  The coupling cap,
-* the lines, the base inductance and every in-core run are outside this
-* file (cobia_core.spice, cobia.spice).
+* cobia_stage: one common-base stage of COBIA, its kit devices but the
+* transistor: its base feed, its two RF-short banks and its emitter's DC
+* degeneration.  The transistor is three or four units of Nx = 1 in cobia_core.spice,
+* each its own instance (the kit draws each npn13G2 instance's area whole,
+* whatever its Nx).  The coupling cap, the lines, the base inductance and
+* every in-core run are outside this file (cobia_core.spice, cobia.spice).
 *
-* pins: e emitter, b base, bp top of the base bypass bank, c collector,
-*       tap top of the load line's RF-short bank, sg the emitter stub's end
-*       (R_E and its RF-short bank), vb ladder node, gnd
-.subckt cobia_stage e b bp c tap sg vb gnd nx=4 nb=16 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
-* Q: Nx = 4.  8.3 mA (high range) is J_C = 33 mA/um^2, within 0.1 dB of
-* peak U at 245 GHz at tt and slow_hot (doc/npn13g2_tables.csv) for 25 %
-* less current than the peak; ic < 3 mA x Nx holds.
-XQ c b e gnd npn13G2 Nx={nx}
+* pins: b base, bp top of the base bypass bank, tap top of the load line's
+*       RF-short bank, sg the emitter stub's end (R_E and its RF-short bank),
+*       vb ladder node, gnd
+.subckt cobia_stage b bp tap sg vb gnd nb=16 nd=8 ne=4 rnl=24u rew=12u rel=37.3u
 * Rn: rsil 0.5 um wide, about 340 ohm at 24 um: feeds the base from the
 * ladder into the bank, so the base's RF ground is the bank, not the ladder
 XRn vb bp gnd rsil w=0.5u l={rnl} b=0
@@ -25,11 +23,11 @@ XCb gnd bp gnd cap_rfcmim w=7u l=7u m={nb}
 XCd tap gnd gnd cap_rfcmim w=7u l=7u m={nd}
 * RE: DC emitter degeneration, rsil at the grounded end of the emitter stub
 * TLsh.  An area draw moves the device's I_C(V_BE) curve whole (the kit
-* scales IS, every resistance and rth with it): at 8.7 mA its own slope is
-* about 73 mV a neper, so I_E x R_E cuts a draw's effect on I_C by
-* 73 / (73 + I_E R_E).  0.2 V (22.5 ohm at Nx 4): 0.1 V held the mirror's
+* scales IS, every resistance and rth with it): at 8.7 mA one Nx 4 device's
+* own slope was about 73 mV a neper, so I_E x R_E cuts a draw's effect on
+* I_C by about 73 / (73 + I_E R_E).  0.2 V (22.5 ohm at Nx 4): 0.1 V held the mirror's
 * outlier seed to 64 mW, over the 60 mW row; 0.2 V costs 0.25 dB of S21 at
-* slow_cold.  Width 3 um an emitter (12 um at Nx 4): at 8.9 mA that is
+* slow_cold.  Width 3 um an emitter (12 um at four units): at 8.9 mA that is
 * 0.74 mA/um of its Metal1 (1 mA/um allowed), and its contact bar (11.9 um)
 * is worth 35 contacts at 0.3 mA each (10.5 mA), within the kit's limits
 * for rsil; l 37.3 um for 22.5 ohm at Nx 4 (30 ohm at Nx 3)

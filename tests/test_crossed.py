@@ -127,67 +127,127 @@ def test_missing_file_fails():
 
 CROSSED = os.path.join(os.path.dirname(CASES), "..", "signoff", "crossed", "cobia_crossed.toml")
 
-# what wrnodev wrote at hot_high_tt (schematic): each device's rise, and nodes round it
+SCHEMATIC = os.path.join(os.path.dirname(CASES), "..", "spice", "cobia_core.spice")
+
+# what wrnodev wrote at hot_high_tt (schematic, each stage's transistor as units of
+# Nx 1): each unit's rise, and nodes round them (the mirror's units among them)
 NODES = """* Intermediate Transient Solution
-* Circuit: * cobia junction temperatures
+* Circuit: * cobia junction temperatures, corner hot_high_tt
 .ic v(vsup) = 1.575
-.ic v(xdut.xch.xcore.x1.xq.s1) = 1.10443e-09
-.ic v(xdut.xch.xcore.x1{sep}xq.t) = 40.1562
-.ic v(xdut.xch.xcore.x2{sep}xq.t) = 40.8939
-.ic v(xdut.xch.xcore.x3{sep}xq.t) = 40.8783
-.ic v(xdut.xch.xcore.x4{sep}xq.t) = 40.9123
-.ic v(xdut.xch.xcore.xb.xqd.t) = 19.9428
+.ic v(xdut.xch.xcore.xq1a.s1) = 1.10443e-09
+""" + "".join(f".ic v(xdut.xch.xcore{{sep}}xq{n}{u}{{sep}}t) = {r}\n"
+              for n, r, us in ((1, 32.4668, "abc"), (2, 32.218, "abcd"),
+                               (3, 32.2125, "abcd"), (4, 32.2344, "abcd")) for u in us) + """\
+.ic v(xdut.xch.xcore.xb.xqda.t) = 4.24994
+.ic v(xdut.xch.xcore.xb.xqd2a.t) = 2.50025e-08
 """
-RISES = [40.1562, 40.8939, 40.8783, 40.9123]
+UNITS = {1: dict.fromkeys("abc", 1), 2: dict.fromkeys("abcd", 1),
+         3: dict.fromkeys("abcd", 1), 4: dict.fromkeys("abcd", 1)}
+RISES = {1: dict.fromkeys("abc", 32.4668), 2: dict.fromkeys("abcd", 32.218),
+         3: dict.fromkeys("abcd", 32.2125), 4: dict.fromkeys("abcd", 32.2344)}
 # the same run's pins: I_C, I_B (mA), V_CE, V_BE (V)
-PINS = [dict(ic_ma=6.593, ib_ma=0.0228986, vce_v=1.4391, vbe_v=0.875914),
-        dict(ic_ma=8.69065, ib_ma=0.0301506, vce_v=1.44038, vbe_v=0.874136),
-        dict(ic_ma=8.68611, ib_ma=0.0301255, vce_v=1.44058, vbe_v=0.874091),
-        dict(ic_ma=8.69072, ib_ma=0.0301531, vce_v=1.44102, vbe_v=0.874123)]
+PINS = [dict(ic_ma=6.4558, ib_ma=0.0213827, vce_v=1.32614, vbe_v=0.879346),
+        dict(ic_ma=8.5288, ib_ma=0.0281043, vce_v=1.32819, vbe_v=0.878553),
+        dict(ic_ma=8.52595, ib_ma=0.0280902, vce_v=1.32841, vbe_v=0.878521),
+        dict(ic_ma=8.52881, ib_ma=0.0281066, vce_v=1.32886, vbe_v=0.878541)]
+
+
+def test_units_are_read_from_the_schematic():
+    assert crossed.read_units(SCHEMATIC) == UNITS
 
 
 @pytest.mark.parametrize("sep", [".", "_"])
 def test_rises_read_on_the_schematic_and_the_extracted_core(tmp_path, sep):
     path = tmp_path / "nodes.txt"
     path.write_text(NODES.format(sep=sep))
-    assert crossed.read_rises(str(path)) == RISES
+    assert crossed.read_rises(str(path), UNITS) == RISES
+    # upper case, as a netlist may spell the instance
+    path.write_text(NODES.format(sep=sep).replace("xq2b", "XQ2B"))
+    assert crossed.read_rises(str(path), UNITS) == RISES
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda t: t.replace("x3.xq.t) = 40.8783\n", ""), "no thermal node for stage 3"),
-    (lambda t: t + ".ic v(xdut.xch.xcore.x2_xq.t) = 41\n", "a second thermal node for stage 2"),
-    (lambda t: t.replace("40.9123", "4O.9123"), "not a number"),
-    (lambda t: t + ".ic v(xdut.xch.xcore.x5.xq.t) = 41\n", "past 4"),
+    (lambda t: t.replace("xq3c.t) = 32.2125\n", ""), "no thermal node for unit xq3c"),
+    (lambda t: t + ".ic v(xdut.xch.xcore.xq2b.t) = 41\n", "a second thermal node for xq2b"),
+    (lambda t: t.replace("xq4d.t) = 32.2344", "xq4d.t) = 3Z.2344"), "not a number"),
+    (lambda t: t + ".ic v(xdut.xch.xcore.xq5a.t) = 41\n", "xq5a, which the schematic"),
+    (lambda t: t + ".ic v(xdut.xch.xcore.xq1d.t) = 41\n", "xq1d, which the schematic"),
+    # a stage of one device, as the netlist was: no unit's node
+    (lambda t: t.replace("xq1a.t)", "x1.xq.t)"), "no thermal node for unit xq1a"),
 ])
 def test_a_missing_or_garbled_rise_fails(tmp_path, change, says):
     path = tmp_path / "nodes.txt"
     path.write_text(change(NODES.format(sep=".")))
     with pytest.raises(CrossedError, match=says):
-        crossed.read_rises(str(path))
+        crossed.read_rises(str(path), UNITS)
     with pytest.raises(OSError):
-        crossed.read_rises(str(tmp_path / "none.txt"))
+        crossed.read_rises(str(tmp_path / "none.txt"), UNITS)
+
+
+def test_garbled_or_missing_schematic_units_fail(tmp_path):
+    p = tmp_path / "core.spice"
+    p.write_text("XQ1a c1 b1 e1 gnd npn13G2 Nx=1\nXQ3a c3 b3 e3 gnd npn13G2 Nx=1\n")
+    with pytest.raises(CrossedError, match=r"stages \[1, 3\]"):
+        crossed.read_units(str(p))
+    p.write_text("XQ1a c1 b1 e1 gnd npn13G2\n")
+    with pytest.raises(CrossedError, match="Nx"):
+        crossed.read_units(str(p))
+    p.write_text("X1 b1 bp1 tap1 sg1 iref gnd cobia_stage\n")
+    with pytest.raises(CrossedError, match="no CB unit"):
+        crossed.read_units(str(p))
 
 
 def test_junction_temperature_is_ambient_plus_rise():
-    got = dict(crossed.junction_figures(85.0, RISES, PINS))
-    assert got["tj1_c"] == pytest.approx(125.1562)
-    assert got["tj4_c"] == pytest.approx(125.9123)
-    assert got["ic2_ma"] == 8.69065 and got["vce3_v"] == 1.44058
-    # the card's rth: Nx 3 runs hotter a watt than Nx 4, by (4/3)^0.9
-    assert crossed.rth(3) / crossed.rth(4) == pytest.approx((4 / 3) ** 0.9)
+    got = dict(crossed.junction_figures(85.0, RISES, PINS, UNITS))
+    assert got["tj1_c"] == pytest.approx(117.4668) and got["tj1b_c"] == pytest.approx(117.4668)
+    assert got["tj4_c"] == pytest.approx(117.2344) and got["tj4d_c"] == pytest.approx(117.2344)
+    assert got["ic2_ma"] == 8.5288 and got["vce3_v"] == 1.32841
+    # equal units share the stage's current: a third in stage 1, a quarter in stage 2
+    assert got["ic1a_ma"] == pytest.approx(6.4558 / 3) and got["ic1_unit_ma"] == pytest.approx(6.4558 / 3)
+    assert got["ic2d_ma"] == pytest.approx(8.5288 / 4)
+    assert "tj1d_c" not in got and "tj2d_c" in got
+    # the card's rth: Nx 1 runs hotter a watt than Nx 4, by 4^0.9
+    assert crossed.rth(1) / crossed.rth(4) == pytest.approx(4 ** 0.9)
     assert crossed.rth(4) == 3260.0
 
 
-@pytest.mark.parametrize("stage, scale", [(0, 1.1), (3, 0.9), (1, 2.0)])
-def test_a_rise_that_is_not_the_devices_fails(stage, scale):
-    rises = list(RISES)
-    rises[stage] *= scale
-    with pytest.raises(CrossedError, match=f"stage {stage + 1}: the thermal node"):
-        crossed.junction_figures(85.0, rises, PINS)
-    # stages 1 and 2 swapped: Nx 3's rise read against Nx 4's dissipation
+@pytest.mark.parametrize("hot", ["a", "b", "d"])
+def test_the_hottest_unit_and_its_current_in_any_place(hot):
+    """Stage 2 with one unit 2 K hotter than the rest, wherever it sits: the stage's T_j
+    and largest unit current are that unit's; its share is its dissipation's share."""
+    rises = {n: dict(r) for n, r in RISES.items()}
+    base = rises[2]["a"]
+    for u in "abcd":
+        rises[2][u] = base - 2.0 / 3 if u != hot else base + 2.0
+    got = dict(crossed.junction_figures(85.0, rises, PINS, UNITS))
+    assert got["tj2_c"] == pytest.approx(85.0 + base + 2.0)
+    assert got[f"tj2{hot}_c"] == got["tj2_c"]
+    share = (base + 2.0) / (4 * base)
+    assert got["ic2_unit_ma"] == pytest.approx(8.5288 * share)
+    assert got[f"ic2{hot}_ma"] == got["ic2_unit_ma"]
+    assert sum(got[f"ic2{u}_ma"] for u in "abcd") == pytest.approx(8.5288)
+
+
+@pytest.mark.parametrize("stage, unit, scale", [(0, "a", 1.1), (3, "d", 0.9), (1, "b", 2.0)])
+def test_a_rise_that_is_not_the_units_fails(stage, unit, scale):
+    rises = {n: dict(r) for n, r in RISES.items()}
+    rises[stage + 1][unit] *= scale
+    with pytest.raises(CrossedError, match=f"stage {stage + 1}: the thermal nodes of its"):
+        crossed.junction_figures(85.0, rises, PINS, UNITS)
+
+
+def test_stages_swapped_or_read_with_the_old_rth_fail():
+    # stages 1 and 2 swapped: stage 2's four units read against stage 1's pins
+    units = {1: UNITS[2], 2: UNITS[1], 3: UNITS[3], 4: UNITS[4]}
+    rises = {1: RISES[2], 2: RISES[1], 3: RISES[3], 4: RISES[4]}
     with pytest.raises(CrossedError, match="stage 1"):
-        crossed.junction_figures(85.0, [RISES[1], RISES[0]] + RISES[2:],
-                                 [PINS[1], PINS[0]] + PINS[2:])
+        crossed.junction_figures(85.0, rises, PINS, units)
+    # each stage's units read as one device of the stage's Nx (rth 3 or 4, not 1)
+    whole = {n: dict.fromkeys(u, len(u)) for n, u in UNITS.items()}
+    with pytest.raises(CrossedError, match="stage 1"):
+        crossed.junction_figures(85.0, RISES, PINS, whole)
+    with pytest.raises(CrossedError, match="pins of 3"):
+        crossed.junction_figures(85.0, RISES, PINS[:3], UNITS)
 
 
 def test_thermal_deck_probes_each_stage():
@@ -215,6 +275,8 @@ def test_hot_and_high_corners_and_the_cards_rows():
     assert (ff["process"], ff["temp"], ff["vdd"], ff["params"]["vlogic"]) == ("ff", 85, 1.575, 1.32)
     assert (ff["res"], ff["cap"], ff["hbt"]) == ("bcs", "bcs", "bcs")
     limits = {r["name"]: (r["figure"], r.get("max")) for r in rows}
-    for n, nx in enumerate(crossed.NX, start=1):
+    # each stage's largest unit's current against 3 mA x its emitters (every unit Nx 1)
+    for n, units in crossed.read_units(SCHEMATIC).items():
         assert limits[f"tj{n}_card"] == (f"thermal.tj{n}_c", 125)
-        assert limits[f"ic{n}_card"] == (f"thermal.ic{n}_ma", 3 * nx)
+        assert set(units.values()) == {1}
+        assert limits[f"ic{n}_card"] == (f"thermal.ic{n}_unit_ma", 3)

@@ -303,7 +303,12 @@ def test_schematic_sizes_are_read():
     text = (ROOT / "spice" / "cobia_core.spice").read_text()
     for n, st in enumerate(s["stages"], 1):
         line = next(x for x in text.splitlines() if x.startswith(f"X{n} "))
-        assert f"nx={st['nx']}" in line and f"nb={st['nb']}" in line and f"nd={st['nd']}" in line
+        assert f"nb={st['nb']}" in line and f"nd={st['nd']}" in line
+        # the transistor: its units XQ<n>a.., each an npn13G2 of its own on c, b, e
+        units = re.findall(rf"^(XQ{n}[a-z]) c{n} b{n} e{n} gnd npn13G2 Nx=(\d+)\s*$", text, flags=re.M)
+        assert units and st["units"] == [u for u, _ in units]
+        assert {int(nx) for _, nx in units} == {st["unit_nx"]}
+        assert st["nx"] == st["unit_nx"] * len(units)
         assert f"ne={st['ne']}" in line
         # R_E's width and length, through the stage's parameters
         assert f"rew={st['re'][0]:g}u" in line and f"rel={st['re'][1]:g}u" in line
@@ -325,35 +330,75 @@ def test_schematic_sizes_are_read():
     assert s["base_on"] in ("TopMetal1", "Metal5")
 
 
-def schematic_copy(d, bank_pins, nx):
-    """A copy of the schematic with the base bank's plates on bank_pins and Nx = nx."""
+def with_units(core, count, nx=1):
+    """cobia_core's text with each stage's transistor as `count` units of Nx = nx."""
+    core = re.sub(r"^XQ\d[a-z] .*\n", "", core, flags=re.M)
+    units = "".join(f"XQ{n}{chr(97 + k)} c{n} b{n} e{n} gnd npn13G2 Nx={nx}\n"
+                    for n in range(1, 5) for k in range(count))
+    return re.sub(r"^(\.ends)", units + r"\1", core, count=1, flags=re.M)
+
+
+def schematic_copy(d, bank_pins, count):
+    """A copy of the schematic with the base bank's plates on bank_pins and `count`
+    units of Nx = 1 in every stage."""
     for name in ("cobia_core", "cobia_stage", "cobia_bias"):
         shutil.copy(ROOT / "spice" / f"{name}.spice", d)
     stage = (d / "cobia_stage.spice").read_text()
     stage = re.sub(r"^XCb +\S+ +\S+ ", f"XCb {bank_pins} ", stage, flags=re.M)
     (d / "cobia_stage.spice").write_text(stage)
-    core = re.sub(r" nx=\d+", f" nx={nx}", (d / "cobia_core.spice").read_text())
-    (d / "cobia_core.spice").write_text(core)
+    (d / "cobia_core.spice").write_text(with_units((d / "cobia_core.spice").read_text(), count))
     return d
 
 
 @pytest.fixture(scope="module")
 def turned(tmp_path_factory):
     """A copy of the schematic whose base bank is turned round (gnd on its top plate)
-    and whose Q have Nx = 3."""
+    and whose stages have three units each."""
     return schematic_copy(tmp_path_factory.mktemp("turned"), "gnd bp", 3)
 
 
 @pytest.fixture(scope="module")
 def flat(tmp_path_factory):
-    """A copy whose base bank has the base on its top plate (TopMetal1), Nx = 3."""
+    """A copy whose base bank has the base on its top plate (TopMetal1), three units a stage."""
     return schematic_copy(tmp_path_factory.mktemp("flat"), "bp gnd", 3)
 
 
-def test_the_base_plate_and_nx_follow_the_schematic(turned):
+def test_the_base_plate_and_units_follow_the_schematic(turned):
     s = cc.schematic(turned)
     assert s["base_on"] == "Metal5"
+    assert [st["units"] for st in s["stages"]] == [[f"XQ{n}{k}" for k in "abc"] for n in range(1, 5)]
     assert {st["nx"] for st in s["stages"]} == {3}
+
+
+def broken_copy(d, edit_core=None, edit_stage=None):
+    for name in ("cobia_core", "cobia_stage", "cobia_bias"):
+        shutil.copy(ROOT / "spice" / f"{name}.spice", d)
+    for name, edit in (("cobia_core", edit_core), ("cobia_stage", edit_stage)):
+        if edit:
+            (d / f"{name}.spice").write_text(edit((d / f"{name}.spice").read_text()))
+    return d
+
+
+@pytest.mark.parametrize("edit_core, edit_stage, says", [
+    (lambda t: t.replace("XQ2b c2 b2 e2 gnd npn13G2 Nx=1", "XQ2b c2 b2 e2 gnd npn13G2 Nx=2"), None, "Nx"),
+    (lambda t: t.replace("XQ3c c3 b3 e3 gnd", "XQ3c c3 b3 e2 gnd"), None, "in parallel"),
+    (lambda t: re.sub(r"^XQ4[a-z] .*\n", "", t, flags=re.M), None, "no transistor unit"),
+    (lambda t: t.replace("XQ1a c1 b1 e1 gnd npn13G2 Nx=1", "XQ1a c1 b1 e1 gnd npn13G2 Nx=1 m=2"), None,
+     "parameters"),
+    (None, lambda t: t.replace("XRn vb bp gnd", "XQ c b e gnd npn13G2 Nx=4\nXRn vb bp gnd"), "cobia_stage holds"),
+])
+def test_units_the_layout_cannot_draw_are_refused(tmp_path, edit_core, edit_stage, says):
+    d = broken_copy(tmp_path, edit_core, edit_stage)
+    with pytest.raises(ValueError, match=says):
+        cc.schematic(d)
+
+
+def test_fed_strip_with_point_loads():
+    # n point loads over `loaded` fed from one end: (n-1) gaps carrying (n-k)/n
+    assert cc.fed_strip_l(1.0, 0.5, 3.0, 4) == pytest.approx(0.5 + 1.0 * (9 + 4 + 1) / 16)
+    assert cc.fed_strip_l(1.0, 0.5, 3.0, 1) == pytest.approx(0.5)
+    # many loads: the spread loads' third
+    assert cc.fed_strip_l(1.0, 0.0, 3.0, 4000) == pytest.approx(1.0, rel=1e-3)
 
 
 # ---- the drawing
@@ -462,6 +507,36 @@ def test_every_r_e_has_stacks_as_wide_as_it_at_both_ends(drawn):
                    and any(b.y0 <= t.y0 <= b.y1 for b in bars) for t in tm2), pin
 
 
+def test_cb_units_are_the_schematics_each_row_at_the_shared_ring_pitch(drawn):
+    sch, layout = drawn
+    cb = sorted((r for r in layout.cell.references if r.cell.name.startswith("npn13G2") and abs(r.origin[1]) < 1e-6),
+                key=lambda r: r.origin[0])
+    assert len(cb) == sum(len(st["units"]) for st in sch["stages"])
+    # one orientation, one row; stage by stage, west to east
+    assert all(r.rotation == 0 and not r.x_reflection for r in cb)
+    k = 0
+    for st in sch["stages"]:
+        row = cb[k:k + len(st["units"])]
+        k += len(st["units"])
+        assert {r.cell.name for r in row} == {f"npn13G2_nx{st['unit_nx']}"}
+        # TRANS width + the substrate tie's ring: each unit's ring is its neighbour's
+        gaps = {round(b.origin[0] - a.origin[0], 4) for a, b in zip(row, row[1:])}
+        assert gaps == {5.8}
+        (x0, _), (x1, _) = row[0].bounding_box()
+        assert x1 - x0 == pytest.approx(6.7)
+    # the emitters of a stage on one bar: the stage's e pin and every unit's Metal2 on
+    # one Metal2 polygon
+    m2 = [p for p in layout.cell.polygons if (p.layer, p.datatype) == cc.LAYER["Metal2"]]
+    k = 0
+    for n, st in enumerate(sch["stages"], 1):
+        row = cb[k:k + len(st["units"])]
+        k += len(st["units"])
+        merged = cc.gdstk.boolean(m2, [], "or")
+        centres = [(r.origin[0], r.origin[1]) for r in row]
+        holding = [p for p in merged if all(cc.gdstk.inside([c], p)[0] for c in centres)]
+        assert len(holding) == 1, n
+
+
 def mirror_units(layout):
     """The mirror's npn13G2 references (under the CB row), west to east."""
     return sorted((r for r in layout.cell.references if r.cell.name.startswith("npn13G2") and r.origin[1] < -10),
@@ -488,15 +563,20 @@ def test_mirror_units_are_the_schematics_in_one_common_centroid_row(drawn):
     assert keys.count("qd") == len(sch["bias"]["qd"]) and keys.count("qd2") == len(sch["bias"]["qd2"])
     assert keys == cc.mirror_order(len(sch["bias"]["qd"]), len(sch["bias"]["qd2"]))
     assert "".join("A" if k == "qd" else "B" for k in keys) == "ABBAABBA"
-    # both groups' centroids on the CB row's (each device at its emitters' middle)
+    # both groups' centroids on the four stages' mean (each stage at its units' middle,
+    # each unit at its emitter's)
     def centre(r):
         return r.origin[0] + cc.npn_terminals(r.cell)["e"].cx
 
-    cb = [centre(r) for r in layout.cell.references if r.cell.name.startswith("npn13G2") and abs(r.origin[1]) < 1e-6]
-    assert len(cb) == 4
+    cb = sorted(centre(r) for r in layout.cell.references
+                if r.cell.name.startswith("npn13G2") and abs(r.origin[1]) < 1e-6)
+    counts = [len(st["units"]) for st in sch["stages"]]
+    assert len(cb) == sum(counts)
+    stages = [cb[sum(counts[:n]):sum(counts[:n + 1])] for n in range(4)]
+    middle = sum(sum(xs) / len(xs) for xs in stages) / 4
     for key in ("qd", "qd2"):
         xs = [centre(r) for r, k in zip(drawn_units, keys) if k == key]
-        assert sum(xs) / len(xs) == pytest.approx(sum(cb) / 4, abs=0.01)
+        assert sum(xs) / len(xs) == pytest.approx(middle, abs=0.01)
 
 
 def test_each_unit_has_its_own_emitter_resistor_strapped_full_width(drawn):
@@ -548,7 +628,9 @@ def test_stub_pins_reach_and_ob_is_by_e1(drawn):
     d = cc.distances(layout)
     for n in range(1, 5):
         metres = d[f"cb_dsh{n}"][0]
-        assert 0 < metres < 115e-6, n      # within about 100 um of pin eN
+        # within about 130 um of pin eN: stage 3's short lies east of tap 4, past
+        # stage 4's row of units (127 um)
+        assert 0 < metres < 130e-6, n
     assert d["cb_dinb"][0] < 10e-6
 
 
@@ -604,21 +686,25 @@ def test_every_run_has_its_resistance_and_q(drawn):
         parts = layout.parts[f"cb_lsg{n}"]
         assert "stack TopMetal1-TopMetal2" in parts[0][0] and "TopMetal1 sheet, ground Metal5" in parts[1][0]
     # the base stack: four levels of 9 ohm cuts, the same count at each level;
-    # under an Nx 4 base strip 64 a level (0.5625 ohm), under an Nx 3 one fewer
+    # under four units' base strips (19.35 um) 160 a level (0.225 ohm), under three 112
     for n in range(1, 5):
         text = layout.parts[f"cb_lstk{n}"][0][0]
         cuts = [int(c) for c in re.search(r"cuts (\d+)/(\d+)/(\d+)/(\d+)", text).groups()]
         assert len(set(cuts)) == 1, text
         assert layout.resistance(f"cb_lstk{n}") == pytest.approx(4 * 9.0 / cuts[0])
-        if sch["stages"][n - 1]["nx"] == 4:
-            assert cuts[0] == 64
+        assert cuts[0] == {4: 160, 3: 112}[len(sch["stages"][n - 1]["units"])]
         with pytest.raises(ValueError):
             layout.resistance(f"cb_lbank{n}")      # the kit model carries its own loss
-        # the emitter bar: 0.31 um, then a third of the 7.4 um it feeds, over its 1.56 um
+        # the emitter bar, Metal2 and Metal3 in parallel (0.0506 ohm a square): its
+        # approach to the first unit, then (n-k)/n of the current in each gap
         what, _, ohm = layout.parts[f"cb_le{n}"][0]
-        w, approach, loaded = map(float, re.search(
-            r"Metal1 ([\d.]+) um, ([\d.]+) um to the link, fingers along ([\d.]+) um", what).groups())
-        assert ohm == pytest.approx((approach + loaded / 3) / w * 0.10127, rel=0.01)
+        w, approach, count, pitch = (float(x) for x in re.search(
+            r"Metal3 over Activ ([\d.]+) um, ([\d.]+) um to the first unit, (\d+) units ([\d.]+) um apart",
+            what).groups())
+        count = int(count)
+        assert count == len(sch["stages"][n - 1]["units"]) and pitch == pytest.approx(5.8)
+        share = sum(((count - k) / count) ** 2 for k in range(1, count))
+        assert ohm == pytest.approx((approach + pitch * share) / w * 0.10127 / 2, rel=0.01)
         # the tap bank's TopMetal1 sheet over its Metal5 ground: one face each
         what, _, ohm = layout.parts[f"cb_ltap{n}"][1]
         squares = float(re.search(r"([\d.]+) squares", what).group(1))
@@ -636,7 +722,7 @@ def test_a_turned_bank_climbs_less_and_is_drawn_on_metal5(turned, flat):
         assert {p.layer for p in b} == {cc.LAYER["Metal5"][0]}
         assert "Metal1-Metal5" in layout.parts[f"cb_lstk{n}"][0][0]
         assert layout.total(f"cb_lgrid{n}") < flat.total(f"cb_lgrid{n}")
-    assert "nx 3" in cc.report(layout, sch)
+    assert "3 units of nx 1" in cc.report(layout, sch)
 
 
 def test_committed_parameters_are_the_scripts():

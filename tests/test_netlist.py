@@ -107,6 +107,25 @@ def test_line_too_long_for_one_instance_is_a_fault():
     assert any(f.startswith("TLload4:") and "140 um" in f for f in faults)
 
 
+def test_emitter_stub_is_judged_by_its_halves():
+    # TLsh n is two tline instances of half its length: 200 um passes (100 um each),
+    # 300 um fails (150 um each), where one instance of 200 um would have failed
+    p = product()
+    p["cb_sh3"] = 200e-6
+    _, faults = netlist.check(p)
+    assert not any(f.startswith("TLsh3:") for f in faults)
+    p["cb_sh3"] = 300e-6
+    _, faults = netlist.check(p)
+    assert any(f.startswith("TLsh3:") and "in 2 tline" in f for f in faults)
+
+
+def test_emitter_stubs_are_two_halves_in_the_netlist():
+    text = (ROOT / "spice" / "cobia.spice").read_text()
+    for n in range(1, 5):
+        halves = re.findall(rf"^XSH{n}[ab]\s.*\btline\b.*len={{cb_sh{n}/2}}", text, re.M)
+        assert len(halves) == netlist.SH_INSTANCES
+
+
 def test_missing_value_fails():
     p = product()
     del p["cb_lgrid3"]

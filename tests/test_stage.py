@@ -143,7 +143,7 @@ def test_garbled_sp_output_is_refused():
 
 
 def run(variant="bare", bias="high", lb=0.0, nx=4, ic=8.3e-3, q_line=0):
-    return {"variant": variant, "bias": bias, "nx": nx, "ic_target": ic, "vb": 0.9,
+    return {"variant": variant, "bias": bias, "nx": nx, "units": nx, "ic_target": ic, "vb": 0.9,
             "lb_ph": lb, "q_lb": 10, "sh_um": 100, "ld_um": 90, "q_line": q_line}
 
 
@@ -196,19 +196,29 @@ def test_lb_names_and_grid():
     assert stage.LB_GRID_PH == (0, 1, 1.4, 2, 2.8, 3, 4, 4.2, 5.6, 6, 8, 8.4)
 
 
+STAGE4 = {"units": 4, "unit_nx": 1, "re_w_um": 12.0, "re_l_um": 37.3}
+
+
 def test_decks_hold_the_connection_and_one_sp_a_run():
-    head = stage._deck_head("t", "h.spice", "n.spice", "l.spice")
-    assert "xq c b e 0 npn13G2" in head and "xlb b g lq" in head
+    device = stage.fixture(STAGE4, 1)
+    head = stage._deck_head("t", "h.spice", "n.spice", "l.spice", device)
+    units = [f"xq{u} c b e 0 npn13G2 Nx=1\n" for u in "abcd"]
+    assert all(u in head for u in units) and "xqe " not in head and "xlb b g lq" in head
     assert "cb1 e p1 1u" in head and "cb2 c p2 1u" in head
     assert "lfe e ere 1" in head and "lfc c vc 1" in head and "vbb g 0 dc {vbset}" in head
     # the emitter's DC return through the circuit's R_E (3 um an emitter, 37.3 um long)
-    assert "xre ere 0 0 rsil w={3.0e-6*nx} l=37.3e-6" in head
-    ce = stage.ce_deck_head("t", "h.spice", "n.spice", "l.spice")
-    assert "cb1 b p1 1u" in ce and "xre e 0 0 rsil" in ce and "cse e 0 1u" in ce and "xq c b e 0 npn13G2" in ce
+    assert "xre ere 0 0 rsil w=12e-6 l=37.3e-6 b=0" in head
+    ce = stage.ce_deck_head("t", "h.spice", "n.spice", "l.spice", device)
+    assert "cb1 b p1 1u" in ce and "xre e 0 0 rsil" in ce and "cse e 0 1u" in ce
+    assert all(u in ce for u in units)
     runs = [run(lb=0.0), run("stage1_q50", lb=2.8, q_line=50)]
-    deck = stage.sp_deck(head, runs)
+    deck = stage.sp_deck(head, runs, device)
     assert deck.count("sp lin 400 1000000000.0 400000000000.0 1") == 2
     assert "alterparam lbt = 2.8p" in deck and "alterparam qline = 50" in deck
+    assert "alterparam nx" not in deck and deck.count("let dt = v(xqa.t)\n") == 2
+    # a run of another device is not run on this one
+    with pytest.raises(StageError, match="6 units in a deck of 4"):
+        stage.sp_deck(head, [run(nx=6)], device)
     lines = stage.embedded_lines()
     assert "xsha e xshm 0 tline z0=50 len={lsh/2} q={qline}" in lines
     assert "xldb xldm cld 0 tline z0=50 len={lld/2} q={qline}" in lines
@@ -218,12 +228,18 @@ def test_decks_hold_the_connection_and_one_sp_a_run():
 def test_plan_holds_every_variant_once():
     vb = {b: 0.9 for b in stage.BIASES}
     lengths = {f"cb_{k}{n}": 100.0 for k in ("sh", "ld") for n in range(1, 5)}
-    runs = stage.plan_runs(vb, lengths, [20, 50])
+    devs = stage.devices(STAGE4)
+    runs = stage.plan_runs(vb, lengths, [20, 50], devs)
     keys = [(r["variant"], r["bias"], r["lb_ph"]) for r in runs]
     assert len(keys) == len(set(keys))
     nb, nl = len(stage.BIASES), len(stage.LB_BASE_PH)
     assert len(runs) == nb * (1 + len(stage.LB_GRID_PH) + nl * (1 + 2 * 4))
     assert {r["q_line"] for r in runs if r["variant"] == "stage3_q50"} == {50}
+    assert {(r["units"], r["nx"]) for r in runs if r["bias"] == "high_nx6"} == {(6, 6)}
+    assert {(r["units"], r["nx"]) for r in runs if r["bias"] != "high_nx6"} == {(4, 4)}
+    # a bias with no V_B is left out: one device's decks at a time
+    part = stage.plan_runs({"high_nx6": 0.9}, lengths, [20, 50], devs)
+    assert {r["bias"] for r in part} == {"high_nx6"} and len(part) == len(runs) // nb
 
 
 def test_tline_defaults(tmp_path):
@@ -276,7 +292,8 @@ def test_friis_known_answers_in_both_orders():
 
 
 def brow(corner, variant, bias, lb, k=2.0, mag_db=1.0, nfmin_db=8.0, is_mag=1, q_line=0):
-    return {"corner": corner, "variant": variant, "bias": bias, "nx": 4.0, "ic_ma": 8.3,
+    return {"corner": corner, "variant": variant, "bias": bias, "nx": 4.0, "units": 4.0,
+            "ic_ma": 8.3,
             "lb_ph": lb, "k_245": k, "mag_db": mag_db, "is_mag": is_mag,
             "nfmin_db": nfmin_db, "u_db": 2.0, "k_min": 0.2, "dt_k": 40.0, "q_line": q_line}
 
@@ -389,17 +406,112 @@ def test_record_of_a_whole_synthetic_run():
 
 
 def test_emitter_resistor_is_read_from_the_schematic(tmp_path):
-    """R_E's width a emitter and length come from X2 of cobia_core.spice; a line
-    without them fails."""
+    """R_E's width and length come from X2 of cobia_core.spice; a line without them
+    fails."""
     good = tmp_path / "good.spice"
-    good.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 nb=24 rew=12u rel=37.3u\n")
-    assert stage.emitter_resistor(str(good)) == pytest.approx((3.0, 37.3))
+    good.write_text("X2 b2 bp2 tap2 sg2 iref gnd cobia_stage nb=24 rew=12u rel=37.3u\n")
+    assert stage.emitter_resistor(str(good)) == pytest.approx((12.0, 37.3))
     three = tmp_path / "three.spice"
-    three.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=3 rew=9u rel=20u\n")
-    assert stage.emitter_resistor(str(three)) == pytest.approx((3.0, 20.0))
+    three.write_text("X1 b1 bp1 tap1 sg1 iref gnd cobia_stage rew=9u rel=20u\n"
+                     "X2 b2 bp2 tap2 sg2 iref gnd cobia_stage rew=12u rel=30u\n")
+    assert stage.emitter_resistor(str(three)) == pytest.approx((12.0, 30.0))
+    assert stage.emitter_resistor(str(three), 1) == pytest.approx((9.0, 20.0))
     bad = tmp_path / "bad.spice"
-    bad.write_text("X2 e2 b2 bp2 c2 tap2 sg2 iref gnd cobia_stage nx=4 rel=37.3u\n")
-    with pytest.raises(stage.StageError):
+    bad.write_text("X2 b2 bp2 tap2 sg2 iref gnd cobia_stage rel=37.3u\n")
+    with pytest.raises(stage.StageError, match="rew or rel"):
+        stage.emitter_resistor(str(bad))
+    bad.write_text("X2 b2 bp2 tap2 sg2 iref gnd cobia_stage rew=-12u rel=37.3u\n")
+    with pytest.raises(stage.StageError, match="positive"):
         stage.emitter_resistor(str(bad))
     with pytest.raises(stage.StageError):
         stage.emitter_resistor(str(tmp_path / "missing.spice"))
+
+
+CORE_UNITS = """\
+X2 b2 bp2 tap2 sg2 iref gnd cobia_stage nb=24 rew=12u rel=37.3u
+XQ1a c1 b1 e1 gnd npn13G2 Nx=1
+XQ1b c1 b1 e1 gnd npn13G2 Nx=1
+XQ1c c1 b1 e1 gnd npn13G2 Nx=1
+XQ2a c2 b2 e2 gnd npn13G2 Nx=2
+XQ2b c2 b2 e2 gnd npn13G2 Nx=2
+XQ2c c2 b2 e2 gnd npn13G2 Nx=2
+XQD2a iref bd2 ed2a gnd npn13G2 nx=1
+"""
+
+
+def test_stage_units_are_read_from_the_schematic(tmp_path):
+    """Stage 2's units: their count and Nx, not stage 1's (3 of Nx 2 against 3 of
+    Nx 1), not the mirror's XQD2a, in either order of the lines."""
+    p = tmp_path / "core.spice"
+    p.write_text(CORE_UNITS)
+    assert stage.stage_units(str(p)) == (3, 2)
+    assert stage.stage_units(str(p), 1) == (3, 1)
+    lines = CORE_UNITS.splitlines()
+    p.write_text("\n".join(lines[::-1]) + "\n")
+    assert stage.stage_units(str(p)) == (3, 2)
+    units, nodes = stage.cb_units(str(p))
+    assert units == {1: {"c": 1, "b": 1, "a": 1}, 2: {"c": 2, "b": 2, "a": 2}}
+    assert nodes[2] == {("c2", "b2", "e2", "gnd")}
+    assert stage.circuit_stage(str(p)) == {"units": 3, "unit_nx": 2, "re_w_um": 12.0,
+                                           "re_l_um": 37.3}
+    # the product schematic: stage 2 is four units of Nx 1, R_E 12 x 37.3 um
+    assert stage.circuit_stage() == STAGE4
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd npn13G2", "lacks a readable Nx"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd npn13G2 Nx=two", "lacks a readable Nx"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd npn13G2 Nx=1.5", "not a whole"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd npn13G2 Nx=1", "unequal Nx"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2x gnd npn13G2 Nx=2", "one set of nodes"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd", "is not 'name c b e sub"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2b c2 b2 e2 gnd pnpMPA Nx=2", "is not 'name c b e sub"),
+    ("XQ2b c2 b2 e2 gnd npn13G2 Nx=2", "XQ2a c2 b2 e2 gnd npn13G2 Nx=2", "twice"),
+    ("XQ2", "*XQ2", "no unit XQ2<letter>"),
+])
+def test_garbled_or_missing_units_fail(tmp_path, old, new, says):
+    p = tmp_path / "core.spice"
+    assert old in CORE_UNITS
+    p.write_text(CORE_UNITS.replace(old, new))
+    with pytest.raises(StageError, match=says):
+        stage.stage_units(str(p))
+    with pytest.raises(StageError):
+        stage.stage_units(str(tmp_path / "missing.spice"))
+
+
+def test_fixture_scales_the_circuits_units_and_r_e():
+    assert stage.fixture(STAGE4, 1) == {"units": 4, "unit_nx": 1, "nx": 4, "re_w_um": 12.0,
+                                        "re_l_um": 37.3}
+    # high_nx6: 1.5 x four units is six, R_E 1.5 x as wide (R_E x Nx held)
+    six = stage.fixture(STAGE4, 1.5)
+    assert (six["units"], six["nx"], six["re_w_um"]) == (6, 6, 18.0)
+    assert stage.unit_names(six) == ["xqa", "xqb", "xqc", "xqd", "xqe", "xqf"]
+    two = stage.fixture(dict(STAGE4, units=2, unit_nx=2), 1.5)
+    assert (two["units"], two["nx"]) == (3, 6)
+    with pytest.raises(StageError, match="whole number of units"):
+        stage.fixture(dict(STAGE4, units=3), 1.5)
+    assert [d["units"] for d in stage.devices(STAGE4).values()] == [4, 4, 4, 4, 6]
+
+
+@pytest.mark.parametrize("rises", [(3.0, 7.5, 5.0), (7.5, 3.0, 5.0), (5.0, 3.0, 7.5)])
+def test_hottest_unit_is_taken_in_any_order(tmp_path, monkeypatch, rises):
+    """The deck's dt is the largest of the units' thermal nodes, wherever it sits."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: this check can't run")
+    monkeypatch.chdir(tmp_path)
+    device = stage.fixture(dict(STAGE4, units=3), 1)
+    deck = ("* units whose node t is a set voltage\n"
+            ".subckt unit p r=1\nvt t 0 dc {r}\nrt t p 1k\nrp p 0 1k\n.ends\n"
+            + "".join(f"{q} p{q} unit r={r}\n" for q, r in zip(stage.unit_names(device), rises))
+            + ".control\nop\n" + stage.hottest_rise(device) + "wrdata dt.txt dt\n.endc\n.end\n")
+    run_ngspice("hot.sp", deck, ["dt.txt"])
+    assert float(open("dt.txt").read().split()[-1]) == pytest.approx(7.5)
+
+
+def test_record_names_each_bias_device():
+    rows = [brow("tt", "bare", "high", 0), dict(brow("tt", "bare", "high_nx6", 0), nx=6.0,
+                                                units=6.0)]
+    assert stage.device_text(rows, "high") == "4 units of Nx 1"
+    assert stage.device_text(rows, "high_nx6") == "6 units of Nx 1"
+    with pytest.raises(StageError, match="2 devices"):
+        stage.device_text(rows + [dict(rows[0], units=2.0)], "high")

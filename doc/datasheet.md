@@ -35,49 +35,50 @@ run folders it names; the text around them is written by hand from the same runs
 |---|---|
 | supply | 1.425 to 1.575 V |
 | temperature | 0 to 85 C (ambient; each CB device runs about 40 K above it at 8 mA, 1.5 V) |
-| reference current | 1.97 mA (high range: 6.47 mA in stage 1, 8.58 mA in stages 2 to 4 at tt) |
+| reference current | 1.97 mA (high range: 6.42 mA in stage 1, 8.50 mA in stages 2 to 4 at tt) |
 | corners judged | tt (1.5 V, 27 C), slow_hot (ss, all passives and HBT wcs, 1.425 V, 85 C), slow_cold (the same at 0 C), fast_cold (ff, bcs, 1.575 V, 0 C), and the project's fastdev_slowpas (ff, HBT bcs, passives wcs, 1.575 V, 0 C) |
-| base inductance | LB_total 3.36 / 3.00 / 2.87 / 2.90 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
+| base inductance | LB_total 2.40 / 2.70 / 2.51 / 2.58 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
 
 ## What is met and what is not
 
 At the typical corner (tt: typical transistors and passives, 1.5 V, 27 C) COBIA meets
-every row at its nominal point: 7.84 dB of gain in the high range and 3.84 dB in the low
-one, 13.5 dB noise figure, S11 below -12 dB in the band, 51.3 mW and 28.2 mW. Stability
+every row at its nominal point: 7.56 dB of gain in the high range and 2.50 dB in the low
+one, 13.7 dB noise figure, S11 below -15 dB in the band, 50.9 mW and 27.9 mW. Stability
 (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and 1.4 times its value,
 and the kick bench's ring-down inside the chain), S11 and the model's agreement are met
 at every corner; the power rows and the locked mismatch rows (s21_high_mismatch and
 mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at tt alone, are met
 there. The project's mismatch rows of 16 seeds (the kick at fast_cold with 1.4 times the
-base inductance, S11 at fast_cold) and of 48 seeds (supply power at tt in both ranges)
-are met where they run.
+base inductance, S11 at fast_cold) and of 48 seeds (supply power, gain in the high range
+and noise at tt, K and mu at the fast corners with 1.4 times the base inductance, S11 at
+slow_hot in the low range) are met where they run; the low range's gain over 48 seeds is
+not (below).
 
 The noise figure here is ngspice's, from its S-parameter noise analysis, which takes the
 source at the circuit's own temperature (the corner's); the usual (IEEE) figure takes the
 source at 290 K, F(290 K) = 1 + (F - 1) T / 290 K, higher where the corner is hotter.
-From a 290 K source the extracted nf_high reads 13.62 dB at tt (27 C), 21.87 dB at
-slow_hot (85 C), 16.79 dB at slow_cold, 10.00 dB at fast_cold and 10.19 dB at
+From a 290 K source the extracted nf_high reads 13.85 dB at tt (27 C), 23.56 dB at
+slow_hot (85 C), 17.71 dB at slow_cold, 9.83 dB at fast_cold and 9.84 dB at
 fastdev_slowpas (0 C), worked out from the run named under Runs.
 
 **Not met, at the slow corners** (extracted, the run named under Runs):
-- s21_high: -7.51 dB at slow_hot and -0.18 dB at slow_cold (at least 6 dB);
-- s21_low: -11.28 dB at slow_hot and -3.67 dB at slow_cold (at least 2 dB);
-- nf_high: 21.0 dB at slow_hot and 17.0 dB at slow_cold (at most 15 dB).
+- s21_high: -10.08 dB at slow_hot and -2.05 dB at slow_cold (at least 6 dB);
+- s21_low: -14.99 dB at slow_hot and -6.44 dB at slow_cold (at least 2 dB);
+- nf_high: 22.7 dB at slow_hot and 18.0 dB at slow_cold (at most 15 dB).
 
 **Not met, with typical silicon at 85 C** (not a locked corner: `signoff sim
 signoff/crossed/cobia_crossed.toml sp --corner hot_high_tt`, extracted, and the same with
 `--at vdd=1.425`): s21_high, s21_low and nf_high are missed at both ends of the supply:
-3.37 and 3.92 dB (high range), -0.89 and -0.46 dB (low range), NF 15.98 and 15.86 dB from
-a 290 K source (15.08 and 14.97 dB as ngspice gives it), at 1.425 and 1.575 V.
+2.53 and 3.24 dB (high range), -2.87 and -2.30 dB (low range), NF 16.50 and 16.32 dB from
+a 290 K source (15.61 and 15.43 dB as ngspice gives it), at 1.425 and 1.575 V.
 
-**Not met, in the mismatch draws past seed 16** (the project's rows over seeds 1 to 48,
-each stage's transistor one npn13G2 instance and so one 10 % area draw): S21 at tt 2.97 dB
-at worst in the high range (4 draws under 6 dB) and -0.51 dB in the low range (3 under
-2 dB), NF 16.07 dB (one draw), K -0.92 at fast_cold and -1.08 at fastdev_slowpas with
-1.4 times the base inductance (two draws, seeds 41 and 44; mu 0.68 and 0.57), S11 at
-slow_hot in the low range -5.48 dB (three draws). Each stage built of Nx 1 units, each its own draw,
-met the gain's tail and lost the fast corners' K at 1.4 times the base inductance in a
-fifth of the draws; three attempts are in signoff/pending and doc/failures.md.
+**Not met, in the low range's mismatch draws** (the project's row over seeds 1 to 48 at
+tt, each stage's transistor three or four Nx 1 units, each its own 10 % area draw): S21
+1.70 dB at worst, five draws under 2 dB (sigma 0.31 dB, nominal 2.50 dB). Over the same
+draws S21 in the high range (6.77 dB at worst), NF (14.33 dB at most), K and mu at the fast
+corners with 1.4 times the base inductance (1.56 and 1.038 at least) and S11 at slow_hot
+in the low range (-7.86 dB at most) are met; with one device a stage they were not
+(doc/failures.md).
 
 The analysis: at slow_hot (ss, HBT wcs, 85 C plus about 40 K of self-heating) one
 npn13G2 stage in common base has a maximum available gain near 1 dB at 245 GHz, and the
@@ -86,19 +87,22 @@ lossless lines and at the power ceiling (doc/stage_bound.md, `make bound`). slow
 bound is 8.2 dB with the stated line Q; the drawn runs' loss (the base via stack, Q 2)
 and the coupling path take the rest. With the chain's gain near or below 0 dB, the later
 stages add their noise almost whole, and the noise figure follows. The degenerated bias
-costs slow_cold about 0.85 dB (its 0.2 V lowers V_CE to 1.23 V there). Four structures
-were tried on the circuit before it (Nx 4, 3 and 2 in every stage, and the Nx 3 input
-stage of today); each is recorded with its figures in signoff/pending. The specification's owner decides whether these rows
+costs slow_cold about 0.85 dB (its 0.2 V lowers V_CE to 1.23 V there), and the stages'
+units of Nx 1, which hold the gain and stability over the mismatch draws, cost slow_hot
+2.6 dB and slow_cold 1.9 dB against one device a stage. Four structures were tried on the
+circuit before the degenerated bias (Nx 4, 3 and 2 in every stage, and an Nx 3 input
+stage); each is recorded with its figures in signoff/pending. The specification's owner decides whether these rows
 are out of reach; until then COBIA is SIGNOFF OPEN, not signed off.
 
 **Stretch rows**: 10 dB of gain is reached only at fast_cold and fastdev_slowpas; the
-model's 3-dB bandwidth (at least 20 GHz) is 36.8 to 38.6 GHz at the four locked corners
-and 23.6 GHz at fastdev_slowpas.
+model's 3-dB bandwidth (at least 20 GHz) is 28.4 / 43.1 / 40.3 GHz at tt, slow_hot and
+slow_cold and 16.6 GHz at fastdev_slowpas; at fast_cold the model's S21 peaks at 253 GHz
+and 245 GHz lies 0.6 GHz under that peak's 3-dB band, so the row has no figure there.
 
-**Margins (the project's aims)**: the least mu is 1.037 to 1.051 (the aim is 1.05,
-pending as margin_mu); fast_cold stays stable to 1.6 times the base inductance (K 3.68)
-and not to 2.0; S21's sigma over the 16 tt seeds is 1.0 dB against an aim of 0.7 dB
-(pending as margin_s21_spread). The sweep below ran on the circuit before the degenerated
+**Margins (the project's aims)**: the least mu is 1.036 to 1.048 (the aim is 1.05,
+pending as margin_mu); S21's sigma over the 16 tt seeds is 0.30 dB against an aim of
+0.7 dB. Stability at fast_cold past 1.4 times the base inductance was run on the circuit
+with one device a stage (stable to 1.6, not to 2.0) and not on the units. The sweep below ran on the circuit before the degenerated
 bias and was not run again; it shows where K fell below 1 then.
 
 ## The cascade model
@@ -116,7 +120,7 @@ the chain is stable through its neighbours' loading (K 13.7 at 1.4 times the bas
 inductance), so the blocks must be used together, in order.
 
 <!-- generated by python3 -m cobia.datasheet: begin -->
-Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git 936b550-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
+Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git 23eeeaa-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
 
 ### Rows
 
@@ -124,53 +128,53 @@ Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at eac
 
 | row | limit | points | tt | slow_hot | slow_cold | fast_cold | fastdev_slowpas | status (extracted; signoff's) |
 |---|---|---|---|---|---|---|---|---|
-| s21_high_typical (dB) | at least 6 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) |  |  |  |  | met |
-| s21_high (dB) | at least 6 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) | -7.5107 (-8.0196) / -19.499 (-20.794) | -0.17654 (-0.58996) / -14.883 (-16.112) | 17.819 (18.4) / -10.581 (-11.85) | 19.112 (19.491) / -8.8002 (-10.16) | missed (worst -7.5107 at slow_hot) |
-| s21_low (dB) | at least 2 dB | 1 | 3.8394 / -14.894 | -11.284 / -21.844 | -3.6705 / -16.968 | 13.753 / -12.281 | 15.41 / -10.495 | missed (worst -11.284 at slow_hot) |
-| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 93.885 / 723.75 | 589.31 / 4243.6 | 288.04 / 2025 | 13.667 / 104.95 | 11.673 / 91.997 | met |
-| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0438 / 1.0444 | 1.0371 / 1.0378 | 1.0411 / 1.0417 | 1.0514 / 1.0519 | 1.0411 / 1.0417 | met |
-| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 179.96 / 1110.1 | 1034.7 / 6354.7 | 477.13 / 2872.1 | 36.816 / 206.03 | 28.59 / 166.95 | met |
-| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0438 / 1.0444 | 1.0371 / 1.0378 | 1.0411 / 1.0417 | 1.0514 / 1.0519 | 1.0411 / 1.0417 | met |
-| ring_high | at most 0.1 | 1 | 0.00099282 / not run | 0.001068 / not run | 0.001087 / not run | 0.0008924 / not run | 0.00089717 / not run | met |
-| ring_low | at most 0.1 | 1 | 0.0010216 / not run | 0.0011085 / not run | 0.0011249 / not run | 0.00094332 / not run | 0.00094699 / not run | met |
-| nf_high (dB) | at most 15 dB | 1 | 13.475 (13.56) / 18.202 (19.103) | 20.964 (21.27) / 24.674 (25.791) | 17.042 (17.228) / 20.9 (21.869) | 10.229 (10.26) / 15.069 (15.872) | 10.426 (10.454) / 14.703 (15.541) | missed (worst 20.964 at slow_hot) |
-| s11_high (dB) | at most -6 dB | 1 | -15.383 / -10.039 | -7.658 / -17.977 | -9.0826 / -16.402 | -8.9477 / -6.0404 | -12.536 / -8.0121 | met |
-| s11_low (dB) | at most -6 dB | 1 | -12.708 / -13.871 | -6.7351 / -15.768 | -7.8489 / -20.193 | -13.88 / -8.2791 | -20.746 / -11.004 | met |
-| power_high (mW) | at most 60 mW | 1 | 51.291 / 51.291 |  |  |  |  | met |
-| power_low (mW) | at most 32 mW | 1 | 28.213 / 28.213 |  |  |  |  | met |
-| model_s21_agreement (dB) | at most 1 dB | 1 | 0.25244 / 1.2585 | 0.5089 / 1.2945 | 0.41342 / 1.2284 | 0.58039 / 1.2695 | 0.37842 / 1.3598 | met |
-| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.3289 / not run |  |  |  |  | met |
-| mu_high_mismatch | at least 1 | 16 samples | 1.0436 / not run |  |  |  |  | met |
-| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 7.839 (7.5866) / -12.787 (-14.046) | -7.5107 (-8.0196) / -19.499 (-20.794) | -0.17654 (-0.58996) / -14.883 (-16.112) | 17.819 (18.4) / -10.581 (-11.85) | 19.112 (19.491) / -8.8002 (-10.16) | missed (stretch) (worst -7.5107 at slow_hot) |
-| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | 37.448 / not measured | 38.573 / not measured | 36.79 / not measured | 36.915 / not measured | 23.617 / not measured | met (stretch) |
-| vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.39 / 1.3899 | 1.2815 / 1.2816 | 1.3132 / 1.3131 | 1.4857 / 1.4856 | 1.4488 / 1.4487 | met |
-| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.084909 / 0.90095 | 0.30635 / 1.1169 | 0.18615 / 0.96896 | 0.030179 / 0.80373 | 0.028054 / 0.83867 | met |
-| ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 1.813e-09 / not run | -4.0447e-05 / not run | -2.2436e-09 / not run | 2.7504e-09 / not run | -2.431e-09 / not run | met |
-| ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 34.195 / 34.195 | 32.345 / 32.345 | 32.688 / 32.688 | 35.56 / 35.56 | 37.748 / 37.748 | met |
-| ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.809 / 18.809 | 18.623 / 18.623 | 18.429 / 18.429 | 18.946 / 18.946 | 20.643 / 20.643 | met |
-| power_high_mismatch (mW), project's | at most 60 mW | 48 samples | 52.868 / not run |  |  |  |  | met |
-| power_low_mismatch (mW), project's | at most 32 mW | 48 samples | 29.26 / not run |  |  |  |  | met |
-| k_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | -0.91696 / not run | -1.0759 / not run | missed (worst -1.0759 at fastdev_slowpas) |
-| mu_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 0.68233 / not run | 0.56959 / not run | missed (worst 0.56959 at fastdev_slowpas) |
-| s21_high_mismatch_wide (dB), project's | at least 6 dB | 48 samples | 2.9689 / not run |  |  |  |  | missed (worst 2.9689 at tt) |
-| s21_low_mismatch_wide (dB), project's | at least 2 dB | 48 samples | -0.51059 / not run |  |  |  |  | missed (worst -0.51059 at tt) |
-| nf_high_mismatch_wide (dB), project's | at most 15 dB | 48 samples | 16.068 / not run |  |  |  |  | missed (worst 16.068 at tt) |
-| s11_low_mismatch_hot (dB), project's | at most -6 dB | 48 samples |  | -5.4797 / not run |  |  |  | missed (worst -5.4797 at slow_hot) |
-| s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.499 / not run |  | met |
-| ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00099222 / not run |  | met |
+| s21_high_typical (dB) | at least 6 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) |  |  |  |  | met |
+| s21_high (dB) | at least 6 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) | -10.078 (-10.793) / -25.366 (-27.253) | -2.0501 (-2.6677) / -21.255 (-23.071) | 17.71 (17.111) / -17.479 (-19.239) | 19.768 (19.268) / -15.776 (-17.677) | missed (worst -10.078 at slow_hot) |
+| s21_low (dB) | at least 2 dB | 1 | 2.5043 / -21.359 | -14.987 / -27.611 | -6.4405 / -23.179 | 13.188 / -19 | 15.419 / -17.255 | missed (worst -14.987 at slow_hot) |
+| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 40.518 / 1189.3 | 308.26 / 7563.6 | 142.76 / 3572.1 | 3.8406 / 193.86 | 3.0704 / 172.02 | met |
+| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0415 / 1.0421 | 1.0354 / 1.0361 | 1.0391 / 1.0396 | 1.0484 / 1.0488 | 1.0391 / 1.0396 | met |
+| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 73.52 / 1882.2 | 519.43 / 11744 | 223.03 / 5218.2 | 11.058 / 333.98 | 8.2139 / 280.44 | met |
+| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0415 / 1.0421 | 1.0354 / 1.0361 | 1.0391 / 1.0396 | 1.0484 / 1.0488 | 1.0391 / 1.0396 | met |
+| ring_high | at most 0.1 | 1 | 0.00075812 / not run | 0.00078822 / not run | 0.00086222 / not run | 0.00062765 / not run | 0.00065628 / not run | met |
+| ring_low | at most 0.1 | 1 | 0.00080434 / not run | 0.00076467 / not run | 0.00081342 / not run | 0.00066843 / not run | 0.00066362 / not run | met |
+| nf_high (dB) | at most 15 dB | 1 | 13.71 (13.865) / 20.578 (22.073) | 22.652 (23.094) / 26.756 (28.469) | 17.966 (18.273) / 23.12 (24.695) | 10.058 (10.099) / 17.612 (18.993) | 10.075 (10.116) / 17.076 (18.545) | missed (worst 22.652 at slow_hot) |
+| s11_high (dB) | at most -6 dB | 1 | -21.017 / -7.1954 | -10.6 / -11.924 | -12.198 / -10.419 | -7.5895 / -4.8194 | -10.036 / -6.1613 | met |
+| s11_low (dB) | at most -6 dB | 1 | -15.281 / -9.2927 | -9.0117 / -15.262 | -10.254 / -13.054 | -11.689 / -6.3716 | -16.57 / -8.1072 | met |
+| power_high (mW) | at most 60 mW | 1 | 50.854 / 50.854 |  |  |  |  | met |
+| power_low (mW) | at most 32 mW | 1 | 27.923 / 27.923 |  |  |  |  | met |
+| model_s21_agreement (dB) | at most 1 dB | 1 | 0.35383 / 1.8072 | 0.71484 / 1.8867 | 0.61763 / 1.8161 | 0.59908 / 1.7596 | 0.49937 / 1.901 | met |
+| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.7724 / not run |  |  |  |  | met |
+| mu_high_mismatch | at least 1 | 16 samples | 1.0414 / not run |  |  |  |  | met |
+| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) | -10.078 (-10.793) / -25.366 (-27.253) | -2.0501 (-2.6677) / -21.255 (-23.071) | 17.71 (17.111) / -17.479 (-19.239) | 19.768 (19.268) / -15.776 (-17.677) | missed (stretch) (worst -10.078 at slow_hot) |
+| bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured (stretch) |
+| vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.3923 / 1.3922 | 1.2833 / 1.2831 | 1.3151 / 1.315 | 1.4883 / 1.4882 | 1.4518 / 1.4517 | met |
+| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.15523 / 1.495 | 0.44141 / 1.7137 | 0.30693 / 1.5749 | 0.040989 / 1.381 | 0.041227 / 1.4691 | met |
+| ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 0 / not run | -9.512e-09 / not run | 0 / not run | 0 / not run | 0 / not run | met |
+| ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 33.903 / 33.903 | 32.241 / 32.241 | 32.484 / 32.484 | 35.056 / 35.056 | 37.343 / 37.343 | met |
+| ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.616 / 18.616 | 18.512 / 18.512 | 18.276 / 18.276 | 18.665 / 18.665 | 20.392 / 20.392 | met |
+| power_high_mismatch (mW), project's | at most 60 mW | 48 samples | 52.691 / not run |  |  |  |  | met |
+| power_low_mismatch (mW), project's | at most 32 mW | 48 samples | 28.858 / not run |  |  |  |  | met |
+| k_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 2.0746 / not run | 1.5618 / not run | met |
+| mu_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 1.0377 / not run | 1.039 / not run | met |
+| s21_high_mismatch_wide (dB), project's | at least 6 dB | 48 samples | 6.7724 / not run |  |  |  |  | met |
+| s21_low_mismatch_wide (dB), project's | at least 2 dB | 48 samples | 1.6986 / not run |  |  |  |  | missed (worst 1.6986 at tt) |
+| nf_high_mismatch_wide (dB), project's | at most 15 dB | 48 samples | 14.329 / not run |  |  |  |  | met |
+| s11_low_mismatch_hot (dB), project's | at most -6 dB | 48 samples |  | -7.8555 / not run |  |  |  | met |
+| s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.7326 / not run |  | met |
+| ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00067323 / not run |  | met |
 
 ### Supply at tt (extracted, power bench)
 
 | range | supply power (mW) | ic1 (mA) | ic2 (mA) | ic3 (mA) | ic4 (mA) |
 |---|---|---|---|---|---|
-| high | 51.291 | 6.4664 | 8.5846 | 8.5813 | 8.5847 |
-| low | 28.213 | 3.3714 | 4.4862 | 4.4845 | 4.4861 |
+| high | 50.854 | 6.4225 | 8.5018 | 8.4952 | 8.506 |
+| low | 27.923 | 3.3412 | 4.4318 | 4.4285 | 4.4337 |
 
-With the range pin open the supply power is 28.213 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
+With the range pin open the supply power is 27.923 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
 
 ### Base-inductance sweep
 
-From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 21:34 UTC); its notes:
+From doc/lb_sweep.csv (`make sweep`, written 2026-12-21 03:15 UTC); its notes:
 
 > made by: make sweep (python3 -m cobia.sweep run, then python3 -m cobia.sweep doc); simulations run 2026-12-20, source git 4a19c0e-dirty
 > LB_total of all four stages = L_ph, lb_scale 1.0; signoff sim signoff/cobia.toml sp, model and kick on the extracted core
@@ -218,9 +222,9 @@ From doc/lb_sweep.csv (`make sweep`, written 2026-12-20 21:34 UTC); its notes:
 
 ### Runs
 
-- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-21 00:41 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
-- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-21 00:43 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
-- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-20 21:34 UTC): the sweep's table and plot.
+- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-21 05:36 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
+- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-21 05:40 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
+- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-21 03:15 UTC): the sweep's table and plot.
 <!-- generated by python3 -m cobia.datasheet: end -->
 
 ## Notes for the receiver designer

@@ -215,14 +215,44 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 ## Mismatch rows that sampled only seeds 1 to 16
 - What failed: draws past the sixteen seeds that every mismatch row ran missed rows that the sixteen held. The sign-off run with the rows over seeds 1 to 48 (extracted core, one npn13G2 a stage): S21 at tt 2.97 dB at worst (high range, seeds 33, 35, 39, 40 under 6 dB; sigma 1.35 dB) and -0.51 dB (low range, seeds 35, 39, 40 under 2 dB); NF 16.07 dB (seed 35); K -0.92 at fast_cold and -1.08 at fastdev_slowpas with the base inductance x1.4 (seeds 41 and 44; mu 0.68 and 0.57); S11 at slow_hot, low range, -5.48 dB (seeds 19, 33, 35).
 - Cause: each npn13G2 instance's area draw (10 % sigma whatever its Nx) moves its stage's current by up to 12 % through R_E and its capacitances and fT with it; the regenerative stages magnify both. Stage 4's load line and LB_total had been searched on seeds 1 to 16 at the fast corners, so those seeds no longer sampled the spread.
-- Fix: the rows run 48 seeds (S21 and NF at tt, both ranges; K and mu at the fast corners x1.4; S11 at slow_hot, low range) and stand in signoff/pending until met; the circuit's mend was tried as below and not taken.
+- Fix: the rows run 48 seeds (S21 and NF at tt, both ranges; K and mu at the fast corners x1.4; S11 at slow_hot, low range); the circuit's mend, each stage as units of Nx 1 with its lines searched over draws outside those seeds, is below.
 
 ## Each CB stage as units of Nx 1: the gain's spread falls, and the fast corners' K margin with it
 - What failed: the mend at the cause, each stage's transistor as three (stage 1) or four units of Nx 1, each its own instance, so that a stage averages three or four area draws. On a copy of the extracted core with the units put in place and nothing retuned, S21 at tt over seeds 1 to 48 read 5.03 to 7.11 dB (sigma 0.49 dB, against 2.97 to 9.67 dB and 1.35 dB), K at fast_cold x1.4 19.8 at least, S11 at slow_hot (low range) -6.48 dB at worst; but S21 at tt fell from 7.84 to 6.37 dB and s21_low at slow_hot from -11.3 to -13.1 dB. Drawn (units 5.8 um apart, each on its neighbour's substrate ring; rows 18.3 and 24.1 um wide; DRC and LVS clean, where the kit's LVS merges the parallel units into one device of their emitters), S21 at tt read 2.71 dB with its peak, 9.33 dB, at 220 GHz, and K at fast_cold x1.4 -0.18 at 207 GHz. The lines and LB_total were then searched on the extracted sp decks (gradient steps over the 19 lengths and inductances at tt, slow_cold, fast_cold x1.0 and x1.4, fastdev_slowpas x1.4 and slow_hot, low range), three times: (1) with K at fast_cold x1.4 held at 3: S21 at tt 7.77 dB, over seeds 1 to 48 6.86 to 8.34 dB (sigma 0.37 dB), NF 14.12 dB at most, but K under 1 in 9 of 48 seeds at fast_cold and 10 at fastdev_slowpas (least -0.87 and -1.31, seed 17; mu -0.88 and -1.11), where one device a stage misses in two; (2) K at fast_cold and fastdev_slowpas x1.4 held at 5.5: K 6.3 and 5.3, S21 at tt 5.86 dB, under the locked s21_high_typical; (3) K held at 8: K 12.6 and 10.5, S21 at tt 4.21 dB. Stage 3 or stage 4 put back as one Nx 4 device on (1)'s lines took K at fast_cold x1.4 from 3.1 to 1.4 and 1.7.
 - Cause: the card's scaling with Nx is not linear (sg13g2_hbt_mod.lib): four Nx 1 units carry 4^0.2 = 1.32 times one Nx 4 device's collector-substrate capacitance CJCP, so the stage bench reads 0.5 dB less U a stage at the same current (3.45 against 3.99 dB at 8.3 mA, tt; MAG at 2.8 pH 4.89 against 5.95 dB). The lines must make that gain up with regeneration, and the fast corners' K at x1.4 pays for it: along the searches, 0.4 to 1.1 dB of S21 at tt for each unit of K at fast_cold x1.4.
-- Fix: not taken: the circuit stays one npn13G2 a stage, since (1) trades a missed gain row for a stability row missed in a fifth of the draws. The rows stand in signoff/pending with these three attempts.
+- Fix: the searches held K at the nominal point alone, and that is what gave way: a fourth search (below) held K over mismatch draws kept apart from the rows' seeds, and the units were taken with its lines.
 
 ## `make` stopped on the first row missed at tt
 - What failed: `make` on a fresh clone, with the 48-seed rows in: `signoff sim signoff/cobia.toml sp --corner tt` reported s21_high_mismatch_wide, s21_low_mismatch_wide and nf_high_mismatch_wide missed and exited 1, and the target stopped there (make's Error 1), before the power and kick benches and the tables.
 - Cause: the target ran the benches under `set -e`, which took signoff's exit 1 (a row not met) for a failed run; until these rows, every row at tt was met.
 - Fix: the target goes on through exit 1 and says which bench had misses, and stops on exit 2 or more (a run that failed), as `make crossed` does.
+
+## The CB stage as four Nx 1 units: less gain a stage than one Nx 4 device
+- What failed: the stage bench on the units (`signoff sim signoff/cobia.toml stage --corner tt --schematic`, stage 2's four units of Nx 1 with its R_E) against the same bench with one Nx 4 device in their place, same current: U at 245 GHz 3.45 against 3.99 dB (high range, 8.3 mA) and 2.72 against 3.34 dB (low range, 4.2 mA); MAG at LB_total 2.8 pH 4.89 against 5.95 dB (high). The units run cooler (dT 31.0 against 35.6 K at 8.3 mA).
+- Cause: the card's scaling with Nx is not linear (sg13g2_hbt_mod.lib): four Nx 1 units carry 4^0.2 = 1.32 x the collector-substrate capacitance CJCP of one Nx 4, 4^0.025 = 1.035 x its CJE and CBEO, and 4^0.05 = 1.07 x its base resistances RBX and RBI; rth scales as (4/Nx)^0.9, so a unit at a quarter of the power rises 0.87 x as much.
+- Fix: the lines make the loss up with regeneration, searched so that K holds over the draws (below): S21 at tt 7.55 dB on the search runs against 7.84 dB as one device a stage. The stage bench measures the units as the circuit has them.
+
+## Drawn core, stages as rows of units: the emitter climb on the previous tap bank
+- What failed: DRC M5.b, three hits (stages 2 to 4) on the first drawing of each stage's transistor as a row of Nx 1 units: each emitter climb's Metal5 stood 0.085 um from the previous stage's tap bank's Metal5 ground.
+- Cause: a stage was placed so that two base-bank columns fit west of its base feed, the middle of the base strip; the row of four units (19.4 um against 7.5 um for one Nx 4 device) puts the feed 9.7 um east of the row's west end, and the emitter climb, 6.6 um west of that end, reached the bank.
+- Fix: the stage is also placed so that its emitter climb stands 1.0 um east of the previous bank's ring (EMIT_ROOM in layout/cobia_core.py).
+
+## Drawn core, stages as rows of units: range shorted to a mirror unit's emitter
+- What failed: LVS joined the range pin to one of the mirror's emitter nets when the mirror's row was centred on the fifteen CB units' centroid (6.2 um east of the four stages' mean, as stage 1 has three units).
+- Cause: the range switch, CB2, CG and RDEF are placed from the stages' gap (X) and the mirror's units and their emitter resistors from the centroid, independently; moved 6.2 um east, a unit's Metal2 drop ran over RDEF's Metal1-Metal3 end stack on the range line.
+- Fix: the mirror centred on the mean of the four stages' rows, each at its units' middle, where it stood before (a gradient along the row moves the mirror as it moves the four stages on average); the test holds both groups' centroids there.
+
+## Drawn core, stages as rows of units: the lines outside no longer span the pins
+- What failed: on the drawing with rows of units, `python3 -m cobia.netlist` reports TLsh3 (119.6 um) shorter than the 127.2 um between pins e3 and sg3, and the vcc rail's first three segments 4.5 to 5.5 um shorter than their pins' distances; s21_core_typical reads 2.65 dB (at least 6; 7.84 dB on one device a stage), `signoff run signoff/cobia_core.toml`.
+- Cause: each row is 5.8 to 11.9 um wider than the device it replaces (three units 18.3 um against 10.4 um at Nx 3, four 24.1 um against 12.25 um at Nx 4), which moves every pin east of stage 1; the drawn runs changed too (cb_leN up 1.1 to 1.6 pH, cb_lcN down 1.3 to 1.4 pH, cb_lstkN down 0.3 pH), and the lines and base inductances outside the core are still tuned to the old drawing.
+- Fix: the lines and base inductances searched again on the units' drawing (below); `python3 -m cobia.netlist` finds every line at least as long as its pins are apart.
+
+## The lines searched for K at the nominal point: draws outside the search unstable
+- What failed: on the units' drawing, the searches above held K at fast_cold and fastdev_slowpas x1.4 at the nominal point (3, 5.5, 8), and K under mismatch fell far below it: at K 3 nominal, 11 and 12 of seeds 49 to 100 under 1 (least -1.05 and -1.71, seed 97). A first search that held K over the eight worst of those seeds moved the dip: those seeds read K 2.3 to 3.3, and seeds 1 to 48, unseen, 16 under 1 at fastdev_slowpas. (Search runs on the extracted sp decks, outside the project.)
+- Cause: K at x1.4 has two dips, at 225 GHz (stage 1's input, |S11| past 1) and 257 GHz, and the nominal point sat where the two were level, so each stage's draw lowers one of them (+5 % area in stage 3 alone: K 3.1 -> 1.8 at fast_cold); seeds picked as the worst for one point sample only that point's dip.
+- Fix: K held over a block of sixteen draws, seeds 49 to 64, by their least K and their mean less 2.5 sigma, and seeds 1 to 48 judged only after the search. On the search runs (1 GHz steps, the point taken): over seeds 1 to 48 K at least 1.58 (fastdev_slowpas) and 2.15 (fast_cold), mu at least 1.0375, S21 at tt 6.76 to 7.95 dB (sigma 0.28 dB), NF 14.33 dB at most, S11 at slow_hot (low range) -7.85 dB at most; S21 in the low range 1.68 to 2.94 dB, short of 2 dB in a few draws. A later step of the same search raised S21 at tt to 7.93 dB and the low range to 2.86 dB, but left seeds 17 and 28 under 1 at fastdev_slowpas (least 0.12), and was not taken.
+
+## The low range's mirror resistors at 100 um: iref shorted to ground
+- What failed: RED2a..d lengthened from 83 to 100 um, to raise the stages' current in the low range, drew a core whose extraction found the ports iref and gnd shorted (`signoff sim signoff/cobia.toml sp --samples 0`).
+- Cause: not traced; the resistors run west from under their units, and the ground bar and its Metal1 riser at their west end move with the longest of them.
+- Fix: RED2 stays 83 um, as drawn and extracted; the low range's gain over the draws stays short (signoff/pending).
