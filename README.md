@@ -251,9 +251,9 @@ above, the layout's in `signoff run signoff/cobia_core.toml`):
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_nf_agreement: 0.73 to 1.05 dB at every corner (at most 0.5); the model's S21 4.25 dB against the transistors' 2.99 dB at tt |
-| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.15 to -0.08 dB at every corner (at most -6) |
-| tests/faults/input_dc_block_bypassed.patch | the input line's run lands on the DC block's output plate (ob) for its input plate (ib), so the match's grounded stub lies across R_E1 | ivdd_high_window: 46.8 / 40.4 / 42.2 / 54.3 mA (28 to 42), outside the window at every corner but slow_hot |
+| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_s21_agreement: 1.99 / 0.87 / 0.35 / 15.1 dB (at most 1; 33.2 dB at fastdev_slowpas), and model_nf_agreement 0.50 dB at slow_hot (at most 0.5; 0.12 to 0.37 dB elsewhere), in the sign-off run named under Results |
+| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.18 to -0.09 dB at every corner (at most -6) |
+| tests/faults/input_dc_block_bypassed.patch | the input line's run lands on the DC block's output plate (ob) for its input plate (ib), so the match's grounded stub lies across R_E1 | ivdd_high_window: 46.5 / 40.4 / 42.0 / 53.2 mA (28 to 42; 59.4 mA at fastdev_slowpas), outside the window at every corner but slow_hot |
 | tests/faults/bank_pwell_block_datatype.patch (signoff/cobia_core.toml) | the banks' PWell block drawn on the wrong datatype | LVS |
 
 Other slips tried while choosing the first fault (`signoff sim` of the model bench on a
@@ -293,8 +293,8 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
   installs what it uses (`make setup`) and calls it. On 8 cores the sign-off of
-  `signoff/cobia.toml` alone took 27 minutes in the run named under Results (its rows 24,
-  its faults 3): the mismatch rows (48 seeds of the sp bench at tt in both ranges, at
+  `signoff/cobia.toml` alone took 34 minutes in the run named under Results (its rows
+  29 minutes, its faults 5): the mismatch rows (48 seeds of the sp bench at tt in both ranges, at
   the fast corners and at slow_hot; the kick's 16 seeds at fast_cold) are most of it,
   past the specification's aim of 30 minutes for the whole of CI. Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
