@@ -16,7 +16,7 @@
 + e3 b3 bp3 c3 ci3 k3 tap3 sg3 e4 b4 bp4 c4 ci4 k4 tap4 sg4 ot vcc iref range gnd
 * stages: three units at the input (a smaller device sees its base
 * inductance as a smaller share of its impedance: S11 at fast_cold -7.6 dB
-* where Nx 4 gave -5.2 dB; 6.75 mA at tt), four after it (8.9 mA); nb = 24
+* where Nx 4 gave -5.2 dB; 6.4 mA at tt), four after it (8.5 mA); nb = 24
 * base plates (the drawn fixed part 1.19 to 1.41 pH), nd = 8 tap plates
 * (0.6 pF beside a 50 ohm load line); Rn 340 ohm isolates each bank from the
 * ladder node; R_E 3 um wide an emitter at one length, so R_E x Nx is one

@@ -62,8 +62,8 @@ the datasheet is `doc/datasheet.md`.
 ## Results
 
 Two netlists: **extracted** is `signoff run signoff/cobia.toml` (21 Dec 2026, on the
-circuit of the commit that made each stage units of Nx 1, before its documents were
-written), every row on the core extracted from
+circuit of commit ab31a2d, each stage as units of Nx 1, run before that commit's
+documents were written), every row on the core extracted from
 `make layout`'s GDS; **schematic** is
 `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
 build/signoff/cobia.schematic`, the same netlist with the core's schematic in place of the
@@ -197,7 +197,7 @@ signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S2
 | aim | figure | met |
 |---|---|---|
 | least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0355 (slow_hot) to 1.0484 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
-| fast_cold stable to lb_scale 1.6 or more | one device a stage, not rerun on the units: lb_scale 1.6: K 3.68 (high), 20.9 (low), kick zeta_min 0.028 and 0.040; lb_scale 2.0: K -1.10 (high), 2.06 (low), zeta_min 0.015 and 0.028; ring_ratio at most 0.00075 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0`, extracted) | not known for the units (K at x1.4 3.84 at fast_cold, 3.07 at fastdev_slowpas, run above) |
+| fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 1.89 (high), 7.69 (low), kick zeta_min 0.022 and 0.033; lb_scale 2.0: K -1.05 (high), 2.51 (low), zeta_min 0.012 and 0.025; ring_ratio at most 0.00060 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0 --samples 0`, extracted, on this circuit) | yes to 1.6; not to 2.0 |
 | S11 at fast_cold with more than 1.2 dB of margin | -7.59 dB, 1.59 dB under -6; -6.73 dB in the worst of 16 seeds (extracted run above) | yes |
 | each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 1.43 to 2.44 % (high range), 1.59 to 2.75 % (low); 0.30 dB (above; 0.28 dB over seeds 1 to 48) | yes |
 | the kick's decay figure above the solver's floor | zeta_min 0.048 / 0.050 / 0.049 / 0.027 (high, x1.4; 0.026 at fastdev_slowpas, 0.019 at least over the 16 fast_cold seeds), the least damped mode at 122 to 127 GHz at tt and the slow corners, at 218 to 219 GHz at the fast corners (runs above) | printed |
@@ -296,7 +296,8 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   `signoff/cobia.toml` alone took 34 minutes in the run named under Results (its rows
   29 minutes, its faults 5): the mismatch rows (48 seeds of the sp bench at tt in both ranges, at
   the fast corners and at slow_hot; the kick's 16 seeds at fast_cold) are most of it,
-  past the specification's aim of 30 minutes for the whole of CI. Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
+  past the specification's aim of 30 minutes for the whole of CI: `.ci/run` on a fresh
+  clone of commit 43a1f7e took 40 minutes (342 tests passed, 2 listed misses). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
   files against, gives NaN for the open Gamma_opt of a series resistor's noise block
   (`tests/cases/series_r50_noise.s2p`), where the file's 0 dB is right.

@@ -101,8 +101,9 @@ and 245 GHz lies 0.6 GHz under that peak's 3-dB band, so the row has no figure t
 
 **Margins (the project's aims)**: the least mu is 1.036 to 1.048 (the aim is 1.05,
 pending as margin_mu); S21's sigma over the 16 tt seeds is 0.30 dB against an aim of
-0.7 dB. Stability at fast_cold past 1.4 times the base inductance was run on the circuit
-with one device a stage (stable to 1.6, not to 2.0) and not on the units. The sweep below ran on the circuit before the degenerated
+0.7 dB; fast_cold stays stable to 1.6 times the base inductance (K 1.89) and not to 2.0
+(K -1.05), in `signoff sim signoff/cobia.toml sp kick --corner fast_cold --at
+lb_scale=1.6,2.0 --samples 0` (extracted). The sweep below ran on the circuit before the degenerated
 bias and was not run again; it shows where K fell below 1 then.
 
 ## The cascade model

@@ -254,5 +254,5 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 
 ## The low range's mirror resistors at 100 um: iref shorted to ground
 - What failed: RED2a..d lengthened from 83 to 100 um, to raise the stages' current in the low range, drew a core whose extraction found the ports iref and gnd shorted (`signoff sim signoff/cobia.toml sp --samples 0`).
-- Cause: not traced; the resistors run west from under their units, and the ground bar and its Metal1 riser at their west end move with the longest of them.
+- Cause: not traced to the shape that joins them. The resistors run west from under their units, so the four longer ones move the resistors' ground bar, its Metal1 riser and their Metal2 drops 17 um west (the two drawings' XOR, Metal1 to Metal3, holds only those and the four resistors' ends); the layout script checks the drops against each other, not against the other nets they now pass.
 - Fix: RED2 stays 83 um, as drawn and extracted; the low range's gain over the draws stays short (signoff/pending).
