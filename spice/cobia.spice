@@ -23,20 +23,24 @@
 * fast_cold x0.6, x1.0, x1.4 and at fast transistors with slow passives,
 * S11 <= -7.5 dB asked at every corner; doc/stability.md says why.  With the
 * stages drawn as units of Nx 1 (search runs on the extracted core, outside
-* the project): gradient steps over the 19 values below, S21 at tt most
-* wanted, S11 held at every corner, and K at fastdev_slowpas x1.4 held over
-* 16 mismatch draws (seeds 49 to 64; least K and its mean less 2.5 sigma)
-* rather than at the nominal point alone, since a search that held only the
-* nominal K left a fifth of the draws unstable; seeds 1 to 48, the rows'
-* draws, were kept out of the search and judged after it (doc/failures.md).
+* the project), each stage's units share one mean area draw (sigma 5 %, 5.8 %
+* in stage 1) that moves the chain's regeneration.  The values below come from
+* linear-programming steps over these 19 values on the sp deck: S21 at tt, both
+* ranges, most wanted; S11 held at fast_cold, tt and slow_hot; K at fast_cold
+* and fastdev_slowpas x1.4 held at 1.4 or more at two fixed draws of the
+* stages' mean areas, each where one of the chain's two K dips (220 and 252
+* GHz) falls fastest: stage 2 16 % small with stage 3 14 % large (seed 97's
+* draw, 4.4 sigma), and stage 3 17 % small with stages 2 and 4 6 and 8 %
+* large (4 sigma).  Seeds 101 to 200 were kept out and judged after it
+* (doc/failures.md).  sh4 sits at the drawn distance from e4 to sg4.
 * LB_total per stage (H): at or just above the drawn fixed part / 0.6
-.param cb_lbt1 = 2.40p cb_lbt2 = 2.70p cb_lbt3 = 2.51p cb_lbt4 = 2.58p
+.param cb_lbt1 = 2.39p cb_lbt2 = 2.39p cb_lbt3 = 2.22p cb_lbt4 = 2.28p
 * line lengths (m), from the core's edge; each emitter stub TLsh is two tline
 * halves in series (a stub can pass the 140 um that one instance resolves)
-.param cb_sh1 = 122.3u cb_sh2 = 117.6u cb_sh3 = 165.8u cb_sh4 = 91.5u
-.param cb_ld1 = 69.6u cb_ld2 = 59.7u cb_ld3 = 45.3u cb_ld4 = 39.1u
-.param cb_ser2 = 26.0u cb_ser3 = 45.4u cb_ser4 = 30.1u
-.param cb_inser = 9.7u cb_instub = 90.9u cb_outser = 53.5u cb_outstub = 27.6u
+.param cb_sh1 = 117.2u cb_sh2 = 104.0u cb_sh3 = 173.1u cb_sh4 = 81.3u
+.param cb_ld1 = 69.0u cb_ld2 = 57.7u cb_ld3 = 43.5u cb_ld4 = 40.6u
+.param cb_ser2 = 29.2u cb_ser3 = 40.2u cb_ser4 = 33.9u
+.param cb_inser = 10.1u cb_instub = 93.8u cb_outser = 55.6u cb_outstub = 31.0u
 * vcc rail segments (m): rail n from tap n to tap n+1, rail 4 from tap 4 to
 * the vcc pin, each as long as the drawn core's pins are apart
 .param cb_rail1 = 66.8u cb_rail2 = 63.3u cb_rail3 = 59.2u cb_rail4 = 66.4u

@@ -250,9 +250,14 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 ## The lines searched for K at the nominal point: draws outside the search unstable
 - What failed: on the units' drawing, the searches above held K at fast_cold and fastdev_slowpas x1.4 at the nominal point (3, 5.5, 8), and K under mismatch fell far below it: at K 3 nominal, 11 and 12 of seeds 49 to 100 under 1 (least -1.05 and -1.71, seed 97). A first search that held K over the eight worst of those seeds moved the dip: those seeds read K 2.3 to 3.3, and seeds 1 to 48, unseen, 16 under 1 at fastdev_slowpas. (Search runs on the extracted sp decks, outside the project.)
 - Cause: K at x1.4 has two dips, at 225 GHz (stage 1's input, |S11| past 1) and 257 GHz, and the nominal point sat where the two were level, so each stage's draw lowers one of them (+5 % area in stage 3 alone: K 3.1 -> 1.8 at fast_cold); seeds picked as the worst for one point sample only that point's dip.
-- Fix: K held over a block of sixteen draws, seeds 49 to 64, by their least K and their mean less 2.5 sigma, and seeds 1 to 48 judged only after the search. On the search runs (1 GHz steps, the point taken): over seeds 1 to 48 K at least 1.58 (fastdev_slowpas) and 2.15 (fast_cold), mu at least 1.0375, S21 at tt 6.76 to 7.95 dB (sigma 0.28 dB), NF 14.33 dB at most, S11 at slow_hot (low range) -7.85 dB at most; S21 in the low range 1.68 to 2.94 dB, short of 2 dB in a few draws. A later step of the same search raised S21 at tt to 7.93 dB and the low range to 2.86 dB, but left seeds 17 and 28 under 1 at fastdev_slowpas (least 0.12), and was not taken.
+- Fix: K held over a block of sixteen draws, seeds 49 to 64, by their least K and their mean less 2.5 sigma, and seeds 1 to 48 judged only after the search. On the search runs (1 GHz steps, the point taken): over seeds 1 to 48 K at least 1.58 (fastdev_slowpas) and 2.15 (fast_cold), mu at least 1.0375, S21 at tt 6.76 to 7.95 dB (sigma 0.28 dB), NF 14.33 dB at most, S11 at slow_hot (low range) -7.85 dB at most; S21 in the low range 1.68 to 2.94 dB, short of 2 dB in a few draws. A later step of the same search raised S21 at tt to 7.93 dB and the low range to 2.86 dB, but left seeds 17 and 28 under 1 at fastdev_slowpas (least 0.12), and was not taken. Seed 97, outside both blocks of seeds, was unstable on the lines taken (below).
 
 ## The low range's mirror resistors at 100 um: iref shorted to ground
 - What failed: RED2a..d lengthened from 83 to 100 um, to raise the stages' current in the low range, drew a core whose extraction found the ports iref and gnd shorted (`signoff sim signoff/cobia.toml sp --samples 0`).
 - Cause: not traced to the shape that joins them. The resistors run west from under their units, so the four longer ones move the resistors' ground bar, its Metal1 riser and their Metal2 drops 17 um west (the two drawings' XOR, Metal1 to Metal3, holds only those and the four resistors' ends); the layout script checks the drops against each other, not against the other nets they now pass.
-- Fix: RED2 stays 83 um, as drawn and extracted; the low range's gain over the draws stays short (signoff/pending).
+- Fix: RED2 stays 83 um, as drawn and extracted; the low range's gain over the draws, short on those lines, was met by the lines stepped below.
+
+## The units' lines at seed 97: K 0.33 at fast_cold x1.4
+- What failed: on the lines searched with K held over seeds 49 to 64, seed 97 read K 0.326 and mu 0.954 at fast_cold x1.4, K 0.207 and mu 0.932 at fastdev_slowpas x1.4, at 219 to 220 GHz, where stage 1's |S11| reaches 0.87. The rows ran seeds 1 to 48 and the search saw seeds 49 to 64, so no run met it. (Sp deck runs of the sign-off's extracted netlist, outside the project, one a seed.)
+- Cause: a stage's units average their area draws, so each stage carries one mean draw of sigma 5 % (5.8 % in stage 1, three units). Seed 97 draws stage 2 16 % small and stage 3 14 % large (4.4 sigma of the four means together). With the four stages' mean areas set to seed 97's and every other part nominal, K reads 0.36 (fast_cold x1.4): the stages' means alone carry the fault, and K falls from 4.75 to 0.36 over the last half of the way from the nominal point. The chain's K at x1.4 has two dips, 220 GHz (stage 2 small with stage 3 large) and 252 GHz (stage 3 small with stages 2 and 4 large: K 0.12 at 4 sigma that way); the lines held K 3.84 at the nominal point, and no draw of sixteen lies 4 sigma out.
+- Fix: the 19 lines and base inductances stepped by linear programs on finite differences (4 to 5 % each way), with K held at both fast corners x1.4 at two fixed draws of the stages' mean areas (seed 97's, and 4 sigma towards the 252 GHz dip) and S21 at tt, both ranges, most wanted; seeds 101 to 200 kept out. Attempts: (1) one step to the most K at both draws, S21 held by its linear model at 7.0 and 2.2 dB: K 2.22 and 1.85 there, but S21 at tt 7.01 and 2.04 dB and seed 1's low range 1.10 dB, not taken; (2) from the units' lines, K held at 1.4, gain most wanted: K 1.51 and 1.42, S21 7.08 and 2.09 dB; (3) a step from (2) with K held at 1.4: K 1.55 and 1.56, S21 7.66 and 2.73 dB; (4) a step from (3) with K held at 1.5, S11 at -7.6 dB at fast_cold and -8.5 dB at slow_hot (low range): the netlist now, rounded to 0.1 um and 0.01 pH with TLsh4 at its pins' 81.3 um, S21 at tt 8.13 and 3.20 dB and K at the two draws 1.75 and 1.55 (search runs). The sign-off run on it: over seeds 1 to 100 K at least 1.75 at fast_cold and 1.71 at fastdev_slowpas (seed 97), mu 1.038; S21 at tt over seeds 1 to 48 7.41 dB at worst in the high range and 2.56 dB in the low, which meets the low range's 48-seed row. Over seeds 101 to 200, unseen (runs of the same decks, one a seed), K at least 2.94 at fast_cold and 2.34 at fastdev_slowpas (seed 121), mu 1.0416.

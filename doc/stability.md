@@ -68,9 +68,9 @@ fast_cold (current x 0.87) and +9.6 mV at slow_hot (x 1.45, to about 12 mA, the 
 ## Under mismatch, with the degenerated bias
 
 The sign-off's mismatch rows once ran at tt alone, where K is about 100. The project's
-row k_high_mismatch_fast now holds K above 1 in 16 fixed seeds at fast_cold and at
-fastdev_slowpas with every base inductance x1.4, and ring_high_mismatch_fast runs the
-kick over the same seeds at fast_cold. With the bias degenerated (0.2 V of R_E in every
+row k_high_mismatch_fast then held K above 1 in 16 fixed seeds at fast_cold and at
+fastdev_slowpas with every base inductance x1.4 (100 seeds now, below), and
+ring_high_mismatch_fast runs the kick over 16 seeds at fast_cold. With the bias degenerated (0.2 V of R_E in every
 stage and mirror unit), 4 of those 32 samples still fell under 1 (K down to -0.12 at
 230 GHz, |S22| above 1 there), with ordinary stage currents (35 to 36 mA): the
 transistors' own area draw, which moves their capacitances and fT, not the bias, took
@@ -81,3 +81,17 @@ at tt, Nx 3 in stage 4 1.21 dB; stage 4's load line 10 um shorter with LB_total 
 2.90 pH held every failing seed above 1.14 for 0.63 dB at tt, and was taken. The
 sign-off run's figures are in the README.
 
+## Under mismatch, each stage as units of Nx 1
+
+A stage's three or four units average their area draws, so each stage carries one mean
+draw of sigma 5 % (5.8 % in stage 1), and the four means move the chain's regeneration.
+At fast_cold and fastdev_slowpas with the base inductance x1.4, K has two dips: one at
+about 220 GHz, where stage 1's |S11| rises towards 1, which falls when stage 2 is drawn
+small and stage 3 large, and one at about 252 GHz, which falls when stage 3 is drawn small
+and stages 2 and 4 large. On the units' first lines seed 97 (stage 2 16 % small, stage 3
+14 % large) read K 0.33 at fast_cold; the same four means in a run with nothing else
+drawn read 0.36, so the stages' means alone carry it. The lines now were stepped with K
+held at 1.4 or more at two fixed draws of the four means, one toward each dip (4.4 and 4
+sigma out), and the rows run 100 seeds; seeds 101 to 200 were judged apart (doc/failures.md).
+The sign-off run's figures are in the README: K 1.71 at least over seeds 1 to 100
+(fastdev_slowpas, seed 97), 4.40 and 3.59 at the nominal point.
