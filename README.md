@@ -16,16 +16,15 @@ on its capacitance-extracted netlist, with the inductance and loss of every draw
 extraction leaves out worked out from the drawing and carried in the netlist. At the
 typical corner (tt, 27 C) it meets its gain at its nominal point, both power rows, S11,
 stability with the base inductance at plus and minus 40 %, the locked mismatch rows (16
-seeds) and the project's over 48 seeds: gain and noise at tt, K and mu at the fast corners
-with 1.4 times the base inductance, S11 at slow_hot. Each stage's transistor is three or
+seeds) and the project's over 48 seeds (gain in both ranges and noise at tt, S11 at
+slow_hot) and over 100 (K and mu at the fast corners with 1.4 times the base inductance). Each stage's transistor is three or
 four Nx 1 units, each its own area draw, so that a stage averages its draws. It misses, as
 the table says and `signoff/pending` records: the gain and noise at the slow corners; the
 gain and noise with typical silicon at 85 C, at both supply ends (not a locked corner:
-s21_high 2.53 and 3.24 dB, s21_low -2.87 and -2.30 dB, NF 16.50 and 16.32 dB from a 290 K source at 1.425 and 1.575 V); and the low range's gain at tt in five of 48 mismatch draws (1.70 dB at
-worst, against 2). Noise figures are ngspice's,
+s21_high 3.14 and 3.86 dB, s21_low -2.14 and -1.56 dB, NF 16.15 and 15.98 dB from a 290 K source at 1.425 and 1.575 V). Noise figures are ngspice's,
 which take the source at the circuit's own temperature; the README and the datasheet give
 the 290 K figure beside them where the corner is far from 290 K. A cascade model of its four blocks agrees
-with the transistors at 245 GHz within 0.71 dB (S21) and 0.44 dB (NF) at every corner;
+with the transistors at 245 GHz within 0.77 dB (S21) and 0.45 dB (NF) at every corner;
 the datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -62,8 +61,9 @@ the datasheet is `doc/datasheet.md`.
 ## Results
 
 Two netlists: **extracted** is `signoff run signoff/cobia.toml` (21 Dec 2026, on the
-circuit of commit ab31a2d, each stage as units of Nx 1, run before that commit's
-documents were written), every row on the core extracted from
+circuit of commit e35632c: each stage as units of Nx 1, with the lines stepped for K at
+two fixed draws of the stages' mean areas; run before that commit's documents were
+written), every row on the core extracted from
 `make layout`'s GDS; **schematic** is
 `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
 build/signoff/cobia.schematic`, the same netlist with the core's schematic in place of the
@@ -76,66 +76,66 @@ says 0.6/1.0/1.4.
 
 | row | limit | extracted | schematic | met (extracted) |
 |---|---|---|---|---|
-| s21_high_typical (dB) | >= 6 at tt | **7.56** | -19.45 | yes |
-| s21_high (dB) | >= 6 | 7.56 / -10.08 / -2.05 / 17.71 | -19.45 / -25.37 / -21.25 / -17.48 | no: slow_hot, slow_cold |
-| s21_low (dB) | >= 2 | 2.50 / -14.99 / -6.44 / 13.19 | -21.36 / -27.61 / -23.18 / -19.00 | no: slow_hot, slow_cold |
-| k_high, lb 0.6/1.0/1.4 | > 1 | 40.5 / 308 / 143 / 3.84 | 1189 / 7564 / 3572 / 194 | yes |
-| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0415 / 1.0355 / 1.0391 / 1.0484 | 1.0421 / 1.0361 / 1.0396 / 1.0488 | yes |
-| k_low, lb 0.6/1.0/1.4 | > 1 | 73.5 / 519 / 223 / 11.1 | 1882 / 11744 / 5218 / 334 | yes |
-| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0415 / 1.0355 / 1.0391 / 1.0484 | 1.0421 / 1.0361 / 1.0396 / 1.0488 | yes |
-| ring_high, lb 1.4 | <= 0.1 | 0.00076 / 0.00079 / 0.00086 / 0.00063 | not run | yes |
-| ring_low, lb 1.4 | <= 0.1 | 0.00080 / 0.00076 / 0.00081 / 0.00067 | not run | yes |
-| nf_high (dB) | <= 15 | 13.71 / 22.65 / 17.97 / 10.06 | 20.58 / 26.76 / 23.12 / 17.61 | no: slow_hot, slow_cold |
-| nf_high from a 290 K source (dB, worked out) | (not a row) | 13.85 / 23.56 / 17.71 / 9.83 | | |
-| s11_high (dB, 240-250 GHz) | <= -6 | -21.02 / -10.60 / -12.20 / -7.59 | -7.20 / -11.92 / -10.42 / -4.82 | yes |
-| s11_low (dB, 240-250 GHz) | <= -6 | -15.28 / -9.01 / -10.25 / -11.69 | -9.29 / -15.26 / -13.05 / -6.37 | yes |
-| power_high (mW) | <= 60 at tt | 50.85 | 50.85 | yes |
+| s21_high_typical (dB) | >= 6 at tt | **8.13** | -19.82 | yes |
+| s21_high (dB) | >= 6 | 8.13 / -9.51 / -1.55 / 19.06 | -19.82 / -25.71 / -21.62 / -17.82 | no: slow_hot, slow_cold |
+| s21_low (dB) | >= 2 | 3.20 / -14.38 / -5.89 / 14.56 | -21.73 / -27.95 / -23.54 / -19.35 | no: slow_hot, slow_cold |
+| k_high, lb 0.6/1.0/1.4 | > 1 | 38.6 / 293 / 135 / 4.40 | 1190 / 7900 / 3690 / 173 | yes |
+| mu_high, lb 0.6/1.0/1.4 | > 1 | 1.0444 / 1.0376 / 1.0417 / 1.0520 | 1.0450 / 1.0383 / 1.0423 / 1.0525 | yes |
+| k_low, lb 0.6/1.0/1.4 | > 1 | 67.2 / 483 / 206 / 10.8 | 1880 / 12200 / 5370 / 299 | yes |
+| mu_low, lb 0.6/1.0/1.4 | > 1 | 1.0444 / 1.0376 / 1.0417 / 1.0520 | 1.0450 / 1.0383 / 1.0423 / 1.0525 | yes |
+| ring_high, lb 1.4 | <= 0.1 | 0.00054 / 0.00064 / 0.00063 / 0.00045 | not run | yes |
+| ring_low, lb 1.4 | <= 0.1 | 0.00054 / 0.00059 / 0.00062 / 0.00046 | not run | yes |
+| nf_high (dB) | <= 15 | 13.43 / 22.21 / 17.60 / 9.88 | 21.66 / 27.85 / 24.22 / 18.63 | no: slow_hot, slow_cold |
+| nf_high from a 290 K source (dB, worked out) | (not a row) | 13.57 / 23.12 / 17.35 / 9.65 | | |
+| s11_high (dB, 240-250 GHz) | <= -6 | -18.95 / -10.26 / -11.66 / -7.64 | -7.30 / -12.05 / -10.57 / -4.87 | yes |
+| s11_low (dB, 240-250 GHz) | <= -6 | -14.71 / -8.80 / -9.92 / -11.92 | -9.42 / -15.37 / -13.23 / -6.44 | yes |
+| power_high (mW) | <= 60 at tt | 50.86 | 50.86 | yes |
 | power_low (mW) | <= 32 at tt | 27.92 | 27.92 | yes |
 | vce_peak (V, project row) | <= 1.6 | 1.392 / 1.283 / 1.315 / 1.488 | 1.392 / 1.283 / 1.315 / 1.488 | yes |
-| s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 6.77 to 7.78 | not run | yes |
-| mu_high_mismatch, 16 seeds | > 1 at tt | 1.0414 to 1.0416 | not run | yes |
-| model_s21_agreement (dB) | <= 1 | 0.35 / 0.71 / 0.62 / 0.60 | 1.81 / 1.89 / 1.82 / 1.76 | yes |
-| model_nf_agreement (dB, project row) | <= 0.5 | 0.16 / 0.44 / 0.31 / 0.04 | 1.49 / 1.71 / 1.57 / 1.38 | yes |
-| ivdd_high_window (mA, project row) | 28 to 42 | 33.90 / 32.24 / 32.48 / 35.06 | | yes |
-| ivdd_low_window (mA, project row) | 15 to 23 | 18.62 / 18.51 / 18.28 / 18.66 | | yes |
-| ic1_rfin_dc_short (%, project row) | -1 to 1 | 0 / -1e-8 / 0 / 0 | | yes |
+| s21_high_mismatch (dB), 16 seeds | >= 6 at tt | 7.66 to 8.33 | not run | yes |
+| mu_high_mismatch, 16 seeds | > 1 at tt | 1.0443 to 1.0444 | not run | yes |
+| model_s21_agreement (dB) | <= 1 | 0.43 / 0.77 / 0.68 / 0.45 | 1.93 / 2.05 / 1.97 / 1.85 | yes |
+| model_nf_agreement (dB, project row) | <= 0.5 | 0.14 / 0.45 / 0.30 / 0.03 | 1.67 / 1.91 / 1.76 / 1.53 | yes |
+| ivdd_high_window (mA, project row) | 28 to 42 | 33.91 / 32.24 / 32.49 / 35.06 | | yes |
+| ivdd_low_window (mA, project row) | 15 to 23 | 18.62 / 18.51 / 18.28 / 18.67 | | yes |
+| ic1_rfin_dc_short (%, project row) | -1 to 1 | 0 / 0 / 0 / 0 | | yes |
 | power_high_mismatch (mW, project row), 48 seeds | <= 60 at tt | 49.58 to 52.69 | | yes |
 | power_low_mismatch (mW, project row), 48 seeds | <= 32 at tt | 27.07 to 28.86 | | yes |
-| k_high_mismatch_fast (project row), lb 1.4, 48 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.56 (fastdev_slowpas, seed 33) | | yes |
-| mu_high_mismatch_fast (project row), lb 1.4, 48 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.038 (fast_cold, seed 17) | | yes |
-| s11_high_mismatch_fast (dB, project row), 16 seeds | <= -6 at fast_cold | greatest -6.73 | | yes |
-| ring_high_mismatch_fast (project row), lb 1.4, 16 seeds | <= 0.1 at fast_cold | greatest 0.00067 | | yes |
-| s21_high_mismatch_wide (dB, project row), 48 seeds | >= 6 at tt | 6.77 to 7.95 (sigma 0.28 dB) | | yes |
-| s21_low_mismatch_wide (dB, project row), 48 seeds | >= 2 at tt | 1.70 to 2.94 (seeds 1, 6, 8, 34, 37 under 2; sigma 0.31 dB) | | no |
-| nf_high_mismatch_wide (dB, project row), 48 seeds | <= 15 at tt | 13.34 to 14.33 | | yes |
-| s11_low_mismatch_hot (dB, project row), 48 seeds | <= -6 at slow_hot, low range | greatest -7.86 | | yes |
-| s21_high_stretch (dB) | >= 10 (stretch) | 7.56 / -10.08 / -2.05 / 17.71 | | stretch, not met |
-| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 28.4 / 43.1 / 40.3 / none: at fast_cold the model's S21 peaks at 253 GHz and 245 GHz lies 0.6 GHz under that peak's 3-dB band (245.6 to 260.3 GHz) | | stretch, not met (fast_cold; fastdev_slowpas 16.6) |
+| k_high_mismatch_fast (project row), lb 1.4, 100 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.71 (fastdev_slowpas, seed 97) | | yes |
+| mu_high_mismatch_fast (project row), lb 1.4, 100 seeds | > 1 at fast_cold, fastdev_slowpas | least 1.038 (fast_cold, seed 97) | | yes |
+| s11_high_mismatch_fast (dB, project row), 16 seeds | <= -6 at fast_cold | greatest -6.77 | | yes |
+| ring_high_mismatch_fast (project row), lb 1.4, 16 seeds | <= 0.1 at fast_cold | greatest 0.00046 | | yes |
+| s21_high_mismatch_wide (dB, project row), 48 seeds | >= 6 at tt | 7.41 to 8.33 (sigma 0.20 dB) | | yes |
+| s21_low_mismatch_wide (dB, project row), 48 seeds | >= 2 at tt | 2.56 to 3.54 (sigma 0.23 dB) | | yes |
+| nf_high_mismatch_wide (dB, project row), 48 seeds | <= 15 at tt | 13.05 to 14.04 | | yes |
+| s11_low_mismatch_hot (dB, project row), 48 seeds | <= -6 at slow_hot, low range | greatest -7.68 | | yes |
+| s21_high_stretch (dB) | >= 10 (stretch) | 8.13 / -9.51 / -1.55 / 19.06 | | stretch, not met |
+| bw3db_high_stretch (GHz, model) | >= 20 (stretch) | 35.7 / none / 36.6 / 19.5: at slow_hot 245 GHz lies 0.8 GHz above the 3-dB band (206.1 to 244.2 GHz) of the model S21 peak nearest it | | stretch, not met (slow_hot, fast_cold; fastdev_slowpas 38.0) |
 
 A fifth corner, the project's own, runs every row that has no corners of its own:
 fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
 fast transistors with slow passives from `make crossed` (doc/crossed_corners.md), where
 the circuit was once unstable while the locked corners were not. There (extracted run
-above): s21_high 19.77 dB, s21_low 15.42 dB, K 3.07 (high) and 8.21 (low) at lb_scale
-1.4, mu 1.0391, nf_high 10.07 dB, s11_high -10.04 dB, s11_low -16.57 dB, ring_ratio
-0.00066 in both ranges, vce_peak 1.452 V, supply current 37.34 and 20.39 mA; its supply
-power, 58.81 mW high and 32.12 mW low, is not a row (the power rows hold at tt). The
-model there: model_s21_agreement 0.50 dB, model_nf_agreement 0.04 dB, bw3db_high_stretch
-16.6 GHz.
+above): s21_high 20.36 dB, s21_low 16.11 dB, K 3.59 (high) and 8.20 (low) at lb_scale
+1.4, mu 1.0417, nf_high 9.92 dB, s11_high -10.09 dB, s11_low -16.92 dB, ring_ratio
+0.00046 and 0.00048, vce_peak 1.452 V, supply current 37.35 and 20.39 mA; its supply
+power, 58.82 mW high and 32.12 mW low, is not a row (the power rows hold at tt). The
+model there: model_s21_agreement 0.44 dB, model_nf_agreement 0.03 dB, bw3db_high_stretch
+38.0 GHz.
 
-On the schematic the model's agreement reads 1.8 to 1.9 dB (S21) and 1.4 to 1.7 dB (NF):
-there every stage's gain is near 0 dB and S21 is -19 dB at tt, so the blocks' coupling
+On the schematic the model's agreement reads 1.9 to 2.1 dB (S21) and 1.5 to 1.9 dB (NF):
+there every stage's gain is near 0 dB and S21 is -20 dB at tt, so the blocks' coupling
 through the vcc rail (-28.5 dB) is no longer small beside what passes through the cuts;
 the rows judge the extracted core.
 
 K and mu are the least over 1 to 400 GHz and over the three base inductances (the
-extracted K column gives the least at each corner; its least of all is 3.07,
+extracted K column gives the least at each corner; its least of all is 3.59,
 fastdev_slowpas, high range, lb_scale 1.4). From the extracted run's power bench: with the
 range pin open the supply power is 27.92 mW (p_mw_open, the low range's); each stage
 carries 6.42 mA (stage 1, three units) and 8.50 mA (stages 2 to 4, four units) in the high
 range at tt, 3.34 and 4.43 mA in the low range. The drawn core alone (`signoff run
 signoff/cobia_core.toml`: DRC, LVS, extraction, its planted layout fault) ends SIGNOFF
-PASS, with s21_core_typical 7.56 dB on the extracted core (at least 6).
+PASS, with s21_core_typical 8.13 dB on the extracted core (at least 6).
 
 ### The bias that holds
 
@@ -156,18 +156,20 @@ hand, not simulated). Over the 16 fixed seeds at tt
 |---|---|---|---|
 | sigma of I_C, stages 1 to 4 | 2.20 / 2.44 / 1.43 / 1.83 % | 2.42 / 2.75 / 1.59 / 2.16 % | 10.6 to 13.9 % (high) |
 | supply power, least to greatest | 49.81 to 52.69 mW | 27.33 to 28.86 mW | 45.7 to 62.9 mW (high) |
-| S21, least to greatest (sigma) | 6.77 to 7.78 dB (0.30 dB) | 1.70 to 2.82 dB (0.35 dB) | 6.30 to 11.31 dB (1.31 dB) |
+| S21, least to greatest (sigma) | 7.66 to 8.33 dB (0.20 dB) | 2.65 to 3.54 dB (0.26 dB) | 6.30 to 11.31 dB (1.31 dB) |
 
-Over seeds 1 to 48 (the project's 48-seed rows, same run) S21 at tt reads 6.77 to 7.95 dB
-in the high range (sigma 0.28 dB) and 1.70 to 2.94 dB in the low range (five draws under
-2 dB, signoff/pending), and the supply power 49.58 to 52.69 mW and 27.07 to 28.86 mW. Each
+Over seeds 1 to 48 (the project's 48-seed rows, same run) S21 at tt reads 7.41 to 8.33 dB
+in the high range (sigma 0.20 dB) and 2.56 to 3.54 dB in the low range (sigma 0.23 dB),
+and the supply power 49.58 to 52.69 mW and 27.07 to 28.86 mW. Each
 stage's transistor is three or four units of Nx 1, each its own instance and so its own
 area draw, since a draw moves the device's capacitances and fT with its current and the
 regenerative gain magnifies it: as one device a stage the same rows read S21 2.97 to 9.67
 dB (sigma 1.35 dB) and -0.51 to 5.52 dB. The units carry 1.32 times one device's
-collector-substrate capacitance, and the lines buy that back with regeneration; they were
-searched with K at the fast corners held over sixteen draws kept apart from the rows'
-seeds (doc/failures.md). The aims of 3.5 % for each stage's I_C and 0.7 dB for S21's sigma
+collector-substrate capacitance, and the lines buy that back with regeneration. A
+stage's units share one mean area draw (sigma 5 %, 5.8 % in stage 1), and that draw
+moves the regeneration: the lines were stepped with K at the fast corners x1.4 held at two
+fixed draws of the four stages' means, 4 and 4.4 sigma out where each of K's two dips
+falls fastest, and judged over seeds 1 to 200 (doc/failures.md). The aims of 3.5 % for each stage's I_C and 0.7 dB for S21's sigma
 are met in both ranges. The
 plan's 0.09 V of drop would have cut a draw to 2.2 %; it cut it to 6 to 10 %, because the
 kit scales every internal resistance and rth with the drawn area, so the device's slope
@@ -196,11 +198,11 @@ signoff/cobia.toml sp --corner tt` on a copy with tline's q = 30, extracted): S2
 
 | aim | figure | met |
 |---|---|---|
-| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0355 (slow_hot) to 1.0484 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
-| fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 1.89 (high), 7.69 (low), kick zeta_min 0.022 and 0.033; lb_scale 2.0: K -1.05 (high), 2.51 (low), zeta_min 0.012 and 0.025; ring_ratio at most 0.00060 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0 --samples 0`, extracted, on this circuit) | yes to 1.6; not to 2.0 |
-| S11 at fast_cold with more than 1.2 dB of margin | -7.59 dB, 1.59 dB under -6; -6.73 dB in the worst of 16 seeds (extracted run above) | yes |
-| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 1.43 to 2.44 % (high range), 1.59 to 2.75 % (low); 0.30 dB (above; 0.28 dB over seeds 1 to 48) | yes |
-| the kick's decay figure above the solver's floor | zeta_min 0.048 / 0.050 / 0.049 / 0.027 (high, x1.4; 0.026 at fastdev_slowpas, 0.019 at least over the 16 fast_cold seeds), the least damped mode at 122 to 127 GHz at tt and the slow corners, at 218 to 219 GHz at the fast corners (runs above) | printed |
+| least mu >= 1.05, 1 to 400 GHz, every corner, both ranges | 1.0376 (slow_hot) to 1.0520 (fast_cold), at 74 to 88 GHz (extracted run above). Ct cut to 2 plates met the aim on the earlier circuit for 0.35 dB of S21 at tt, and was not taken | no: two attempts recorded in signoff/pending |
+| fast_cold stable to lb_scale 1.6 or more | lb_scale 1.6: K 2.80 (high), 8.34 (low), kick zeta_min 0.024 and 0.036; lb_scale 2.0: K -0.69 (high), 3.96 (low), zeta_min 0.015 and 0.027; ring_ratio at most 0.00042 (`signoff sim signoff/cobia.toml sp kick --corner fast_cold --at lb_scale=1.6,2.0 --samples 0`, extracted, on this circuit) | yes to 1.6; not to 2.0 |
+| S11 at fast_cold with more than 1.2 dB of margin | -7.64 dB, 1.64 dB under -6; -6.77 dB in the worst of 16 seeds (extracted run above) | yes |
+| each stage's I_C sigma <= 3.5 % and S21 sigma <= 0.7 dB over the 16 tt seeds | 1.43 to 2.44 % (high range), 1.59 to 2.75 % (low); 0.20 dB high, 0.26 dB low (above; 0.20 and 0.23 dB over seeds 1 to 48) | yes |
+| the kick's decay figure above the solver's floor | zeta_min 0.049 / 0.050 / 0.050 / 0.028 (high, x1.4; 0.027 at fastdev_slowpas, 0.021 at least over the 16 fast_cold seeds), the least damped mode at 119 to 124 GHz at tt and the slow corners, at 222 to 223 GHz at the fast corners (runs above) | printed |
 
 ### The cascade model
 
@@ -219,16 +221,16 @@ amplifier. Each block's S with its noise parameters is written as a Touchstone f
 
 | figure | value |
 |---|---|
-| model S21 (dB) | 7.20 / -10.79 / -2.67 / 17.11 / 19.27 |
-| transistors' S21 (dB) | 7.56 / -10.08 / -2.05 / 17.71 / 19.77 |
-| model NF (dB) | 13.87 / 23.09 / 18.27 / 10.10 / 10.12 |
-| transistors' NF (dB) | 13.71 / 22.65 / 17.97 / 10.06 / 10.07 |
-| model 3-dB band (GHz) | 28.4 / 43.1 / 40.3 / none (245 GHz 0.6 GHz under the band of the peak at 253 GHz) / 16.6 |
-| largest coupling between blocks outside the cuts, \|S\| (dB) | -22.8 / -25.7 / -24.5 / -20.8 / -19.7 |
-| each block's least mu, 1 to 400 GHz | as before the degenerated bias: above 1 at tt and the slow corners, under 1 at the fast corners (not rerun for this table) |
+| model S21 (dB) | 7.69 / -10.29 / -2.23 / 18.61 / 19.92 |
+| transistors' S21 (dB) | 8.13 / -9.51 / -1.55 / 19.06 / 20.36 |
+| model NF (dB) | 13.56 / 22.66 / 17.90 / 9.91 / 9.96 |
+| transistors' NF (dB) | 13.43 / 22.21 / 17.60 / 9.88 / 9.92 |
+| model 3-dB band (GHz) | 35.7 / none (245 GHz 0.8 GHz above the band of the peak nearest it, 206.1 to 244.2 GHz) / 36.6 / 19.5 / 38.0 |
+| largest coupling between blocks outside the cuts, \|S\| (dB) | -22.2 / -25.4 / -24.2 / -19.9 / -19.5 |
+| each block's least mu, 1 to 400 GHz, blocks 1 to 4 | 1.000 / 0.967 / 1.000 / 1.040 at tt; 1.000 or more at the slow corners; 0.71 to 0.88 at the fast corners |
 
 The model's S21 error comes from what ties the blocks together outside the cuts, chiefly
-on the circuit before the units stage 1's and stage 2's outputs through the vcc rail (-28 dB at tt then; the largest coupling reads -22.8 dB at tt in the run above, its path not traced again). The row
+on the circuit before the units stage 1's and stage 2's outputs through the vcc rail (-28 dB at tt then; the largest coupling reads -22.2 dB at tt in the run above, its path not traced again). The row
 judges 245 GHz alone. On the circuit before the degenerated bias (its sign-off run at
 commit 243826d; not worked out again for this one) the error over the band was larger at
 the fast corners, where those paths load the
@@ -240,7 +242,7 @@ own S21 (the sp runs' cobia.s2p, `rf.bandwidth_3db`) has a 3-dB band of 35.5 / 3
 35.2 / 38.6 / 34.0 GHz, against the model's 31.6 / 35.0 / 32.7 / 22.7 / 15.8 GHz. For the
 same reason the model's K is no stability figure (doc/lb_sweep.md): stability is judged
 on the transistors. At fast_cold every
-block alone is potentially unstable (mu below 1), and the chain is stable (K 3.84 at x1.4, run above) through
+block alone is potentially unstable (mu below 1), and the chain is stable (K 4.40 at x1.4, run above) through
 its neighbours' loading, as doc/stability.md says.
 
 ### Planted faults
@@ -251,8 +253,8 @@ above, the layout's in `signoff run signoff/cobia_core.toml`):
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_s21_agreement: 1.99 / 0.87 / 0.35 / 15.1 dB (at most 1; 33.2 dB at fastdev_slowpas), and model_nf_agreement 0.50 dB at slow_hot (at most 0.5; 0.12 to 0.37 dB elsewhere), in the sign-off run named under Results |
-| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.18 to -0.09 dB at every corner (at most -6) |
+| tests/faults/rail_on_collector.patch | the vcc rail from tap 3 lands on stage 2's collector junction (cj2) for its tap junction (tj2) | model_s21_agreement: 2.02 / 0.82 / 0.23 / 11.93 dB (at most 1; 14.98 dB at fastdev_slowpas), and model_nf_agreement 0.58 dB at slow_hot (at most 0.5; 0.15 to 0.43 dB elsewhere), in the sign-off run named under Results |
+| tests/faults/inmatch_lines_swapped.patch | the input match's series line and stub lengths passed the wrong way round | s11_high: -0.19 to -0.10 dB at every corner (at most -6) |
 | tests/faults/input_dc_block_bypassed.patch | the input line's run lands on the DC block's output plate (ob) for its input plate (ib), so the match's grounded stub lies across R_E1 | ivdd_high_window: 46.5 / 40.4 / 42.0 / 53.2 mA (28 to 42; 59.4 mA at fastdev_slowpas), outside the window at every corner but slow_hot |
 | tests/faults/bank_pwell_block_datatype.patch (signoff/cobia_core.toml) | the banks' PWell block drawn on the wrong datatype | LVS |
 
@@ -286,18 +288,19 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
 - `make setup` installs the Python packages of `requirements.txt` (once, on a fresh clone).
 - `make` draws the core (`make layout`), runs COBIA at the typical corner (the sp, power
   and kick benches through `signoff sim ... --corner tt`, mismatch samples included) and
-  prints their tables; a row missed at tt (today the 48-seed mismatch rows of gain and
-  noise) is shown in the table and does not stop it, a run that fails does.
+  prints their tables; a row missed at tt would be shown in the table and not stop it (at
+  tt today every row is met), a run that fails does.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
   installs what it uses (`make setup`) and calls it. On 8 cores the sign-off of
-  `signoff/cobia.toml` alone took 34 minutes in the run named under Results (its rows
-  29 minutes, its faults 5): the mismatch rows (48 seeds of the sp bench at tt in both ranges, at
-  the fast corners and at slow_hot; the kick's 16 seeds at fast_cold) are most of it,
-  past the specification's aim of 30 minutes for the whole of CI: `.ci/run` on a fresh
-  clone of commit 43a1f7e took 40 minutes (342 tests passed, 2 listed misses). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
+  `signoff/cobia.toml` alone took 33 minutes in the run named under Results (its rows
+  28 minutes, its faults 5): the mismatch rows (48 seeds of the sp bench at tt in both
+  ranges and at slow_hot, 100 at each fast corner; the kick's 16 seeds at fast_cold) are
+  most of it, past the specification's aim of 30 minutes for the whole of CI: `.ci/run` on
+  a fresh clone of commit 43a1f7e, whose sign-off took 34 minutes with 48 seeds at the
+  fast corners, took 40 minutes (342 tests passed, 2 listed misses). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
   files against, gives NaN for the open Gamma_opt of a series resistor's noise block
   (`tests/cases/series_r50_noise.s2p`), where the file's 0 dB is right.

@@ -37,48 +37,46 @@ run folders it names; the text around them is written by hand from the same runs
 | temperature | 0 to 85 C (ambient; each CB device runs about 40 K above it at 8 mA, 1.5 V) |
 | reference current | 1.97 mA (high range: 6.42 mA in stage 1, 8.50 mA in stages 2 to 4 at tt) |
 | corners judged | tt (1.5 V, 27 C), slow_hot (ss, all passives and HBT wcs, 1.425 V, 85 C), slow_cold (the same at 0 C), fast_cold (ff, bcs, 1.575 V, 0 C), and the project's fastdev_slowpas (ff, HBT bcs, passives wcs, 1.575 V, 0 C) |
-| base inductance | LB_total 2.40 / 2.70 / 2.51 / 2.58 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
+| base inductance | LB_total 2.39 / 2.39 / 2.22 / 2.28 pH in stages 1 to 4; the rows hold K and mu at 0.6, 1.0 and 1.4 times these |
 
 ## What is met and what is not
 
 At the typical corner (tt: typical transistors and passives, 1.5 V, 27 C) COBIA meets
-every row at its nominal point: 7.56 dB of gain in the high range and 2.50 dB in the low
-one, 13.7 dB noise figure, S11 below -15 dB in the band, 50.9 mW and 27.9 mW. Stability
+every row at its nominal point: 8.13 dB of gain in the high range and 3.20 dB in the low
+one, 13.4 dB noise figure, S11 below -14.7 dB in the band, 50.9 mW and 27.9 mW. Stability
 (K and mu above 1 from 1 to 400 GHz, base inductance at 0.6, 1.0 and 1.4 times its value,
 and the kick bench's ring-down inside the chain), S11 and the model's agreement are met
 at every corner; the power rows and the locked mismatch rows (s21_high_mismatch and
 mu_high_mismatch, 16 mismatch samples with fixed seeds), judged at tt alone, are met
 there. The project's mismatch rows of 16 seeds (the kick at fast_cold with 1.4 times the
-base inductance, S11 at fast_cold) and of 48 seeds (supply power, gain in the high range
-and noise at tt, K and mu at the fast corners with 1.4 times the base inductance, S11 at
-slow_hot in the low range) are met where they run; the low range's gain over 48 seeds is
-not (below).
+base inductance, S11 at fast_cold), of 48 seeds (supply power, gain in both ranges and
+noise at tt, S11 at slow_hot in the low range) and of 100 seeds (K and mu at the fast
+corners with 1.4 times the base inductance) are met where they run.
 
 The noise figure here is ngspice's, from its S-parameter noise analysis, which takes the
 source at the circuit's own temperature (the corner's); the usual (IEEE) figure takes the
 source at 290 K, F(290 K) = 1 + (F - 1) T / 290 K, higher where the corner is hotter.
-From a 290 K source the extracted nf_high reads 13.85 dB at tt (27 C), 23.56 dB at
-slow_hot (85 C), 17.71 dB at slow_cold, 9.83 dB at fast_cold and 9.84 dB at
+From a 290 K source the extracted nf_high reads 13.57 dB at tt (27 C), 23.12 dB at
+slow_hot (85 C), 17.35 dB at slow_cold, 9.65 dB at fast_cold and 9.69 dB at
 fastdev_slowpas (0 C), worked out from the run named under Runs.
 
 **Not met, at the slow corners** (extracted, the run named under Runs):
-- s21_high: -10.08 dB at slow_hot and -2.05 dB at slow_cold (at least 6 dB);
-- s21_low: -14.99 dB at slow_hot and -6.44 dB at slow_cold (at least 2 dB);
-- nf_high: 22.7 dB at slow_hot and 18.0 dB at slow_cold (at most 15 dB).
+- s21_high: -9.51 dB at slow_hot and -1.55 dB at slow_cold (at least 6 dB);
+- s21_low: -14.38 dB at slow_hot and -5.89 dB at slow_cold (at least 2 dB);
+- nf_high: 22.2 dB at slow_hot and 17.6 dB at slow_cold (at most 15 dB).
 
 **Not met, with typical silicon at 85 C** (not a locked corner: `signoff sim
 signoff/crossed/cobia_crossed.toml sp --corner hot_high_tt`, extracted, and the same with
 `--at vdd=1.425`): s21_high, s21_low and nf_high are missed at both ends of the supply:
-2.53 and 3.24 dB (high range), -2.87 and -2.30 dB (low range), NF 16.50 and 16.32 dB from
-a 290 K source (15.61 and 15.43 dB as ngspice gives it), at 1.425 and 1.575 V.
+3.14 and 3.86 dB (high range), -2.14 and -1.56 dB (low range), NF 16.15 and 15.98 dB from
+a 290 K source (15.26 and 15.09 dB as ngspice gives it), at 1.425 and 1.575 V.
 
-**Not met, in the low range's mismatch draws** (the project's row over seeds 1 to 48 at
-tt, each stage's transistor three or four Nx 1 units, each its own 10 % area draw): S21
-1.70 dB at worst, five draws under 2 dB (sigma 0.31 dB, nominal 2.50 dB). Over the same
-draws S21 in the high range (6.77 dB at worst), NF (14.33 dB at most), K and mu at the fast
-corners with 1.4 times the base inductance (1.56 and 1.038 at least) and S11 at slow_hot
-in the low range (-7.86 dB at most) are met; with one device a stage they were not
-(doc/failures.md).
+**Met over the mismatch draws** (the project's rows, each stage's transistor three or
+four Nx 1 units, each its own 10 % area draw): over seeds 1 to 48 at tt, S21 7.41 dB at
+worst in the high range and 2.56 dB in the low (sigma 0.20 and 0.23 dB), NF 14.04 dB at
+most, and S11 at slow_hot in the low range -7.68 dB at most; over seeds 1 to 100 at the
+fast corners with 1.4 times the base inductance, K 1.71 and mu 1.038 at least (seed 97).
+With one device a stage, or on the units' earlier lines, they were not (doc/failures.md).
 
 The analysis: at slow_hot (ss, HBT wcs, 85 C plus about 40 K of self-heating) one
 npn13G2 stage in common base has a maximum available gain near 1 dB at 245 GHz, and the
@@ -89,20 +87,21 @@ and the coupling path take the rest. With the chain's gain near or below 0 dB, t
 stages add their noise almost whole, and the noise figure follows. The degenerated bias
 costs slow_cold about 0.85 dB (its 0.2 V lowers V_CE to 1.23 V there), and the stages'
 units of Nx 1, which hold the gain and stability over the mismatch draws, cost slow_hot
-2.6 dB and slow_cold 1.9 dB against one device a stage. Four structures were tried on the
+2.0 dB and slow_cold 1.4 dB against one device a stage. Four structures were tried on the
 circuit before the degenerated bias (Nx 4, 3 and 2 in every stage, and an Nx 3 input
 stage); each is recorded with its figures in signoff/pending. The specification's owner decides whether these rows
 are out of reach; until then COBIA is SIGNOFF OPEN, not signed off.
 
 **Stretch rows**: 10 dB of gain is reached only at fast_cold and fastdev_slowpas; the
-model's 3-dB bandwidth (at least 20 GHz) is 28.4 / 43.1 / 40.3 GHz at tt, slow_hot and
-slow_cold and 16.6 GHz at fastdev_slowpas; at fast_cold the model's S21 peaks at 253 GHz
-and 245 GHz lies 0.6 GHz under that peak's 3-dB band, so the row has no figure there.
+model's 3-dB bandwidth (at least 20 GHz) is 35.7 / 36.6 / 19.5 / 38.0 GHz at tt,
+slow_cold, fast_cold and fastdev_slowpas; at slow_hot 245 GHz lies 0.8 GHz above the 3-dB
+band (206.1 to 244.2 GHz) of the model's S21 peak nearest it, so the row has no figure
+there.
 
-**Margins (the project's aims)**: the least mu is 1.036 to 1.048 (the aim is 1.05,
-pending as margin_mu); S21's sigma over the 16 tt seeds is 0.30 dB against an aim of
-0.7 dB; fast_cold stays stable to 1.6 times the base inductance (K 1.89) and not to 2.0
-(K -1.05), in `signoff sim signoff/cobia.toml sp kick --corner fast_cold --at
+**Margins (the project's aims)**: the least mu is 1.038 to 1.052 (the aim is 1.05,
+pending as margin_mu); S21's sigma over the 16 tt seeds is 0.20 dB against an aim of
+0.7 dB; fast_cold stays stable to 1.6 times the base inductance (K 2.80) and not to 2.0
+(K -0.69), in `signoff sim signoff/cobia.toml sp kick --corner fast_cold --at
 lb_scale=1.6,2.0 --samples 0` (extracted). The sweep below ran on the circuit before the degenerated
 bias and was not run again; it shows where K fell below 1 then.
 
@@ -116,66 +115,66 @@ Russer's chain matrices and compared with the joined amplifier of the same run. 
 block's S-parameters with its noise parameters (Touchstone version 1 with a noise block,
 at 290 K) are written as `cobia_block<n>_<range>_<corner>.s2p` in the model run's folder,
 for placing COBIA's stages in a receiver simulation. At fast_cold each block alone is
-potentially unstable (least mu 0.85 to 0.92 on the circuit before the degenerated bias);
-the chain is stable through its neighbours' loading (K 13.7 at 1.4 times the base
+potentially unstable (least mu 0.71 to 0.88), and at tt block 2 (0.967); the chain is
+stable through its neighbours' loading (K 4.40 at fast_cold with 1.4 times the base
 inductance), so the blocks must be used together, in order.
 
 <!-- generated by python3 -m cobia.datasheet: begin -->
-Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git ab31a2d, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
+Generated by `make datasheet` (`python3 -m cobia.datasheet`), source git e35632c-dirty, from the run folders listed under Runs; it runs no simulation.  Edit outside the markers only.
 
 ### Rows
 
-Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's (the extracted run's spec/table.md), over every point of a row at the corners it is judged at: every corner but s21_high_typical, power_high and power_low at tt alone; s21_high_mismatch and mu_high_mismatch at tt alone, each over its 16 mismatch samples (fixed seeds); power_high_mismatch, power_low_mismatch, s21_high_mismatch_wide, s21_low_mismatch_wide and nf_high_mismatch_wide at tt alone, each over its 48 mismatch samples (fixed seeds); k_high_mismatch_fast and mu_high_mismatch_fast at fast_cold, fastdev_slowpas alone, each over its 48 mismatch samples (fixed seeds); s11_low_mismatch_hot at slow_hot alone, each over its 48 mismatch samples (fixed seeds); s11_high_mismatch_fast and ring_high_mismatch_fast at fast_cold alone, each over its 16 mismatch samples (fixed seeds).  Where a row is not met, the worst and its corner follow its status.
+Every [[spec]] row of signoff/cobia.toml and the limits file it includes, at each corner (tt, slow_hot, slow_cold, fast_cold, fastdev_slowpas).  Each cell is **extracted / schematic**: the figure on the capacitance-extracted core (signoff run) and on the core's schematic (signoff sim).  For the rows of S21 or NF at the high range and lb_scale 1.0 (no mismatch), the cascade model's figure from the model run of the same corner and netlist follows each in parentheses: **extracted (model) / schematic (model)**.  Where a row has several points (column points: the base inductance at 0.6, 1.0 and 1.4 times its chosen value, or mismatch samples at tt), a cell gives the **worst** of them as signoff judges the row: the least for an "at least" row, the greatest for an "at most" row.  An empty cell: the row is not judged at that corner.  "not run": the schematic run did not run the row (its bench, or its mismatch samples); "not measured": signoff's word, the bench printed no figure.  The status is signoff's (the extracted run's spec/table.md), over every point of a row at the corners it is judged at: every corner but s21_high_typical, power_high and power_low at tt alone; s21_high_mismatch and mu_high_mismatch at tt alone, each over its 16 mismatch samples (fixed seeds); power_high_mismatch, power_low_mismatch, s21_high_mismatch_wide, s21_low_mismatch_wide and nf_high_mismatch_wide at tt alone, each over its 48 mismatch samples (fixed seeds); k_high_mismatch_fast and mu_high_mismatch_fast at fast_cold, fastdev_slowpas alone, each over its 100 mismatch samples (fixed seeds); s11_low_mismatch_hot at slow_hot alone, each over its 48 mismatch samples (fixed seeds); s11_high_mismatch_fast and ring_high_mismatch_fast at fast_cold alone, each over its 16 mismatch samples (fixed seeds).  Where a row is not met, the worst and its corner follow its status.
 
 | row | limit | points | tt | slow_hot | slow_cold | fast_cold | fastdev_slowpas | status (extracted; signoff's) |
 |---|---|---|---|---|---|---|---|---|
-| s21_high_typical (dB) | at least 6 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) |  |  |  |  | met |
-| s21_high (dB) | at least 6 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) | -10.078 (-10.793) / -25.366 (-27.253) | -2.0501 (-2.6677) / -21.255 (-23.071) | 17.71 (17.111) / -17.479 (-19.239) | 19.768 (19.268) / -15.776 (-17.677) | missed (worst -10.078 at slow_hot) |
-| s21_low (dB) | at least 2 dB | 1 | 2.5043 / -21.359 | -14.987 / -27.611 | -6.4405 / -23.179 | 13.188 / -19 | 15.419 / -17.255 | missed (worst -14.987 at slow_hot) |
-| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 40.518 / 1189.3 | 308.26 / 7563.6 | 142.76 / 3572.1 | 3.8406 / 193.86 | 3.0704 / 172.02 | met |
-| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0415 / 1.0421 | 1.0354 / 1.0361 | 1.0391 / 1.0396 | 1.0484 / 1.0488 | 1.0391 / 1.0396 | met |
-| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 73.52 / 1882.2 | 519.43 / 11744 | 223.03 / 5218.2 | 11.058 / 333.98 | 8.2139 / 280.44 | met |
-| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0415 / 1.0421 | 1.0354 / 1.0361 | 1.0391 / 1.0396 | 1.0484 / 1.0488 | 1.0391 / 1.0396 | met |
-| ring_high | at most 0.1 | 1 | 0.00075812 / not run | 0.00078822 / not run | 0.00086222 / not run | 0.00062765 / not run | 0.00065628 / not run | met |
-| ring_low | at most 0.1 | 1 | 0.00080434 / not run | 0.00076467 / not run | 0.00081342 / not run | 0.00066843 / not run | 0.00066362 / not run | met |
-| nf_high (dB) | at most 15 dB | 1 | 13.71 (13.865) / 20.578 (22.073) | 22.652 (23.094) / 26.756 (28.469) | 17.966 (18.273) / 23.12 (24.695) | 10.058 (10.099) / 17.612 (18.993) | 10.075 (10.116) / 17.076 (18.545) | missed (worst 22.652 at slow_hot) |
-| s11_high (dB) | at most -6 dB | 1 | -21.017 / -7.1954 | -10.6 / -11.924 | -12.198 / -10.419 | -7.5895 / -4.8194 | -10.036 / -6.1613 | met |
-| s11_low (dB) | at most -6 dB | 1 | -15.281 / -9.2927 | -9.0117 / -15.262 | -10.254 / -13.054 | -11.689 / -6.3716 | -16.57 / -8.1072 | met |
-| power_high (mW) | at most 60 mW | 1 | 50.854 / 50.854 |  |  |  |  | met |
-| power_low (mW) | at most 32 mW | 1 | 27.923 / 27.923 |  |  |  |  | met |
-| model_s21_agreement (dB) | at most 1 dB | 1 | 0.35383 / 1.8072 | 0.71484 / 1.8867 | 0.61763 / 1.8161 | 0.59908 / 1.7596 | 0.49937 / 1.901 | met |
-| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 6.7724 / not run |  |  |  |  | met |
-| mu_high_mismatch | at least 1 | 16 samples | 1.0414 / not run |  |  |  |  | met |
-| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 7.5584 (7.2046) / -19.451 (-21.258) | -10.078 (-10.793) / -25.366 (-27.253) | -2.0501 (-2.6677) / -21.255 (-23.071) | 17.71 (17.111) / -17.479 (-19.239) | 19.768 (19.268) / -15.776 (-17.677) | missed (stretch) (worst -10.078 at slow_hot) |
+| s21_high_typical (dB) | at least 6 dB | 1 | 8.1255 (7.6944) / -19.824 (-21.756) |  |  |  |  | met |
+| s21_high (dB) | at least 6 dB | 1 | 8.1255 (7.6944) / -19.824 (-21.756) | -9.5115 (-10.285) / -25.71 (-27.763) | -1.5484 (-2.2331) / -21.615 (-23.581) | 19.055 (18.606) / -17.819 (-19.674) | 20.361 (19.916) / -16.026 (-18.026) | missed (worst -9.5115 at slow_hot) |
+| s21_low (dB) | at least 2 dB | 1 | 3.1983 / -21.73 | -14.383 / -27.948 | -5.8903 / -23.541 | 14.558 / -19.348 | 16.106 / -17.51 | missed (worst -14.383 at slow_hot) |
+| k_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 38.594 / 1185.8 | 292.6 / 7902.4 | 134.95 / 3689.1 | 4.4017 / 173.01 | 3.5865 / 157.17 | met |
+| mu_high | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0444 / 1.045 | 1.0376 / 1.0383 | 1.0417 / 1.0423 | 1.052 / 1.0525 | 1.0417 / 1.0423 | met |
+| k_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 67.222 / 1882.8 | 482.96 / 12209 | 206.3 / 5369.8 | 10.802 / 298.73 | 8.2031 / 250.94 | met |
+| mu_low | at least 1 | 3 (lb_scale 0.6, 1.0, 1.4) | 1.0444 / 1.045 | 1.0376 / 1.0383 | 1.0417 / 1.0423 | 1.052 / 1.0525 | 1.0417 / 1.0423 | met |
+| ring_high | at most 0.1 | 1 | 0.00054457 / not run | 0.00063827 / not run | 0.00063293 / not run | 0.00044533 / not run | 0.00045854 / not run | met |
+| ring_low | at most 0.1 | 1 | 0.00054356 / not run | 0.0005898 / not run | 0.00061814 / not run | 0.00045886 / not run | 0.00047864 / not run | met |
+| nf_high (dB) | at most 15 dB | 1 | 13.425 (13.563) / 21.659 (23.326) | 22.209 (22.655) / 27.853 (29.762) | 17.602 (17.898) / 24.221 (25.986) | 9.8787 (9.9113) / 18.631 (20.157) | 9.9228 (9.9555) / 18.04 (19.666) | missed (worst 22.209 at slow_hot) |
+| s11_high (dB) | at most -6 dB | 1 | -18.954 / -7.2954 | -10.264 / -12.055 | -11.658 / -10.575 | -7.6391 / -4.8744 | -10.088 / -6.2823 | met |
+| s11_low (dB) | at most -6 dB | 1 | -14.711 / -9.4161 | -8.8023 / -15.372 | -9.9229 / -13.226 | -11.917 / -6.4409 | -16.916 / -8.2681 | met |
+| power_high (mW) | at most 60 mW | 1 | 50.858 / 50.858 |  |  |  |  | met |
+| power_low (mW) | at most 32 mW | 1 | 27.925 / 27.925 |  |  |  |  | met |
+| model_s21_agreement (dB) | at most 1 dB | 1 | 0.43107 / 1.9327 | 0.7737 / 2.0532 | 0.6847 / 1.9659 | 0.4494 / 1.855 | 0.44442 / 2.0001 | met |
+| s21_high_mismatch (dB) | at least 6 dB | 16 samples | 7.6624 / not run |  |  |  |  | met |
+| mu_high_mismatch | at least 1 | 16 samples | 1.0443 / not run |  |  |  |  | met |
+| s21_high_stretch (dB), stretch | at least 10 dB | 1 | 8.1255 (7.6944) / -19.824 (-21.756) | -9.5115 (-10.285) / -25.71 (-27.763) | -1.5484 (-2.2331) / -21.615 (-23.581) | 19.055 (18.606) / -17.819 (-19.674) | 20.361 (19.916) / -16.026 (-18.026) | missed (stretch) (worst -9.5115 at slow_hot) |
 | bw3db_high_stretch (GHz), stretch | at least 20 GHz | 1 | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured (stretch) |
 | vce_peak (V), project's | at most 1.6 V | 2 (range_high 1, 0) | 1.3923 / 1.3922 | 1.2833 / 1.2831 | 1.3151 / 1.315 | 1.4883 / 1.4882 | 1.4518 / 1.4517 | met |
-| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.15523 / 1.495 | 0.44141 / 1.7137 | 0.30693 / 1.5749 | 0.040989 / 1.381 | 0.041227 / 1.4691 | met |
-| ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 0 / not run | -9.512e-09 / not run | 0 / not run | 0 / not run | 0 / not run | met |
-| ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 33.903 / 33.903 | 32.241 / 32.241 | 32.484 / 32.484 | 35.056 / 35.056 | 37.343 / 37.343 | met |
-| ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.616 / 18.616 | 18.512 / 18.512 | 18.276 / 18.276 | 18.665 / 18.665 | 20.392 / 20.392 | met |
-| power_high_mismatch (mW), project's | at most 60 mW | 48 samples | 52.691 / not run |  |  |  |  | met |
-| power_low_mismatch (mW), project's | at most 32 mW | 48 samples | 28.858 / not run |  |  |  |  | met |
-| k_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 2.0746 / not run | 1.5618 / not run | met |
-| mu_high_mismatch_fast, project's | at least 1 | 48 samples |  |  |  | 1.0377 / not run | 1.039 / not run | met |
-| s21_high_mismatch_wide (dB), project's | at least 6 dB | 48 samples | 6.7724 / not run |  |  |  |  | met |
-| s21_low_mismatch_wide (dB), project's | at least 2 dB | 48 samples | 1.6986 / not run |  |  |  |  | missed (worst 1.6986 at tt) |
-| nf_high_mismatch_wide (dB), project's | at most 15 dB | 48 samples | 14.329 / not run |  |  |  |  | met |
-| s11_low_mismatch_hot (dB), project's | at most -6 dB | 48 samples |  | -7.8555 / not run |  |  |  | met |
-| s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.7326 / not run |  | met |
-| ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00067323 / not run |  | met |
+| model_nf_agreement (dB), project's | at most 0.5 dB | 1 | 0.13776 / 1.6664 | 0.44582 / 1.9092 | 0.29586 / 1.7642 | 0.032594 / 1.5262 | 0.032712 / 1.6262 | met |
+| ic1_rfin_dc_short (%), project's | at least -1 and at most 1 % | 1 | 0 / not run | 0 / not run | 0 / not run | 0 / not run | 0 / not run | met |
+| ivdd_high_window (mA), project's | at least 28 and at most 42 mA | 1 | 33.906 / 33.906 | 32.243 / 32.243 | 32.486 / 32.486 | 35.059 / 35.059 | 37.346 / 37.346 | met |
+| ivdd_low_window (mA), project's | at least 15 and at most 23 mA | 1 | 18.617 / 18.617 | 18.513 / 18.513 | 18.277 / 18.277 | 18.666 / 18.666 | 20.393 / 20.393 | met |
+| power_high_mismatch (mW), project's | at most 60 mW | 48 samples | 52.695 / not run |  |  |  |  | met |
+| power_low_mismatch (mW), project's | at most 32 mW | 48 samples | 28.86 / not run |  |  |  |  | met |
+| k_high_mismatch_fast, project's | at least 1 | 100 samples |  |  |  | 1.7451 / not run | 1.7076 / not run | met |
+| mu_high_mismatch_fast, project's | at least 1 | 100 samples |  |  |  | 1.0381 / not run | 1.0416 / not run | met |
+| s21_high_mismatch_wide (dB), project's | at least 6 dB | 48 samples | 7.4093 / not run |  |  |  |  | met |
+| s21_low_mismatch_wide (dB), project's | at least 2 dB | 48 samples | 2.5643 / not run |  |  |  |  | met |
+| nf_high_mismatch_wide (dB), project's | at most 15 dB | 48 samples | 14.044 / not run |  |  |  |  | met |
+| s11_low_mismatch_hot (dB), project's | at most -6 dB | 48 samples |  | -7.678 / not run |  |  |  | met |
+| s11_high_mismatch_fast (dB), project's | at most -6 dB | 16 samples |  |  |  | -6.7707 / not run |  | met |
+| ring_high_mismatch_fast, project's | at most 0.1 | 16 samples |  |  |  | 0.00045803 / not run |  | met |
 
 ### Supply at tt (extracted, power bench)
 
 | range | supply power (mW) | ic1 (mA) | ic2 (mA) | ic3 (mA) | ic4 (mA) |
 |---|---|---|---|---|---|
-| high | 50.854 | 6.4225 | 8.5018 | 8.4952 | 8.506 |
-| low | 27.923 | 3.3412 | 4.4318 | 4.4285 | 4.4337 |
+| high | 50.858 | 6.4229 | 8.5037 | 8.4941 | 8.5074 |
+| low | 27.925 | 3.3414 | 4.4327 | 4.428 | 4.4344 |
 
-With the range pin open the supply power is 27.923 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
+With the range pin open the supply power is 27.925 mW (p_mw_open of the high-range run).  Supply power includes the reference current.
 
 ### Base-inductance sweep
 
-From doc/lb_sweep.csv (`make sweep`, written 2026-12-21 03:15 UTC); its notes:
+From doc/lb_sweep.csv (`make sweep`, written 2026-12-21 10:14 UTC); its notes:
 
 > made by: make sweep (python3 -m cobia.sweep run, then python3 -m cobia.sweep doc); simulations run 2026-12-20, source git 4a19c0e-dirty
 > LB_total of all four stages = L_ph, lb_scale 1.0; signoff sim signoff/cobia.toml sp, model and kick on the extracted core
@@ -223,9 +222,9 @@ From doc/lb_sweep.csv (`make sweep`, written 2026-12-21 03:15 UTC); its notes:
 
 ### Runs
 
-- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-21 05:36 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
-- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-21 05:40 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
-- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-21 03:15 UTC): the sweep's table and plot.
+- extracted: `signoff run signoff/cobia.toml`, folder build/signoff/cobia/ (report.json written 2026-12-21 12:21 UTC): the extracted figures (spec/values.csv), the statuses (spec/table.md), the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log), the supply table (spec/power/tt_lb_scale_1.0_range_high_<r>/run.log) and every plot but the sweep's (spec/sp/<corner>_lb_scale_<x>_range_high_<r>/cobia.s2p and nf.txt).
+- schematic: `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out build/signoff/cobia.schematic -j 4`, folder build/signoff/cobia.schematic/ (spec/values.csv written 2026-12-21 12:30 UTC): the schematic figures (spec/values.csv, spec/table.md) and the model figures beside them (spec/model/<corner>_lb_scale_1.0_range_high_1/command.log).
+- sweep: `make sweep`, doc/lb_sweep.csv (written 2026-12-21 10:14 UTC): the sweep's table and plot.
 <!-- generated by python3 -m cobia.datasheet: end -->
 
 ## Notes for the receiver designer
