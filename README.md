@@ -288,8 +288,10 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
 - `make setup` installs the Python packages of `requirements.txt` (once, on a fresh clone).
 - `make` draws the core (`make layout`), runs COBIA at the typical corner (the sp, power
   and kick benches through `signoff sim ... --corner tt`, mismatch samples included) and
-  prints their tables; a row missed at tt would be shown in the table and not stop it (at
-  tt today every row is met), a run that fails does.
+  prints their tables; a row missed at tt is shown in the table and does not stop it (at
+  tt today only the stretch row s21_high_stretch is short, and stretch rows gate
+  nothing), a run that fails does. On a fresh clone of commit 4de53f7 `make` exited 0 in
+  39 minutes, beside a CI run on the same 8 cores.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
