@@ -60,10 +60,10 @@ the datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Two netlists: **extracted** is `signoff run signoff/cobia.toml` (21 Dec 2026, on the
-circuit of commit e35632c: each stage as units of Nx 1, with the lines stepped for K at
-two fixed draws of the stages' mean areas; run before that commit's documents were
-written), every row on the core extracted from
+Two netlists: **extracted** is `signoff run signoff/cobia.toml` (24 Dec 2026, on the
+circuit and drawing committed with this README: each stage as units of Nx 1, with the
+lines stepped for K at two fixed draws of the stages' mean areas; run before the
+README was written), every row on the core extracted from
 `make layout`'s GDS; **schematic** is
 `signoff sim signoff/cobia.toml sp power model --schematic --samples 0 --out
 build/signoff/cobia.schematic`, the same netlist with the core's schematic in place of the

@@ -261,3 +261,8 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 - What failed: on the lines searched with K held over seeds 49 to 64, seed 97 read K 0.326 and mu 0.954 at fast_cold x1.4, K 0.207 and mu 0.932 at fastdev_slowpas x1.4, at 219 to 220 GHz, where stage 1's |S11| reaches 0.87. The rows ran seeds 1 to 48 and the search saw seeds 49 to 64, so no run met it. (Sp deck runs of the sign-off's extracted netlist, outside the project, one a seed.)
 - Cause: a stage's units average their area draws, so each stage carries one mean draw of sigma 5 % (5.8 % in stage 1, three units). Seed 97 draws stage 2 16 % small and stage 3 14 % large (4.4 sigma of the four means together). With the four stages' mean areas set to seed 97's and every other part nominal, K reads 0.36 (fast_cold x1.4): the stages' means alone carry the fault, and K falls from 4.75 to 0.36 over the last half of the way from the nominal point. The chain's K at x1.4 has two dips, 220 GHz (stage 2 small with stage 3 large) and 252 GHz (stage 3 small with stages 2 and 4 large: K 0.12 at 4 sigma that way); the lines held K 3.84 at the nominal point, and no draw of sixteen lies 4 sigma out.
 - Fix: the 19 lines and base inductances stepped by linear programs on finite differences (4 to 5 % each way), with K held at both fast corners x1.4 at two fixed draws of the stages' mean areas (seed 97's, and 4 sigma towards the 252 GHz dip) and S21 at tt, both ranges, most wanted; seeds 101 to 200 kept out. Attempts: (1) one step to the most K at both draws, S21 held by its linear model at 7.0 and 2.2 dB: K 2.22 and 1.85 there, but S21 at tt 7.01 and 2.04 dB and seed 1's low range 1.10 dB, not taken; (2) from the units' lines, K held at 1.4, gain most wanted: K 1.51 and 1.42, S21 7.08 and 2.09 dB; (3) a step from (2) with K held at 1.4: K 1.55 and 1.56, S21 7.66 and 2.73 dB; (4) a step from (3) with K held at 1.5, S11 at -7.6 dB at fast_cold and -8.5 dB at slow_hot (low range): the netlist now, rounded to 0.1 um and 0.01 pH with TLsh4 at its pins' 81.3 um, S21 at tt 8.13 and 3.20 dB and K at the two draws 1.75 and 1.55 (search runs). The sign-off run on it: over seeds 1 to 100 K at least 1.75 at fast_cold and 1.71 at fastdev_slowpas (seed 97), mu 1.038; S21 at tt over seeds 1 to 48 7.41 dB at worst in the high range and 2.56 dB in the low, which meets the low range's 48-seed row. Over seeds 101 to 200, unseen (runs of the same decks, one a seed), K at least 2.94 at fast_cold and 2.34 at fastdev_slowpas (seed 121), mu 1.0416.
+
+## The mirror's collector and base stacks 0.21 um off the emitter bar: Mn.e
+- What failed: in each of the mirror's eight npn13G2 cells (Nx 1), the collector stack (Metal1 to Metal2) and the base stack (Metal1 to Metal3 or Metal4) stood 0.21 um off the cell's Metal2 emitter bar, 1.85 um wide, side by side over 1.85 um: 16 places under Mn.e (0.24 um beside a line over 0.39 um wide, over a run of more than 1 um). The sign-off's DRC (the kit's KLayout deck) passed the drawing.
+- Cause: the stacks were set at Mn.b's 0.21 um, the rule for narrow lines.
+- Fix: both stacks 0.24 um off the bar (E_BAR_GAP in layout/cobia_core.py). The stacks still overlap the cell's C and B strips; the drawn inductances (spice/cobia_drawn.spice) and the layout's picture are unchanged.
