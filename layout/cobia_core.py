@@ -1771,8 +1771,6 @@ def cdec(L, sch, x0):
 MIRROR_GAP = 2.3     # the mirror's npn13G2 cells, pSD outline to outline
 ROW_GAP = 0.7        # the emitter resistors' rows, rsil body to rsil body (EXTBlock 0.31 apart)
 LAND = 1.5           # a Via1 landing at a resistor's end, along it: three cuts (0.4 mA each)
-E_BAR_GAP = 0.24     # a unit's C and B stacks off its emitter bar (Metal2 1.85 um wide, side
-                     # by side over 1.85 um): Mn.e, 0.24 um beside a line over 0.39 um wide
 
 
 def mirror_order(na, nb):
@@ -1833,19 +1831,23 @@ def bias(L, sch, X, xc, y_lad, y_g, x_max):
     L.rect("Metal1", tie)
     L.array("Cont", tie.grow(-0.12), 0.16, 0.2)
     L.rect("Metal1", Box(tie.x1 - 1.0, tie.y0, tie.x1, y_g))
-    # collectors: iref, a Metal2 bar over the row, fed from its middle by the iref line
+    # collectors: iref, a Metal2 bar over the row, fed from its middle by the iref line.
+    # A unit's C and B stacks run beside its emitter bar (Metal2, 1.85 um wide) over
+    # their whole width: a wide sheet's space off it (Mn.e)
     for u in row:
         C = u["t"]["c"]
-        L.stack(Box(C.x0, u["t"]["e"].y1 + E_BAR_GAP, C.x1, yq + 2.6), "Metal1", "Metal2")
+        y_bottom = u["t"]["e"].y1 + side_gap("Metal2", C.w)
+        L.stack(Box(C.x0, y_bottom, C.x1, yq + 2.6), "Metal1", "Metal2")
     L.rect("Metal2", Box(row[0]["t"]["c"].x0, yq + 1.45, row[-1]["t"]["c"].x1, yq + 2.6))
     L.rect("Metal2", Box(x_iref, yq + 1.45, x_iref + 0.8, y_lad + 0.5))
     # bases: QD's up to a Metal3 bus (bd), QD2's to a Metal4 bus (bd2), under the row
     for u in row:
         B = u["t"]["b"]
+        y_top = u["t"]["e"].y0 - side_gap("Metal2", B.w)
         if u["key"] == "qd":
-            L.stack(Box(B.x0, yq - 3.3, B.x1, u["t"]["e"].y0 - E_BAR_GAP), "Metal1", "Metal3")
+            L.stack(Box(B.x0, yq - 3.3, B.x1, y_top), "Metal1", "Metal3")
         else:
-            L.stack(Box(B.x0, yq - 2.45, B.x1, u["t"]["e"].y0 - E_BAR_GAP), "Metal1", "Metal4")
+            L.stack(Box(B.x0, yq - 2.45, B.x1, y_top), "Metal1", "Metal4")
     bx0 = min(u["t"]["b"].x0 for u in row)
     bx1 = max(u["t"]["b"].x1 for u in row)
     L.rect("Metal3", Box(min(bx0, x_bd), yq - 3.3, max(bx1, x_bd + 0.8), yq - 2.7))

@@ -116,7 +116,7 @@ A fifth corner, the project's own, runs every row that has no corners of its own
 fastdev_slowpas (ff transistors, hbt bcs, res and cap wcs, 0 C, 1.575 V), the crossing of
 fast transistors with slow passives from `make crossed` (doc/crossed_corners.md), where
 the circuit was once unstable while the locked corners were not. There (extracted run
-above): s21_high 20.36 dB, s21_low 16.11 dB, K 3.59 (high) and 8.20 (low) at lb_scale
+above): s21_high 20.36 dB, s21_low 16.11 dB, K 3.59 (high) and 8.21 (low) at lb_scale
 1.4, mu 1.0417, nf_high 9.92 dB, s11_high -10.09 dB, s11_low -16.92 dB, ring_ratio
 0.00046 and 0.00048, vce_peak 1.452 V, supply current 37.35 and 20.39 mA; its supply
 power, 58.82 mW high and 32.12 mW low, is not a row (the power rows hold at tt). The

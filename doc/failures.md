@@ -265,4 +265,4 @@ Each entry: what failed, its cause, its fix. Figures name the run that made them
 ## The mirror's collector and base stacks 0.21 um off the emitter bar: Mn.e
 - What failed: in each of the mirror's eight npn13G2 cells (Nx 1), the collector stack (Metal1 to Metal2) and the base stack (Metal1 to Metal3 or Metal4) stood 0.21 um off the cell's Metal2 emitter bar, 1.85 um wide, side by side over 1.85 um: 16 places under Mn.e (0.24 um beside a line over 0.39 um wide, over a run of more than 1 um). The sign-off's DRC (the kit's KLayout deck) passed the drawing.
 - Cause: the stacks were set at Mn.b's 0.21 um, the rule for narrow lines.
-- Fix: both stacks 0.24 um off the bar (E_BAR_GAP in layout/cobia_core.py). The stacks still overlap the cell's C and B strips; the drawn inductances (spice/cobia_drawn.spice) and the layout's picture are unchanged.
+- Fix: both stacks a wide sheet's space off the bar, the layout script's side_gap (0.3 um on Metal1 to Metal5, Mn.e's 0.24 um rounded up). The stacks still overlap the cell's C and B strips and keep their via cuts; the drawn inductances (spice/cobia_drawn.spice) and the layout's picture are unchanged.
