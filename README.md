@@ -290,19 +290,21 @@ model K fell under 2 all settle, ring_ratio 0.001 at most).
   and kick benches through `signoff sim ... --corner tt`, mismatch samples included) and
   prints their tables; a row missed at tt is shown in the table and does not stop it (at
   tt today only the stretch row s21_high_stretch is short, and stretch rows gate
-  nothing), a run that fails does. On a fresh clone of commit 4de53f7 `make` exited 0 in
-  39 minutes, beside a CI run on the same 8 cores.
+  nothing), a run that fails does. On a fresh clone of commit 052ec85 `make` exited 0 in
+  8 minutes, run alone on 8 cores.
 - `make check` is the test command: the netlist rules and the tests (pytest), then
   `make layout`, then `signoff run` on every configuration in `signoff/`
   (`signoff/cobia.toml`, every row on the extracted core; `signoff/cobia_core.toml`, DRC,
   LVS, extraction and the layout's planted fault), then `signoff/pending`. `.ci/run`
   installs what it uses (`make setup`) and calls it. On 8 cores the sign-off of
-  `signoff/cobia.toml` alone took 33 minutes in the run named under Results (its rows
-  28 minutes, its faults 5): the mismatch rows (48 seeds of the sp bench at tt in both
+  `signoff/cobia.toml` alone took 17 minutes in the run named under Results (its rows
+  15 minutes, its faults 2): the mismatch rows (48 seeds of the sp bench at tt in both
   ranges and at slow_hot, 100 at each fast corner; the kick's 16 seeds at fast_cold) are
-  most of it, past the specification's aim of 30 minutes for the whole of CI: `.ci/run` on
-  a fresh clone of commit 43a1f7e, whose sign-off took 34 minutes with 48 seeds at the
-  fast corners, took 40 minutes (342 tests passed, 2 listed misses). Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
+  most of it. `.ci/run` on a fresh clone of commit 7a83f5b took 20 minutes (342 tests
+  passed, 2 listed misses), inside the specification's aim of 30 minutes for the whole of
+  CI; the same command on the same kind of machine took 40 to 63 minutes on earlier
+  commits (43a1f7e, 4de53f7, f66209b), so the aim is met on today's runs, not on those.
+  Two tests are listed misses (pytest's strict xfail), kept in: scikit-rf 2.3.0, the
   independent reader that `tests/test_touchstone_skrf.py` checks the project's Touchstone
   files against, gives NaN for the open Gamma_opt of a series resistor's noise block
   (`tests/cases/series_r50_noise.s2p`), where the file's 0 dB is right.
